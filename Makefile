@@ -1,0 +1,44 @@
+# finestep-dac: make targets. `make sim` runs the main job (the whole DAC at typical, with its table);
+# `make test` runs the measurement code's tests and then `signoff run` on each configuration in signoff/.
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIG  := signoff/finestep.toml
+# every configuration in signoff/ (the locked limits file is included by them, not a configuration itself)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := function linearity glitch settle wake power powerdown replica_loop
+CORNER  ?= tt
+
+.PHONY: all build stim sim unit test signoff pending $(addprefix bench-,$(BENCHES)) clean
+
+all: build
+
+# Everything the runs use that is built from source: the benches' data-pin stimulus.
+build: stim
+
+stim:
+	$(PYTHON) scripts/gen_stim.py
+	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
+
+# The main job: the whole DAC on transistors at typical, through the function bench, then its table.
+sim: build
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
+	@cat build/signoff/finestep.sim.function/spec/table.md
+
+# One bench at one corner while designing: make bench-settle CORNER=slow
+$(addprefix bench-,$(BENCHES)): bench-%: build
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending (unmet rows, and parts not built yet):"
+	@cat signoff/pending
+
+signoff: build pending
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+Second review of the plan: cases and what answers them
+=======================================================
+
+Three cases from a second reading of the plan (``architecture.md``) and the specification, found by reading
+alone; nothing was simulated by that reading. Each is entered here in the project's own words, with the change
+that answers it and the run that shows it. Figures named below come from the runs the table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - What could pass unseen
+     - What the project does about it
+     - Shown by
+   * - 1
+     - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row: function, dnl and inl judge
+       against the endpoint line through the measured codes 0 and 255, so a uniform scale or a sign flip stays
+       invisible; settle and off_side_pct are ratios; glitch, wake and power get easier with less current.
+     - The function bench prints ``fs_swing_v`` (signed v(outp)-v(outn) at code 255 less at code 0) and
+       ``i_fs_ma`` (the current through both loads at code 255, from the load resistors' own currents). Two
+       project rows hold them: ``fs_swing`` at +0.76 to +0.84 V at tt (the load moves with the res corner, so the
+       voltage is held where the load is nominal) and ``fs_current`` at 0.97 to 1.03 mA at every corner.
+     - function bench, rows fs_swing and fs_current (signoff/finestep.toml)
+   * - 2
+     - The post-wake step to code 255 came after the 1 us that the final mid-code level needs, so a swing replica
+       that took 600 ns to wake would pass both wake rows while a user's code 255 at 200 ns came out wrong.
+     - The wake bench runs twice from power-down: the first run holds mid-code for the final level and wake_ns;
+       the second puts code 255 on the outputs at the first update edge after 200 ns from en (220 ns) and judges
+       ``post_wake_error_lsb`` at the end of that period against the settled code-255 level of the same run.
+     - wake bench, project row post_wake at every corner
+   * - 3
+     - A replica switch pair of one unit (0.42/0.15 um) has a threshold mismatch of about 55 mV a device by the
+       kit's expression, which moves the replica's off-side share, and so every unary segment's, by large
+       factors; a 32-unit segment with off share e loses 64e LSB, so dnl would fail in most samples.
+     - The replica pair is sized as several units in parallel at the segments' current density (see
+       ``spice/fs_replica.spice`` for N_r and the evaluated expression), and the replica current budget is raised
+       to suit (architecture's 0.25 mA for the replicas no longer holds; active power keeps its margin).
+     - linearity rows dnl and inl (20 samples a corner); the sizing numbers in the replica's comments

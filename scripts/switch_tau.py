@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""switch_tau: the MOS-MOS cascode open-circuit time constant and the finger gate resistance of the six
+fs_sw cells, from the specification's two equations (K. Vasilakopoulos, M.A.Sc. thesis, Univ. of Toronto,
+2016, sec. 4.1.1, eq. 4.1-4.5 as typed into the specification):
+
+  tau = dV (Cgd + Cdb + Cint) / Itail + (k + RG/RL) dV (Cgs + 2 Cgd) / Itail + (Cgs + Cdb + Cgd + Csb) / gm
+  RG  = Rshg WF / (3 NF L) + Rcon / (Ncon NF)
+
+Kit figures: poly sheet resistance 48.2 ohm/sq (sw_rp1) and poly contact 145 ohm (sw_rcp1), both from
+$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice. Device figures per unit finger
+(0.42/0.15) from an ngspice .op of the tt scratch bench (two segments, replica loop closed; switch on at
+3.864 uA, Vds 0.153 V): switch gm 49.05 uS, Cgs 0.217 fF, Cgd 0.0229 fF, Cdb 0.0147 fF, Csb 0.0190 fF;
+Cint = the lvt cascode's Cgs 0.189 fF + Csb 0.009 fF + 0.05 fF wire estimate. Every cell is built from
+unit fingers (m=N mult=N) and its driver from copies of b0's, with the same load per driver copy (b1 and b0
+padded), so the fanout k is the same in every cell (k = 1 here) and the cells differ through RG/RL only.
+Slow and fast corners are not run here."""
+UNIT = dict(gm=49.05e-6, cgs=0.217e-15, cgd=0.0229e-15, cdb=0.0147e-15, csb=0.0190e-15)
+I_UNIT = 3.864e-6
+RSHG, RCON, NCON, L, WF = 48.2, 145.0, 1, 0.15, 0.42
+DV = 0.362                     # switch swing at tt (scratch bench), V
+RL_B0 = 56e3                   # driver output resistance of the b0 driver (R2), scaled 1/k
+CINT_UNIT = (0.189 + 0.009 + 0.05) * 1e-15   # lvt cascode Cgs + Csb + wire estimate, per unit
+CELLS = [("u", 32, 8), ("b4", 16, 4), ("b3", 8, 2), ("b2", 4, 1), ("b1", 2, 1), ("b0", 1, 1)]
+K = 1.0                        # fanout: one switch gate per driver output
+
+def cell(n, copies):
+    itail = n * I_UNIT
+    cgs, cgd, cdb, csb, gm = (UNIT[k] * n for k in ("cgs", "cgd", "cdb", "csb", "gm"))
+    cint = CINT_UNIT * n
+    rg = RSHG * WF / (3 * n * L) + RCON / (NCON * n)
+    rl = RL_B0 / copies
+    tau = (DV * (cgd + cdb + cint) / itail + (K + rg / rl) * DV * (cgs + 2 * cgd) / itail
+           + (cgs + cdb + cgd + csb) / gm)
+    return rg, rl, tau
+
+def main():
+    rows = [(name, n) + cell(n, c) for name, n, c in CELLS]
+    ref = rows[0][4]
+    print(f"{'cell':5} {'NF':>3} {'RG ohm':>9} {'RL ohm':>9} {'tau ps':>8} {'vs u %':>7}")
+    worst = max(abs(r[4] / ref - 1) for r in rows)
+    for name, n, rg, rl, tau in rows:
+        print(f"{name:5} {n:3d} {rg:9.1f} {rl:9.0f} {tau*1e12:8.3f} {100*(tau/ref-1):7.2f}")
+    print(f"tau_spread_pct = {100*worst:.2f}  (limit 3)")
+
+if __name__ == "__main__":
+    main()

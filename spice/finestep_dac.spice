@@ -1,0 +1,150 @@
+* finestep_dac: top level of the 8-bit, 100 MS/s current-steering DAC macro: instances and estimated wire loads.
+* Ports: vdda (analog supply), vccd (logic supply), vss, iref (50 uA pushed in from vdda by the system),
+*   en (1 = awake, 0 = power-down), clk (update edge = falling edge), d7..d0 (code, captured on the rising edge),
+*   outp, outn (current outputs into the on-chip 400 ohm loads; v(outp) - v(outn) = R_L*I_LSB*(2*code - 255)).
+* Signal path: fs_logic (clock tree, register, 3->7 thermometer decoder, complementary s/sb) -> 12 fs_latch
+*   (quasi-CML, transparent while ckl is low) -> 12 fs_sw_<seg> (driver, cascoded switch pair) -> fs_load;
+*   fs_src (255 cascoded unit sources, one node a segment); one fs_replica a segment sets its driver swing (vsw);
+*   fs_bias makes every bias line from iref, with the fast-wake precharge, and holds them off while en is low.
+* Wire loads: each C below is a wire-load ESTIMATE (plain capacitor), kept out of the leaf cells and removed once
+*   the block it belongs to is drawn and extracted. Figures: about 0.2 fF/um for a metal-2/3 route.
+.subckt finestep_dac vdda vccd vss iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn
+
+* logic: sky130_fd_sc_hd cells on vccd
+xlogic vccd vss clk d7 d6 d5 d4 d3 d2 d1 d0 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 sb_u1 sb_u2 sb_u3 sb_u4 sb_u5 sb_u6 sb_u7 s_b4 s_b3 s_b2 s_b1 s_b0 sb_b4 sb_b3 sb_b2 sb_b1 sb_b0 ckl fs_logic
+
+* bias and the unit-source array
+xbias vdda vss iref en vbn vcn vcs vbl vrb fs_bias
+xsrc vss vbn vcn src_u1 src_u2 src_u3 src_u4 src_u5 src_u6 src_u7 src_b4 src_b3 src_b2 src_b1 src_b0 fs_src
+
+* the twelve segments: latch -> switch cell, and the segment's own swing replica
+xl_u1 vdda vss ckl s_u1 sb_u1 vbl q_u1 qb_u1 fs_latch
+xs_u1 vdda vss q_u1 qb_u1 vsw_u1 vcs src_u1 outp outn fs_sw_u
+xr_u1 vdda vss en vbn vcn vcs vrb vsw_u1 fs_replica
+xl_u2 vdda vss ckl s_u2 sb_u2 vbl q_u2 qb_u2 fs_latch
+xs_u2 vdda vss q_u2 qb_u2 vsw_u2 vcs src_u2 outp outn fs_sw_u
+xr_u2 vdda vss en vbn vcn vcs vrb vsw_u2 fs_replica
+xl_u3 vdda vss ckl s_u3 sb_u3 vbl q_u3 qb_u3 fs_latch
+xs_u3 vdda vss q_u3 qb_u3 vsw_u3 vcs src_u3 outp outn fs_sw_u
+xr_u3 vdda vss en vbn vcn vcs vrb vsw_u3 fs_replica
+xl_u4 vdda vss ckl s_u4 sb_u4 vbl q_u4 qb_u4 fs_latch
+xs_u4 vdda vss q_u4 qb_u4 vsw_u4 vcs src_u4 outp outn fs_sw_u
+xr_u4 vdda vss en vbn vcn vcs vrb vsw_u4 fs_replica
+xl_u5 vdda vss ckl s_u5 sb_u5 vbl q_u5 qb_u5 fs_latch
+xs_u5 vdda vss q_u5 qb_u5 vsw_u5 vcs src_u5 outp outn fs_sw_u
+xr_u5 vdda vss en vbn vcn vcs vrb vsw_u5 fs_replica
+xl_u6 vdda vss ckl s_u6 sb_u6 vbl q_u6 qb_u6 fs_latch
+xs_u6 vdda vss q_u6 qb_u6 vsw_u6 vcs src_u6 outp outn fs_sw_u
+xr_u6 vdda vss en vbn vcn vcs vrb vsw_u6 fs_replica
+xl_u7 vdda vss ckl s_u7 sb_u7 vbl q_u7 qb_u7 fs_latch
+xs_u7 vdda vss q_u7 qb_u7 vsw_u7 vcs src_u7 outp outn fs_sw_u
+xr_u7 vdda vss en vbn vcn vcs vrb vsw_u7 fs_replica
+xl_b4 vdda vss ckl s_b4 sb_b4 vbl q_b4 qb_b4 fs_latch
+xs_b4 vdda vss q_b4 qb_b4 vsw_b4 vcs src_b4 outp outn fs_sw_b4
+xr_b4 vdda vss en vbn vcn vcs vrb vsw_b4 fs_replica
+xl_b3 vdda vss ckl s_b3 sb_b3 vbl q_b3 qb_b3 fs_latch
+xs_b3 vdda vss q_b3 qb_b3 vsw_b3 vcs src_b3 outp outn fs_sw_b3
+xr_b3 vdda vss en vbn vcn vcs vrb vsw_b3 fs_replica
+xl_b2 vdda vss ckl s_b2 sb_b2 vbl q_b2 qb_b2 fs_latch
+xs_b2 vdda vss q_b2 qb_b2 vsw_b2 vcs src_b2 outp outn fs_sw_b2
+xr_b2 vdda vss en vbn vcn vcs vrb vsw_b2 fs_replica
+xl_b1 vdda vss ckl s_b1 sb_b1 vbl q_b1 qb_b1 fs_latch
+xs_b1 vdda vss q_b1 qb_b1 vsw_b1 vcs src_b1 outp outn fs_sw_b1
+xr_b1 vdda vss en vbn vcn vcs vrb vsw_b1 fs_replica
+xl_b0 vdda vss ckl s_b0 sb_b0 vbl q_b0 qb_b0 fs_latch
+xs_b0 vdda vss q_b0 qb_b0 vsw_b0 vcs src_b0 outp outn fs_sw_b0
+xr_b0 vdda vss en vbn vcn vcs vrb vsw_b0 fs_replica
+
+xload vdda outp outn fs_load
+
+* --- wire-load estimates (plain capacitors; see the header) ---
+* clock: ckl to the 12 latches by a balanced tree, equal length to each: 12 x 25 um
+Cw_ckl ckl vss 60f
+* s/sb: 24 equal routes from the decoder's output buffers to the latches, 15 um each
+Cw_s_u1 s_u1 vss 3f
+Cw_sb_u1 sb_u1 vss 3f
+Cw_s_u2 s_u2 vss 3f
+Cw_sb_u2 sb_u2 vss 3f
+Cw_s_u3 s_u3 vss 3f
+Cw_sb_u3 sb_u3 vss 3f
+Cw_s_u4 s_u4 vss 3f
+Cw_sb_u4 sb_u4 vss 3f
+Cw_s_u5 s_u5 vss 3f
+Cw_sb_u5 sb_u5 vss 3f
+Cw_s_u6 s_u6 vss 3f
+Cw_sb_u6 sb_u6 vss 3f
+Cw_s_u7 s_u7 vss 3f
+Cw_sb_u7 sb_u7 vss 3f
+Cw_s_b4 s_b4 vss 3f
+Cw_sb_b4 sb_b4 vss 3f
+Cw_s_b3 s_b3 vss 3f
+Cw_sb_b3 sb_b3 vss 3f
+Cw_s_b2 s_b2 vss 3f
+Cw_sb_b2 sb_b2 vss 3f
+Cw_s_b1 s_b1 vss 3f
+Cw_sb_b1 sb_b1 vss 3f
+Cw_s_b0 s_b0 vss 3f
+Cw_sb_b0 sb_b0 vss 3f
+* q/qb: latch to driver, abutted cells, 10 um each, the same for every segment
+Cw_q_u1 q_u1 vss 2f
+Cw_qb_u1 qb_u1 vss 2f
+Cw_q_u2 q_u2 vss 2f
+Cw_qb_u2 qb_u2 vss 2f
+Cw_q_u3 q_u3 vss 2f
+Cw_qb_u3 qb_u3 vss 2f
+Cw_q_u4 q_u4 vss 2f
+Cw_qb_u4 qb_u4 vss 2f
+Cw_q_u5 q_u5 vss 2f
+Cw_qb_u5 qb_u5 vss 2f
+Cw_q_u6 q_u6 vss 2f
+Cw_qb_u6 qb_u6 vss 2f
+Cw_q_u7 q_u7 vss 2f
+Cw_qb_u7 qb_u7 vss 2f
+Cw_q_b4 q_b4 vss 2f
+Cw_qb_b4 qb_b4 vss 2f
+Cw_q_b3 q_b3 vss 2f
+Cw_qb_b3 qb_b3 vss 2f
+Cw_q_b2 q_b2 vss 2f
+Cw_qb_b2 qb_b2 vss 2f
+Cw_q_b1 q_b1 vss 2f
+Cw_qb_b1 qb_b1 vss 2f
+Cw_q_b0 q_b0 vss 2f
+Cw_qb_b0 qb_b0 vss 2f
+* vsw: replica to its own driver, 20 um
+Cw_vsw_u1 vsw_u1 vss 4f
+Cw_vsw_u2 vsw_u2 vss 4f
+Cw_vsw_u3 vsw_u3 vss 4f
+Cw_vsw_u4 vsw_u4 vss 4f
+Cw_vsw_u5 vsw_u5 vss 4f
+Cw_vsw_u6 vsw_u6 vss 4f
+Cw_vsw_u7 vsw_u7 vss 4f
+Cw_vsw_b4 vsw_b4 vss 4f
+Cw_vsw_b3 vsw_b3 vss 4f
+Cw_vsw_b2 vsw_b2 vss 4f
+Cw_vsw_b1 vsw_b1 vss 4f
+Cw_vsw_b0 vsw_b0 vss 4f
+* src: the matched bundle from fs_src to the switch pairs, 15 um each, the same for every segment (3 fF); each
+*   switch cell pads its src node with a MIM capacitor so that the node's capacitance, this wire included, scales
+*   with the segment's weight (architecture.md, Budgets, Glitch; review item DR10; table in spice/fs_sw_u.spice)
+Cw_src_u1 src_u1 vss 3f
+Cw_src_u2 src_u2 vss 3f
+Cw_src_u3 src_u3 vss 3f
+Cw_src_u4 src_u4 vss 3f
+Cw_src_u5 src_u5 vss 3f
+Cw_src_u6 src_u6 vss 3f
+Cw_src_u7 src_u7 vss 3f
+Cw_src_b4 src_b4 vss 3f
+Cw_src_b3 src_b3 vss 3f
+Cw_src_b2 src_b2 vss 3f
+Cw_src_b1 src_b1 vss 3f
+Cw_src_b0 src_b0 vss 3f
+* outputs: the two output buses across the 12 switch cells and on to the pins, 300 um each
+Cw_outp outp vss 60f
+Cw_outn outn vss 60f
+* bias lines across the array and the 12 replicas, 600 um each
+Cw_vbn vbn vss 120f
+Cw_vcn vcn vss 120f
+Cw_vcs vcs vss 120f
+Cw_vbl vbl vss 120f
+Cw_vrb vrb vss 120f
+.ends finestep_dac

@@ -1,0 +1,37 @@
+# Design failures: cause and fix
+
+Each entry: what missed, why, and what was done (or what is still open). Runs are named by the command that made
+them; scratch runs of the block designers are named by their deck.
+
+## 2026-12-19 fs_bias: wake of vbn missed 120 ns in the block run (143 ns tt, 174 slow, 184 fast)
+Cause: when the fast-wake one-shot ends, cutting the parallel copies kicks the pfet master line by about 16 mV and
+vcn by about 50 mV, which pulls vbn down by up to 34 mV; vbn then recovers with tau about 20 ns, vcn with 50 to
+100 ns (its branch is 44 kohm). Slow-edged cut-off inverters (l = 6) were tried and were worse.
+Fix: open. The whole macro still meets wake at tt (144 ns, signoff sim ... wake --corner tt); slow and fast are
+in signoff/pending with their figures.
+
+## 2026-12-19 fs_bias: a power-down leak of 1.17 uA at fast
+Cause: the power-down switches were l = 0.15 devices. Fix: every switch and gate in fs_bias at l >= 0.5; 2.4 nA
+at ff, 1.98 V, 125 C (block run).
+
+## 2026-12-19 fs_latch: first reduced-swing cut failed at slow
+Cause: the clocked devices' on-level was a vbl-derived 0.87 V level passed by nfet pass gates, which a 1.62 V,
+-40 C clock could not pass. Fix (first cut): CMOS clocked devices and rail-to-rail q/qb; the reduced swing is at the
+switch gates (driver + replica). The reduced-swing latch that the specification names is still open.
+
+## 2026-12-19 fs_sw: a 40 mV corner offset between a 0.42 um device and an nf = 32 device at slow
+Cause: the kit's corner threshold shift uses the instance's total w, so one 13.44 um nf = 32 switch and the 0.42 um
+replica finger sat 40 mV apart at slow. Fix: every switch, cascode, driver-pair and tail finger is its own
+0.42/0.15 instance (m = N with mult = N), as in the replica.
+
+## 2026-12-19 settle missed at tt (37 ns): latch outputs disturbed while holding
+Cause: when the register launches the next code (ckl high, latches holding), the rising sb turns on the track
+device M2 and shares q's charge with the floating track-pair source node; q dips 110 mV, the 12 uA pfet load is too
+weak to restore it, and through the driver the output moves by +3 / -2 mV (about 1 LSB) 36 ns after the update
+edge (signoff sim signoff/finestep.toml settle --corner tt; a debug copy with .save all).
+Fix: open at the time of writing (see the latch's comments for the current state).
+
+## 2026-12-19 whole-macro runs too slow for CI (a 310 ns function run took 4.6 min)
+Cause: ngspice's default maximum step is TSTEP (50 ps), and the default sparse solver. Fix: TMAX = 300 ps where
+only settled levels are sampled (a 60 ns run: 1358 -> 535 time points, samples within 0.01 mV of the 50 ps run),
+KLU (40% faster), gear integration.
