@@ -29,7 +29,11 @@ Cause: when the register launches the next code (ckl high, latches holding), the
 device M2 and shares q's charge with the floating track-pair source node; q dips 110 mV, the 12 uA pfet load is too
 weak to restore it, and through the driver the output moves by +3 / -2 mV (about 1 LSB) 36 ns after the update
 edge (signoff sim signoff/finestep.toml settle --corner tt; a debug copy with .save all).
-Fix: open at the time of writing (see the latch's comments for the current state).
+Fix: each side's clocked device moved to the drain (between q/qb and its data device), so s/sb cannot reach q/qb
+while the latch holds. That alone left a gap at an update edge where the code does not change, with neither path on,
+q/qb floating and the output moving 0.76 LSB at slow (settle 30.6 ns at slow); the track and hold clocks now overlap
+by one gate delay (ckd = ckl through two inverters drives the hold device, cke = NAND(ckl, ckd) the track devices).
+settle 4.18 ns tt, 5.0 slow, 3.84 fast (signoff sim ... settle, the block designer's copy).
 
 ## 2026-12-19 whole-macro runs too slow for CI (a 310 ns function run took 4.6 min)
 Cause: ngspice's default maximum step is TSTEP (50 ps), and the default sparse solver. Fix: TMAX = 300 ps where
