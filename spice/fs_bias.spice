@@ -1,17 +1,26 @@
 * fs_bias: cascode-mirror bias distribution from iref, with fast-wake precharge and power-down of every line.
 * Ports: vdda; vss; iref (bench pushes 50 uA into it from vdda, off in power-down); en (0 = power-down,
-*   vdda = awake); vbn (unit-source gate, 0.82 to 0.89 V); vcn (unit-cascode gate, about 1 V); vcs (switch
+*   vdda = awake); vbn (unit-source gate, 0.83 to 0.89 V); vcn (unit-cascode gate, 1.08 to 1.24 V); vcs (switch
 *   cascode gate, vdda - 0.2 V); vbl (latch PMOS bias, diode of pfet w=2 l=0.5 at 20 uA); vrb (replica servo
 *   NMOS bias, diode of nfet w=2 l=1 at 10 uA). Off levels: vbn vcn vcs vrb at vss, vbl at vdda.
 * Budget: I_unit = 3.922 uA by geometry (full scale 1.000 mA, function and linearity rows); vbn within
-*   1 mV of final by 120 ns after en (wake row, 200 ns; not met yet: 143 ns tt, 174 slow, 184 fast); <= 0.25 mA from vdda awake, iref included (power
+*   1 mV of final by 120 ns after en (wake row, 200 ns; whole DAC 177.7 ns at fast, post_wake 0.07 LSB, run /tmp/work_a2/repo_v wake fast; tt and slow not rerun); <= 0.25 mA from vdda awake, iref included (power
 *   row); power-down leakage within the 1.5 uA shared by bias, replicas, latches, drivers (powerdown row).
-* Current plan (all ratios by whole device counts from iref = 50 uA; measured at tt, runs /tmp/work_a/tb_op_*.sp):
-*   iref diode 15 x (w=2 l=2), 3.333 uA a device. nfet sinks: pfet master 6 (20 uA), vbl 6 (20 uA), vcs 1 (3.33 uA).
+* Current plan (all ratios by whole device counts from iref = 50 uA):
+*   iref diode 15 x (w=2 l=2), 3.333 uA a device, as a low-voltage cascode mirror (R_I from the pin node ni
+*   to the bottom gates nb; cascodes w=4 l=0.5 at one density, gates on ni), so the pfet master's sink
+*   runs at the diode's V_ds (0.23 V at every corner) whatever pline does (0.33 V slow .. 0.94 V fast).
+*   nfet sinks: pfet master 6 (20 uA, cascoded), vbl 6 (20 uA), vcs 1 (3.33 uA) (those two need no precision).
 *   pfet mirrors (w=2 l=1): vbn reference 40 (133.3 uA = 34 units x 3.922 uA), vcn 3 (10 uA), vrb 3 (10 uA).
-*   Total from vdda, iref included: 247 uA tt, 240 uA slow, 253 uA fast (run /tmp/work_a/tb_wake_*.sp).
-*   Full scale from fs_src (src at 0.8 V): 1.0017 mA tt, 0.9637 mA slow, 1.0341 mA fast; the slow and fast
-*   errors come from the two mirrors' V_ds differences (pline sits at 0.33 V at slow, 0.94 V at fast).
+*   Master sink current (scratch runs /tmp/work_a2/sim/b3_<corner>, fs_bias + fs_src, src held at 0.4 V):
+*   20.01 uA tt, 19.98 slow, 20.05 fast (was 20.03 / 19.44 / 20.49 with a plain sink at V_ds = pline).
+*   The pfet stage still moves with corner by about +-0.9 % (vbn reference 133.4 / 132.0 / 134.9 uA): the
+*   master's V_sd (V_sg - 0.23 V) and the mirror's (vdda - vbn) differ by 0.3 V at slow and fast, and pline
+*   has no room for pfet cascodes at slow (V_sg 1.29 V of 1.62 V).
+*   Total from vdda, iref included (op, fs_bias alone, /tmp/work_a2/sim/cur2_<corner>): 247.6 uA tt, 245.0 slow,
+*   250.1 fast (250 uA plan budget; 246.8 / 239.5 / 252.7 before the cascoded master sink).
+*   iref pin sits at 1.52 V slow, 1.48 tt, 1.40 fast: the series pfet XSI needs V_sg ~1.3 V at slow, so a
+*   real reference needs to comply to vdda - 0.1 V at slow (unchanged by this mirror: 1.516 V before).
 * Fast wake: a one-shot p (en to a 150 um res_high_po into a MOS capacitor; 57 to 64 ns wide) switches in
 *   parallel copies at the same density, so the levels hold while current, slew and gm rise: pfet master
 *   x6 (36 devices, 120 uA), vbn 68 more units (short-L pfet copy of 56 x w=1 l=0.5, counted to the same density
@@ -43,20 +52,29 @@ XI5N pbn p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * --- iref input: series switch so the bench's 10 Mohm draws nothing in power-down ---
 XSI iref enb ni vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDI ni enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* iref diode: 15 devices at 3.333 uA; l=2 for r_o, whole-number ratios to every sink below
-* R_i lowers the diode's V_ds by 0.11 V to the pfet master sink's V_ds (pline, 0.61 V at tt): ratio error 0.6 % -> small
-XRI ni nid vss sky130_fd_pr__res_high_po w=0.69 l=4.4
-XMI nid ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNP pline ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNL vbl ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS vcs ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* iref input: low-voltage cascode. ni (pin side) = V_gs(bottom) + 50 uA * R_I; the bottom gates sit at nb;
+* the cascodes (gates ni) hold the bottom drains nic and npc at ni - V_gs(cascode), 0.23 V at every corner
+* (R_I = l 7 on w 0.69, about 3.3 kohm: 0.232 slow / 0.230 tt / 0.232 fast at nic; runs b3_<corner>).
+* Bottom l=2 for whole-number ratios to every sink; alone it moves 7.5 %/V with V_ds above 0.3 V.
+XRI ni nb vss sky130_fd_pr__res_high_po w=0.69 l=7
+XMIC nb ni nic vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI nic nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP npc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet master's sink, cascoded as the diode (6 of the 15 cascode fingers' density): V_ds(XNP) = V_ds(XMI)
+XNPC pline ni npc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL vbl nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS vcs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wake copy of the pfet master's sink: 30 devices (x5 more), on only during p
-XNB nb1 ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB nbc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its cascode, as the master sink's, so the copy runs at the same V_ds and density (uncascoded, it ran ~5 %
+* high at fast during p, and pline stepped when p ended: post_wake 0.51 LSB at fast against 0.29)
+XNBC nb1 ni nbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 mult=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNBS pba p nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
 * --- pfet master line pline (off level vdda) ---
 XPU pline eni vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* R_e lowers the master's V_sd from V_sg (1.19 V at tt) to the vbn mirror's (vdda - vbn = 0.95 V): ratio error 0.6 % -> small
+* R_e lowers the master's V_sd from V_sg (1.19 V at tt) to the vbn mirror's (vdda - vbn = 0.94 V at tt; the
+*   two differ by about 0.3 V at slow and fast: +-0.9 % on the vbn reference)
 XPM pmd pline vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRE pmd pline vss sky130_fd_pr__res_high_po w=0.69 l=25
 * wake copy of the master diode (x5 more), joined to pline by a transmission gate during p
@@ -86,7 +104,11 @@ XPDB vbn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 *
 * --- vcn: cascode replica diode (w=4 l=0.5 at 10 uA, the unit cascode's density) on 39 kohm: the unit
 *     drain sits near 10 uA x 39 kohm: 0.368 V tt, 0.381 V slow, 0.352 V fast (run tb_wake_*.sp); output
-*     impedance about 44 kohm, so vcn recovers slowly from kicks ---
+*     impedance about 44 kohm, so vcn recovers slowly from kicks. At slow in the whole DAC the switch source
+*     nodes sit at 0.40 V, which leaves the unit cascode V_ds 0.05 V (V_dsat 0.106), in triode: each segment's
+*     current then follows its src node at ~12 %/V (run /tmp/work_a2/sim/op_base_slow). A lower level (w=0.5 at
+*     8x density on 11.6 kohm: 0.284 V at every corner) fixed that but slowed wake at fast (193 ns, post_wake
+*     1.08 LSB; run /tmp/work_a2/repo_f wake fast), so it is not taken ---
 XCR vcn vcn rc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRCR rc vss vss sky130_fd_pr__res_high_po w=0.69 l=81
 * wake copy x8 (80 uA, x9 total): w=32 on 39k/8, source cut by a switch when p is low
@@ -112,5 +134,5 @@ XPDS vcs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XRSB rst vsb vss sky130_fd_pr__res_high_po w=0.69 l=13.5
 XTSP vsb pbn vcs vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNSS vsb p nsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNSB nsb ni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNSB nsb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fs_bias

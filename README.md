@@ -52,7 +52,10 @@ Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.to
 every landing; tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C,
 res and cap low. Mismatch rows: 20 fixed-seed samples a corner, the worst shown.
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- results: end -->
+
+The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.
 
 glitch and settle are judged after extraction by the specification; until the switch cells are drawn they are
 schematic figures here (pending key `extraction`). The model rows (sfdr, model_settle), the logic's bench and
