@@ -4,12 +4,12 @@
 * 1 GH (the loop is closed at DC) and driven by 1 V AC through 1 F; the loop gain is T = -v(vsw)/v(vtg). A dummy
 * nfet w=1 l=1 keeps the chain tail's gate capacitance on vsw.
 * Everything around the replicas is the macro's own blocks: fs_bias from a 50 uA reference (10 Mohm beside it),
-* en high through 50 ohm, fs_src feeding the two switch pairs (its other segment outputs returned to vdda), the
+* en high (at vccd = vdd) through 50 ohm, fs_src feeding the two switch pairs (its other segment outputs returned to vdda), the
 * latches transparent (ckl low) holding s = 1 (q high), fs_load with 1 pF on each output.
 * Prints: pm_deg, the worse of the two phase margins; pm_unary_deg, pm_b0_deg, ugf_*_hz, dc_gain_* (at 1 kHz).
 .include spice/finestep_dac.spice
 Vvdda vdda 0 {vdda}
-Ven en_s 0 {vdda}
+Ven en_s 0 {vdd}
 Ren en_s en 50
 Iiref vdda iref 50u
 Riref vdda iref 10Meg

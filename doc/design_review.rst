@@ -33,7 +33,11 @@ that answers it and the run that shows it. Figures named below come from the run
      - A replica switch pair of one unit (0.42/0.15 um) has a threshold mismatch of about 55 mV a device by the
        kit's expression, which moves the replica's off-side share, and so every unary segment's, by large
        factors; a 32-unit segment with off share e loses 64e LSB, so dnl would fail in most samples.
-     - The replica pair is sized as several units in parallel at the segments' current density (see
-       ``spice/fs_replica.spice`` for N_r and the evaluated expression), and the replica current budget is raised
-       to suit (architecture's 0.25 mA for the replicas no longer holds; active power keeps its margin).
+     - The replica pair is built of unit fingers at the segments' current density: the on side 8 units, the off
+       side 64 (it carries 8 times the share that it senses), on a replica source of 8 cascoded unit sources. By
+       the kit's expression (evaluated in ``spice/fs_replica.spice``) the pair's threshold mismatch is 20.6 mV and,
+       with the chain tail's, the swing error is about 25 mV a sigma: at 4 sigma the off share rises to about 0.75%
+       and a unary segment loses 0.48 LSB, inside the 0.5 LSB bound (a hand estimate; the linearity rows run the
+       kit's mismatch). The replicas draw about 0.61 mA together, against the plan's 0.25 mA, which is raised to
+       suit; active power stays about 5 mW of the specification's 10 mW.
      - linearity rows dnl and inl (20 samples a corner); the sizing numbers in the replica's comments

@@ -5,9 +5,11 @@ logic), for an automotive sensor interface that wakes it only for short excitati
 output, 1.0 mA full scale into two on-chip 400-ohm res_high_po loads to vdda: 0.8 Vpp differential, 1 pF on each
 output. Its main figure is the mid-scale carry glitch (127 -> 128): at most 3 pV·s after extraction.
 
-Its technique: a quasi-CML latch (no tail source) drives a MOS-MOS cascoded switch pair (nfet_01v8 switches under
-nfet_01v8_lvt cascodes) with a reduced swing, and a replica beside each segment holds that swing at the least that
-fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner.
+Its technique: a reduced-swing quasi-CML latch drives a MOS-MOS cascoded switch pair (nfet_01v8 switches under
+nfet_01v8_lvt cascodes) through a CML driver, and a replica beside each segment holds the switch-gate swing at the
+least that fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner.
+The latch's outputs swing from vdda to about vdda - 0.4 V; it still steers one biased tail device, where the
+reference's quasi-CML form has none (open, pending key latch-tail).
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
@@ -22,7 +24,7 @@ design is not signed off.
  clk ──► fs_logic (vccd; sky130_fd_sc_hd): clock buffer ──► ckl ──► 12 latches
  d7..d0 ─►   8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
-    fs_latch (quasi-CML, transparent while ckl is low; bias vbl) ─► q/qb
+    fs_latch (reduced-swing quasi-CML, transparent while ckl is low; bias vbl) ─► q/qb
       ─► fs_sw_<seg>: CML driver (tail gate vsw; levels V_H, V_L) ─► switch pair (nfet_01v8, 0.42/0.15 fingers)
            ─► lvt switch cascodes (gate vcs) ─► outp / outn ─► fs_load: 2 × 400 Ω res_high_po to vdda
     fs_replica: a copy of one driver half + a replica switch pair on 8 unit sources + servo ─► vsw

@@ -39,3 +39,28 @@ settle 4.18 ns tt, 5.0 slow, 3.84 fast (signoff sim ... settle, the block design
 Cause: ngspice's default maximum step is TSTEP (50 ps), and the default sparse solver. Fix: TMAX = 300 ps where
 only settled levels are sampled (a 60 ns run: 1358 -> 535 time points, samples within 0.01 mV of the 50 ps run),
 KLU (40% faster), gear integration.
+
+## 2026-12-19 fs_latch, reduced-swing form: first cut with separate track and hold currents (settle 30.7 ns at tt)
+Cause: the track and hold pairs each had their own switched current; during the one-gate clock overlap the low
+side carried twice the current and dipped 0.16 V at every update edge, which reached the switch sources through the
+driver and moved the output 1.6 mV even when the code did not change. Fix: one tail device steered by the clock pair
+between the track and hold pairs; settle 3.78 ns tt, 4.12 slow (signoff sim ... settle, the block designer's copy).
+Still open: the specification's quasi-CML form has no tail source (pending key latch-tail).
+
+## 2026-12-19 glitch rose to 1.65 pV·s at tt with the reduced-swing latch
+Cause: the binary cells' dummy input padding had been tuned for the rail-to-rail latch; with the new latch their
+switch gates crossed 27 ps (b3) to 46 ps (b0) after the unary cell's. Fix: the dummy counts re-set from a sweep
+(b4 3, b3 5, b2 5, b1 4, b0 4); skew within 6 ps at tt, glitch 0.010 pV·s at tt (signoff sim ... glitch).
+
+## 2026-12-19 a 20-sample dnl miss at slow (0.739 LSB, 5 of 20 samples), traced to headroom
+Cause: at slow every switch source node sits at about 0.40 V, so the unit cascode has 0.05 V of V_ds against a
+V_dsat of 0.11 V and works in triode; each segment's current then follows its own source node (about 12%/V), and the
+switches' threshold mismatch moves a segment's node by up to 48 mV between codes 0 and 255. Tried and not kept: a
+lower vcn (the unit drain at 0.28 V) cost wake at fast (193 ns, post_wake 1.08 LSB). Fix: open; the switch source
+nodes must rise to about 0.48 V at slow (signoff/pending, row dnl).
+
+## 2026-12-19 fs_bias: the full-scale current 3.6% low at slow and 3.5% high at fast
+Cause: the two mirror stages' drain voltages differed with the corner (the pfet master line at 0.33 V at slow,
+0.94 V at fast). Fix: a low-voltage cascode on the iref input mirror and on the master's sink (their bottom drains at
+0.23 V at every corner): 0.987 mA slow, 1.000 tt, 1.013 fast (signoff sim ... function). The fast-wake copy of the
+master sink first lacked that cascode and ran 5% high during the one-shot (post_wake 0.51 LSB at fast); it got its own.

@@ -7,12 +7,12 @@ schematic figures unless marked otherwise.
 
 | ID | fix in the project | test or run | status |
 |---|---|---|---|
-| DR1 | one fs_replica a segment (spice/fs_replica.spice): a static copy of one driver half, a replica switch pair on its own replica unit source, a servo acting only on its own segment's driver tail (vsw); the latch has its own bias vbl from fs_bias | replica_loop row (benches/replica_loop.sp, unary and b0 loads, real fs_bias); function's off_side_pct in the project row full_switching | see the README's table: replica_loop met at every corner run so far; full_switching: see signoff/pending |
-| DR2 | the register is clocked from a leaf (clkdlybuf4s25_1) after ckl (spice/fs_logic.spice) | latch hold time from a block run (60 ps at tt and fast); logic block run: ckl rise to the first s/sb change 0.43 ns at fast, so lag + t_cq + t_path - t_hold = 0.37 ns >= 0.1 ns; the function bench samples just before each update edge (a race shows as a code error); flow_hold is not built (signoff/pending) | met in the block runs; flow_hold pending |
+| DR1 | one fs_replica a segment (spice/fs_replica.spice): a static copy of one driver half, a replica switch pair on its own replica unit source, a servo acting only on its own segment's driver tail (vsw); the latch has its own bias vbl from fs_bias | replica_loop row (benches/replica_loop.sp, unary and b0 loads, real fs_bias); function's off_side_pct in the project row full_switching | replica_loop met at every corner (50.0 deg at slow the worst); full_switching: see the README's table and signoff/pending |
+| DR2 | the register is clocked from a leaf (clkdlybuf4s25_1) after ckl (spice/fs_logic.spice) | logic block run: ckl rise to the first s/sb change 0.56 ns tt, 1.03 slow, 0.43 fast; the reduced-swing latch's block run at slow: data 0.3 ns after ckl rises flipped it, 0.8 ns held (so at least 0.23 ns of margin at slow); its hold at fast was not measured; the function bench samples just before each update edge and shows no code error at any corner; flow_hold is not built (signoff/pending) | slow shown by block runs; fast shown only by the function bench; flow_hold pending |
 | DR3 | wake's final level is the mean of the last 10 once-a-period samples of a run >= 1 us after en, failing on > 0.1 mV drift over the last 200 ns (meas/wake.py) | tests/test_wake.py: exponentials with known crossings, a drifting case that must fail; wake bench | tests pass; wake: see the README |
 | DR4 | every code is sampled 0.2 ns before the next update edge (benches/function.sp, linearity.sp); clock insertion counted in settle, which is timed from the clk pin | function and settle at every corner | see the README |
 | DR5 | off_side_pct = the off output's drop over the on output's drop at codes 0 and 255 (benches/function.sp) | project row full_switching (0.02% to 0.1%) at every corner | see signoff/pending |
-| DR6 | unit source w = 1.5, l = 4 sized at slow's own overdrive with the kit's expression and shape factor: sigma(I)/I = 1.14% at slow (spice/fs_src.spice comments) | linearity rows dnl and inl, 20 samples a corner | see the README |
+| DR6 | unit source w = 1.5, l = 4 sized at slow's own overdrive with the kit's expression and shape factor: sigma(I)/I = 1.14% at slow (spice/fs_src.spice comments) | linearity rows dnl and inl, 20 samples a corner | inl met; dnl met at tt and fast, missed at slow by 2 of 20 samples (headroom, not the unit's sigma: doc/failures.md) |
 | DR7 | every segment's source is its own instance pair with m = N and mult = N (spice/fs_src.spice); every switch finger likewise | make target segment-sigma (20 seeds) is not built yet (signoff/pending key segment-sigma) | open |
 | DR8 | the wake bench's second run puts code 255 on the outputs at the first update edge after 200 ns from en and prints post_wake_error_lsb; each replica's time to 2% of its final vsw is printed | project row post_wake at every corner | see the README |
 | DR9 | linearity clocks the 14 isolating codes per sample, one period each, and meas/inl.py builds the 256 levels by superposition; power uses 100 codes; CI time table doc/ci-times.md | tests/test_inl.py; make target linearity-full is not built yet (signoff/pending key linearity-full) | superposition in CI; full-transfer check open |
