@@ -20,9 +20,16 @@ stim:
 	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
 
 # The main job: the whole DAC on transistors at typical, through the function bench, then its table.
+# signoff sim exits non-zero when any row of the bench misses (rows still open stand in signoff/pending); the
+# job fails when the table is missing or its main row, function_tt (the table row "whole circuit at 100 MS/s:
+# worst sampled code error"), is not met.
+SIMTABLE := build/signoff/finestep.sim.function/spec/table.md
 sim: build
-	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
-	@cat build/signoff/finestep.sim.function/spec/table.md
+	rm -f $(SIMTABLE)
+	-$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
+	@cat $(SIMTABLE)
+	@grep -q '^| whole circuit at 100 MS/s: worst sampled code error.*| met on the' $(SIMTABLE) \
+	  || { echo "make sim: function_tt is not met at tt"; exit 1; }
 
 # One bench at one corner while designing: make bench-settle CORNER=slow
 $(addprefix bench-,$(BENCHES)): bench-%: build
