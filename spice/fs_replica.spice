@@ -7,11 +7,20 @@
 * Budget: 51 uA from vdda at tt (12 replicas 0.61 mA against ~0.45 mA: NOT MET; 31.4 uA of it is the
 *   8-unit replica source, 6.8 uA the b0-size chain, ~13 uA the reference, vr follower and servo);
 *   loop phase margin >= 45 deg at every corner loaded by the unary or b0 driver (replica_loop row):
-*   62 / 72 / 55 deg (tt / slow / fast, unary load; b0 load 70 / 78 / 62; UGF 17 / 12 / 14 MHz; scratch
-*   runs of the draft bench; the loop gain at 1 kHz is only 3..4.5: x is loaded by the clamp and P2); settles <= 40 ns
-*   after the bias lines (wake row): swing within 2% 46 / 49 / 53 ns after en (NOT MET); off share
-*   0.02..0.1% (function row off_side_pct): segments read 0.054 / 0.034 / 0.059% steady (tt / slow / fast),
-*   0.086 / 0.067 / 0.108% 10 ns after they switch off (the off cascode's source node is still charging).
+*   55.4 / 49.4 / 72.7 deg (tt / slow / fast, unary load; b0 load 63.3 / 56.5 / 79.1; UGF 18 / 15 / 14 MHz;
+*   signoff replica_loop, schematic; the loop gain at 1 kHz is only 2.2..15: x is loaded by
+*   the clamp, P2 and the reference pfet); settles <= 40 ns
+*   after the bias lines (wake row): NOT MET. Signoff wake slow, schematic: every replica within 2% of
+*   its final vsw 139..141 ns after en (216 ns before the reference change below), wake 144 ns,
+*   post_wake 0.71 LSB (NOT MET, unchanged): vsw has settled by then; the on output still creeps
+*   1.2 mV over ~450 ns after the step, which this block does not set. Scratch wake deck (fs_bias,
+*   fs_src, this replica loading fs_sw_u, 11 more replicas, en at 15 ns): 79 ns tt (before the change).
+*   Off share 0.02..0.1% (function row off_side_pct, code 255 after a full-scale step, 9.8 ns):
+*   0.109% tt (NOT MET; signoff function tt, schematic); steady share of one static
+*   segment 0.052 / 0.024 / 0.081% tt / slow / fast (scratch deck, 1 us). The function figure is mostly the
+*   off cascode's source node still charging 9.8 ns after switch-off: lowering the target 4x (I_ref
+*   16 nA, clamp l=16, pair 1:2; signoff function) gave 0.084 / 0.072 / 0.105% tt / slow / fast but left vsw 1.4%
+*   high at 230 ns at slow (UGF 3 MHz); that tail needs a change in fs_sw_*, not here.
 * How: a copy of one b0 driver half (R1, R2, the on pair device, the tail) gives V_H' and V_L'.
 *   The replica pair P1 (8 units, gate V_H', on) and P2 (64 units, gate V_L', off) share a source fed by
 *   8 cascoded unit sources. P2 is 8x wider than P1, so at the target share e its current is
@@ -49,10 +58,13 @@ XMP2 x lr sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 
 XMS1 cr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
 XMS2 sr vcn cr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
 * --- reference: vrb mirror w=0.42 l=1 (10 uA * 0.42/2 = 2.1 uA) into 32 pfet diodes, one pfet out:
-* I_ref = 2.1 uA / 32 = 66 nA into x (a ratio of device counts)
+* I_ref = 2.1 uA / 32 = 66 nA into x (a ratio of device counts). The pfets are 0.42/1, not 1/4: the diode
+* node pr starts near vdda in power-down and its 2.1 uA must pull it ~1.1 V down at slow; with 32 x 1/4
+* (~1 pF) I_ref was missing until ~210 ns after en at slow and x crawled on the clamp's current alone
+* (replica to 2% of vsw 196 ns, scratch wake deck); with 0.42/1 it is 122 ns.
 XMNR pr vrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPR pr pr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XMPO x pr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR pr pr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMPO x pr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * x is the loop's integrating node (KCL: I_ref - I_P2). No capacitor is added: its own ~35 fF (P2's drain,
 * the pfet, the pair's gate) lets x recover faster from the wake overshoot; the pair's gm sets the UGF.
 * --- level vr for x: lvt followers from vcs, so P2's drain sits near the segment's off-side switch drain
