@@ -41,3 +41,14 @@ that answers it and the run that shows it. Figures named below come from the run
        kit's mismatch). The replicas draw about 0.61 mA together, against the plan's 0.25 mA, which is raised to
        suit; active power stays about 5 mW of the specification's 10 mW.
      - linearity rows dnl and inl (20 samples a corner); the sizing numbers in the replica's comments
+
+Status at the last CI run (schematic figures, ``signoff run signoff/finestep.toml``):
+
+- Case 1: fs_swing +0.798 V at tt; fs_current 1.000 / 0.987 / 1.013 mA (tt / slow / fast): both met. A planted
+  slip of the same family (segment b1 given three unit sources, ``tests/faults/b1_three_units.patch``) is caught by
+  the function row at every corner (0.88 to 0.95 LSB).
+- Case 2: the bench now shows what the case predicted at one corner: post_wake 0.38 / 0.71 / 0.08 LSB, missed at
+  slow. The replicas themselves are within 2% of their final vsw by 141 ns at slow; the remaining error is a slow
+  creep of the on output after the step, not yet traced (``signoff/pending``, row post_wake).
+- Case 3: dnl met at tt (0.34 LSB) and fast (0.39); missed at slow (0.52, 2 of 20 samples), where the cause found so
+  far is headroom at the unit cascode, not the replica (``doc/failures.md``).

@@ -42,7 +42,7 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 | vdda | analog supply, 1.62 to 1.98 V |
 | vccd | logic supply (the same value as vdda) |
 | vss | ground |
-| iref | 50 µA pushed into the pin from vdda by the system's reference; off in power-down |
+| iref | 50 µA pushed into the pin from vdda by the system's reference; off in power-down. The pin sits at about 1.52 V at slow (1.48 tt, 1.40 fast), so the reference needs that compliance |
 | en | 1 = awake, 0 = power-down (every bias line off, no static current) |
 | clk | 100 MHz clock; falling edge = update edge |
 | d7..d0 | code, taken on clk's rising edge; change them on the falling edge |
@@ -50,18 +50,51 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.toml`, the run that CI makes on
-every landing; tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C,
-res and cap low. Mismatch rows: 20 fixed-seed samples a corner, the worst shown.
+Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.toml` in the CI run of `.ci/run` on
+a clean clone of the commit that last wrote this table (verdict SIGNOFF OPEN: every miss is on the pending list);
+tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C, res and cap low.
+Mismatch rows: 20 fixed-seed samples a corner, the worst shown. Rows below the locked ones are the project's own:
+full_switching (off-side share), post_wake (code 255 at the first update edge after 200 ns from en), fs_swing
+(signed full-scale swing at tt) and fs_current (full-scale current at every corner).
 
 <!-- results: begin -->
+| row | limit | tt | slow | fast | from | status |
+|---|---|---|---|---|---|---|
+| function_tt | ≤ 0.5 LSB | 0.05802 | - | - | schematic | met |
+| function | ≤ 0.5 LSB | 0.05802 | 0.06678 | 0.06899 | schematic | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.3379 | 0.5187 | 0.3875 | schematic | missed (pending) |
+| inl (20 samples) | ≤ 1 LSB | 0.4432 | 0.489 | 0.309 | schematic | met |
+| glitch | ≤ 3 pV*s | 0.01657 | 0.1049 | 0.01476 | schematic | met |
+| glitch_stretch | ≤ 1.5 pV*s | 0.01657 | 0.1049 | 0.01476 | schematic | met (stretch) |
+| settle | ≤ 6 ns | 3.76 | 4.1 | 3.42 | schematic | met |
+| wake | ≤ 200 ns | 152 | 144 | 178.9 | schematic | met |
+| power | ≤ 10 mW | 5.172 | - | - | schematic | met |
+| powerdown | ≤ 5 uA | - | - | 0.1273 | schematic | met |
+| replica_loop | ≥ 45 deg | 55.41 | 49.42 | 72.68 | schematic | met |
+| sfdr | ≥ 52 dBc | - | - | - | - | no bench yet |
+| sfdr_stretch | ≥ 58 dBc | - | - | - | - | not measured (stretch) |
+| model_settle | ≤ 15 % | - | - | - | - | no bench yet |
+| logic_bench | ≤ 0 | - | - | - | - | no bench yet |
+| logic_reset | ≤ 0 | - | - | - | - | no bench yet |
+| flow_setup | ≥ 0 ns | - | - | - | - | no bench yet |
+| flow_hold | ≥ 0 ns | - | - | - | - | no bench yet |
+| flow_violations | ≤ 0 | - | - | - | - | no bench yet |
+| full_switching | 0.02 to 0.1 % | 0.1092 | 0.08343 | 0.1422 | schematic | missed (pending) |
+| post_wake | ≤ 0.5 LSB | 0.3777 | 0.7088 | 0.07731 | schematic | missed (pending) |
+| fs_swing | 0.76 to 0.84 V | 0.7977 | - | - | schematic | met |
+| fs_current | 0.97 to 1.03 mA | 1 | 0.9871 | 1.013 | schematic | met |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.
 
 glitch and settle are judged after extraction by the specification; until the switch cells are drawn they are
 schematic figures here (pending key `extraction`). The model rows (sfdr, model_settle), the logic's bench and
-reset test, and the flow's rows have no bench yet and stand in `signoff/pending`.
+reset test, and the flow's rows have no bench yet and stand in `signoff/pending`. Open at the slow and fast
+corners, with their causes in `signoff/pending` and `doc/failures.md`: dnl at slow (the unit cascode in triode:
+the switch source nodes sit near 0.40 V), full_switching at tt and fast (the off cascode's source node still
+charging 9.8 ns after a full-scale step), post_wake at slow (a slow creep of the on output after the step).
+Not simulated: noise (ngspice's devices are silent in transient; no estimate is made yet). CI time per bench and
+corner: `doc/ci-times.md`.
 
 ## Set-up and use
 
@@ -86,8 +119,10 @@ wake, power, powerdown, replica_loop); `make stim` rewrites the benches' data-pi
 - `meas/`: product measurement code (glitch area, INL/DNL by superposition, wake final level and time), with its
   tests in `tests/` (inputs written by the project in `tests/cases/`).
 - `scripts/switch_tau.py`: the switch cells' open-circuit time constants and finger gate resistance from the
-  specification's two equations.
+  specification's two equations; `scripts/gen_stim.py`: the benches' data-pin stimulus; `scripts/results_table.py`
+  and `scripts/ci_times.py`: this page's results table and `doc/ci-times.md` from a run's folders.
 - `signoff/`: `finestep.toml` (the configuration), `finestep.limits.toml` (the locked limits, an unchanged copy),
   `pending` (every unmet row, and every part not built yet).
 - `doc/`: `review.md` (the design review's findings and what answers each), `design_review.rst` (a second review's
   cases), `failures.md` (design failures, cause and fix), `ci-times.md` (seconds a bench and corner).
+- `tests/faults/`: planted faults, each a patch that signoff applies to a copy (`[[fault]]` in the configuration).
