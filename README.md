@@ -50,8 +50,9 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.toml` in the CI run of `.ci/run` on
-a clean clone of the commit that last wrote this table (verdict SIGNOFF OPEN: every miss is on the pending list);
+Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.toml` in the run of `.ci/run` on
+a clean clone of commit 292aaa8 (its circuits, benches and configuration are this commit's; verdict SIGNOFF OPEN:
+every miss is on the pending list);
 tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C, res and cap low.
 Mismatch rows: 20 fixed-seed samples a corner, the worst shown. Rows below the locked ones are the project's own:
 full_switching (off-side share), post_wake (code 255 at the first update edge after 200 ns from en), fs_swing

@@ -1,7 +1,7 @@
 # CI times
 
-From the CI run of `.ci/run` on a clean clone (8 cores, CI=true, empty HOME) of the commit that added this file's
-table: `.ci/run` took 22.0 min wall (1317 s), of which `make test` 1309 s: the measurement tests 3 s, `signoff run`
+From the run of `.ci/run` on a clean clone (8 cores, CI=true, empty HOME) of commit 292aaa8, the commit before
+the one that added this table: `.ci/run` took 22.0 min wall (1317 s), of which `make test` 1309 s: the measurement tests 3 s, `signoff run`
 1300 s (the spec check 1186 s, the planted fault 118 s, which reruns the function bench at the three corners).
 Aim: 30 minutes; hard limit 120. The longest single runs are wake (two transients from power-down, 1.1 us and
 0.7 us) and power (100 codes, 1 us); the 60 linearity samples are the largest sum.

@@ -2,7 +2,7 @@
 
 The findings DR1 to DR10 are those of the design review of the plan (design-review.md, read-only beside the
 project). Each row names the file that carries the fix and the run or test that shows it, with its status at the
-last whole run (`signoff run signoff/finestep.toml` in the CI run of the commit that last changed this table). Figures are
+last whole run (`signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 292aaa8). Figures are
 schematic figures unless marked otherwise.
 
 | ID | fix in the project | test or run | status |
