@@ -7,8 +7,8 @@ them; scratch runs of the block designers are named by their deck.
 Cause: when the fast-wake one-shot ends, cutting the parallel copies kicks the pfet master line by about 16 mV and
 vcn by about 50 mV, which pulls vbn down by up to 34 mV; vbn then recovers with tau about 20 ns, vcn with 50 to
 100 ns (its branch is 44 kohm). Slow-edged cut-off inverters (l = 6) were tried and were worse.
-Fix: open. The whole macro still meets wake at tt (144 ns, signoff sim ... wake --corner tt); slow and fast are
-in signoff/pending with their figures.
+Fix: none in fs_bias for the vbn kick itself; the output-level wake row is met at every corner on the whole macro
+(152 / 144 / 179 ns tt / slow / fast, signoff run in CI of 292aaa8), so the block figure only eats margin.
 
 ## 2026-12-19 fs_bias: a power-down leak of 1.17 uA at fast
 Cause: the power-down switches were l = 0.15 devices. Fix: every switch and gate in fs_bias at l >= 0.5; 2.4 nA
@@ -17,7 +17,8 @@ at ff, 1.98 V, 125 C (block run).
 ## 2026-12-19 fs_latch: first reduced-swing cut failed at slow
 Cause: the clocked devices' on-level was a vbl-derived 0.87 V level passed by nfet pass gates, which a 1.62 V,
 -40 C clock could not pass. Fix (first cut): CMOS clocked devices and rail-to-rail q/qb; the reduced swing is at the
-switch gates (driver + replica). The reduced-swing latch that the specification names is still open.
+switch gates (driver + replica). Later replaced by the reduced-swing latch with resistive loads (entries below);
+its one biased tail device is still open (pending key latch-tail).
 
 ## 2026-12-19 fs_sw: a 40 mV corner offset between a 0.42 um device and an nf = 32 device at slow
 Cause: the kit's corner threshold shift uses the instance's total w, so one 13.44 um nf = 32 switch and the 0.42 um
@@ -64,3 +65,23 @@ Cause: the two mirror stages' drain voltages differed with the corner (the pfet 
 0.94 V at fast). Fix: a low-voltage cascode on the iref input mirror and on the master's sink (their bottom drains at
 0.23 V at every corner): 0.987 mA slow, 1.000 tt, 1.013 fast (signoff sim ... function). The fast-wake copy of the
 master sink first lacked that cascode and ran 5% high during the one-shot (post_wake 0.51 LSB at fast); it got its own.
+
+## 2026-12-19 fs_replica: the servo woke 216 ns after en at slow (post_wake 0.71 LSB at slow)
+Cause: in power-down the reference's pfet diode node sits near vdda; at slow the 2.1 uA mirror had to pull it about
+1.1 V down through about 1 pF of gate (pfets w=1 l=4), so the reference current was near zero until about 210 ns
+after en. Fix: reference pfets w=0.42 l=1 (same ratio of device counts): the replicas reach 2% of their final vsw by
+141 ns at slow (wake bench). post_wake at slow stayed 0.71 LSB: the rest is a 1.2 mV creep of the on output over
+450 ns after the step to code 255, not from vsw and not traced yet (signoff/pending, row post_wake).
+
+## 2026-12-19 full_switching missed at fast (0.122 %, then 0.142 % with the reduced-swing latch) and at tt (0.109 %)
+Cause: the function bench samples 9.8 ns after a full-scale step, when the off side's cascode source node (which
+climbs about 0.43 V) still draws charging current; about 0.07 % of the fast figure is that tail, the steady share is
+0.05 % tt and 0.08 % fast. Tried in the replica (fast, function bench): clamp l=12 0.117 %; clamp l=16 with the
+reference halved 0.106 % or quartered 0.103 %; a four times lower target 0.084 % tt but 0.105 % fast, with the
+servo's unity-gain frequency down to 2.4 to 3.3 MHz. None kept. Fix: open; it needs less capacitance at the off
+cascode's source node in fs_sw (signoff/pending).
+
+## 2026-12-19 replica_loop gave no value at slow and fast
+Cause: the bench's first draft set its own temperature and models, and then drove en from {vdda} only, so signoff
+refused it (a deck must use the corner's {vdd}). Fix: the deck takes models and temperature from signoff and drives
+en at the vccd level, {vdd}; 55.4 / 49.4 / 72.7 deg.
