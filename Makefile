@@ -37,6 +37,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: build
 
 unit:
 	$(PYTHON) -m pytest -q tests
+	tclsh tests/tcl/all.tcl
 
 pending:
 	@echo "signoff/pending (unmet rows, and parts not built yet):"

@@ -1,0 +1,31 @@
+# Tests of meas/table.tcl: the reader every Tcl measurement uses.
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::root meas table.tcl]
+
+test table-1 {a well-formed table reads back its numbers} -body {
+    ::meas::read_table [scratch t1.txt {{# comment} {1 2.5} {} {3 -4e-3}}] 2
+} -result {{1.0 2.5} {3.0 -0.004}}
+
+test table-2 {a missing file fails} -body {
+    ::meas::read_table [file join [temporaryDirectory] no_such_file.txt] 2
+} -returnCodes error -match glob -result {*missing}
+
+test table-3 {a short line fails} -body {
+    ::meas::read_table [scratch t3.txt {{1 2} {3}}] 2
+} -returnCodes error -match glob -result {*:2: 1 columns, expected 2*}
+
+test table-4 {a word fails} -body {
+    ::meas::read_table [scratch t4.txt {{1 2} {3 abc}}] 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-5 {nan fails} -body {
+    ::meas::read_table [scratch t5.txt {{1 2} {3 nan}}] 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test table-6 {too few lines fail} -body {
+    ::meas::read_table [scratch t6.txt {{1 2}}] 2 3
+} -returnCodes error -match glob -result {*1 data lines, expected at least 3}
+
+finish
