@@ -1,16 +1,4 @@
-* fs_logic: clock buffer to the latches, 8-bit register on a later clock leaf, 3->7 thermometer decoder, complementary segment data.
-* Ports: clk (bench clock, 0..vccd; the update edge is its falling edge); d7..d0 (code, 0..vccd, changes on clk's falling
-*   edge); s_u1..s_u7, sb_u1..sb_u7 (unary segment k on iff d7d6d5 >= k, true and complement); s_b4..s_b0, sb_b4..sb_b0
-*   (binary segments, b4..b0 = d4..d0, true and complement); ckl (clock to the 12 latches, in phase with clk); vccd, vss.
-* Budget: clk -> ckl insertion <= 0.7 ns at slow (settle row); s/sb settled <= 3 ns after ckl rises at slow (function);
-*   hold: (ckr lag behind ckl) + t_cq,min + t_path,min - t_hold(latch) >= 0.1 ns at fast (DR2), aimed at ckl rise to the
-*   first s/sb change >= 0.35 ns at fast; power-down leakage <= 1.5 uA at fast (powerdown row).
-* Scratch bench (clk, d through 50 ohm, 100 ps edges; 240 fF on ckl, 10 fF on each s/sb; 27 codes at 100 MS/s), tt/slow/fast:
-*   clk -> ckl rise 0.32/0.54/0.27 ns; ckl -> ckr lag 0.29/0.55/0.22 ns; ckl rise -> first s/sb change 0.56/1.03/0.43 ns,
-*   -> last 0.90/1.64/0.68 ns; worst s-to-sb skew 39/53/33 ps; no code errors. Leakage at fast, clock stopped high or
-*   low, 5 held codes: 0.061 to 0.068 uA from vccd (the kit's Liberty at ff 100 C 1.95 V sums to 0.30 uA for these cells).
-* sky130_fd_sc_hd cells only, 52 instances; VNB on vss, VPB on vccd. The kit's cell netlists carry no junction areas and
-* this file holds no wire loads (they belong to the level above), so the delays simulated from it run short.
+* fs_logic: clock buffer, register on a later clock leaf, thermometer decoder and complementary segment data
 .subckt fs_logic vccd vss clk d7 d6 d5 d4 d3 d2 d1 d0
 + s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 sb_u1 sb_u2 sb_u3 sb_u4 sb_u5 sb_u6 sb_u7
 + s_b4 s_b3 s_b2 s_b1 s_b0 sb_b4 sb_b3 sb_b2 sb_b1 sb_b0 ckl
@@ -24,8 +12,8 @@ Xckl clk vss vss vccd vccd ckl sky130_fd_sc_hd__clkbuf_8
 Xckr ckl vss vss vccd vccd ckr sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * --- register: d captured on ckr's rising edge; Q only (both polarities are made from Q by inverters below) ---
-* q7 drives 8 gate inputs (~20 fF), q6 6, q5 4, q4..q0 2; dfxtp_1: the last s/sb settles 1.64 ns after ckl rises at
-* slow (scratch bench, 10 fF on each output)
+* q7 drives 8 gate inputs (~20 fF), q6 6, q5 4, q4..q0 2; dfxtp_1 settles the last s/sb well inside the
+* high half-period at slow
 Xr7 ckr d7 vss vss vccd vccd q7 sky130_fd_sc_hd__dfxtp_1
 Xr6 ckr d6 vss vss vccd vccd q6 sky130_fd_sc_hd__dfxtp_1
 Xr5 ckr d5 vss vss vccd vccd q5 sky130_fd_sc_hd__dfxtp_1
@@ -66,9 +54,8 @@ Xw7 x7 vss vss vccd vccd w7 sky130_fd_sc_hd__clkinv_1
 
 * --- outputs: 24 identical clkinv_1, each driving one latch input (~5 fF + wire): equal drive on every s and sb ---
 * s = inv(x) two stages after Q; sb = inv(w) three stages (unary), or inv(Q) one stage (u4 and binary): the pair
-* differs by one lightly loaded inverter. clkinv_1 (p/n = 1.68/0.42) rises about as fast as it falls; with inv_1
-* (1.0/0.65) the slow rise added to that stage and s-to-sb skew was 128 ps at slow, with clkinv_1 (all 36 inverters)
-* 53 ps at slow, 39 ps at tt (scratch bench)
+* differs by one lightly loaded inverter. clkinv_1 (p/n = 1.68/0.42) rises about as fast as it falls, which keeps
+* the s-to-sb skew small (inv_1's slow rise more than doubled it at slow)
 Xs_u1 x1 vss vss vccd vccd s_u1 sky130_fd_sc_hd__clkinv_1
 Xsb_u1 w1 vss vss vccd vccd sb_u1 sky130_fd_sc_hd__clkinv_1
 Xs_u2 x2 vss vss vccd vccd s_u2 sky130_fd_sc_hd__clkinv_1
@@ -93,4 +80,64 @@ Xs_b1 x_b1 vss vss vccd vccd s_b1 sky130_fd_sc_hd__clkinv_1
 Xsb_b1 q1 vss vss vccd vccd sb_b1 sky130_fd_sc_hd__clkinv_1
 Xs_b0 x_b0 vss vss vccd vccd s_b0 sky130_fd_sc_hd__clkinv_1
 Xsb_b0 q0 vss vss vccd vccd sb_b0 sky130_fd_sc_hd__clkinv_1
+* --- capacitance estimates ---
+* The kit's cell netlists carry no junction areas, so every C below is an ESTIMATE standing in for extraction: the
+* driving cell's drain junctions (about 1 fF for a _1 cell, 6 fF for clkbuf_8) plus its wire in this block at
+* 0.2 fF/um. The routes from s/sb and ckl to the latches are estimated at the top level.
+Cj_ckl ckl vss 6f
+* register clock: 8 flop clock pins along a 40 um route
+Cw_ckr ckr vss 9f
+* register outputs: q7 feeds 8 inputs over about 25 um, q6 6, q5 4, q4..q0 2
+Cw_q7 q7 vss 6f
+Cw_q6 q6 vss 5f
+Cw_q5 q5 vss 4f
+Cw_q4 q4 vss 3f
+Cw_q3 q3 vss 3f
+Cw_q2 q2 vss 3f
+Cw_q1 q1 vss 3f
+Cw_q0 q0 vss 3f
+* decoder and complement nets: one or two inputs, about 10 um
+Cw_x1 x1 vss 3f
+Cw_x2 x2 vss 3f
+Cw_x3 x3 vss 3f
+Cw_x4 x4 vss 3f
+Cw_x5 x5 vss 3f
+Cw_x6 x6 vss 3f
+Cw_x7 x7 vss 3f
+Cw_x_b4 x_b4 vss 3f
+Cw_x_b3 x_b3 vss 3f
+Cw_x_b2 x_b2 vss 3f
+Cw_x_b1 x_b1 vss 3f
+Cw_x_b0 x_b0 vss 3f
+Cw_w1 w1 vss 3f
+Cw_w2 w2 vss 3f
+Cw_w3 w3 vss 3f
+Cw_w5 w5 vss 3f
+Cw_w6 w6 vss 3f
+Cw_w7 w7 vss 3f
+* output inverters' drain junctions
+Cj_s_u1 s_u1 vss 1f
+Cj_sb_u1 sb_u1 vss 1f
+Cj_s_u2 s_u2 vss 1f
+Cj_sb_u2 sb_u2 vss 1f
+Cj_s_u3 s_u3 vss 1f
+Cj_sb_u3 sb_u3 vss 1f
+Cj_s_u4 s_u4 vss 1f
+Cj_sb_u4 sb_u4 vss 1f
+Cj_s_u5 s_u5 vss 1f
+Cj_sb_u5 sb_u5 vss 1f
+Cj_s_u6 s_u6 vss 1f
+Cj_sb_u6 sb_u6 vss 1f
+Cj_s_u7 s_u7 vss 1f
+Cj_sb_u7 sb_u7 vss 1f
+Cj_s_b4 s_b4 vss 1f
+Cj_sb_b4 sb_b4 vss 1f
+Cj_s_b3 s_b3 vss 1f
+Cj_sb_b3 sb_b3 vss 1f
+Cj_s_b2 s_b2 vss 1f
+Cj_sb_b2 sb_b2 vss 1f
+Cj_s_b1 s_b1 vss 1f
+Cj_sb_b1 sb_b1 vss 1f
+Cj_s_b0 s_b0 vss 1f
+Cj_sb_b0 sb_b0 vss 1f
 .ends fs_logic

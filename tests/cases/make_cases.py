@@ -185,3 +185,68 @@ for name, tp, tn in (("wake_post255.txt", 1.5e-9, 2e-9), ("wake_post255_pslow.tx
            f"{tn * 1e9:g} ns vn); at the 229.8 ns sample: post_wake_p_lsb = 127 exp(-9.3/{tp * 1e9:g}) = {ep:.4f},",
            f"post_wake_n_lsb = 127 exp(-9.3/{tn * 1e9:g}) = {en:.4f}"],
           post_rows(tp, tn), "{:.9e} {:.9e} {:.9e}")
+
+
+# ---------------- glitch: a carry with a slow tail and a static error ----------------
+
+def glitch_tail_case(name, header, static, tail, tail_ns):
+    """As glitch_pulse.txt's timing, the carry 127 -> 128 being the scaled step plus a static error `static` (V,
+    reached along the carry's ramp) and a tail that starts at `tail` V at the ramp's end (36.5 ns) and falls
+    linearly to 0 over tail_ns."""
+    t_end = 50.6e-9
+    t_tail_end = 36.5e-9 + tail_ns * 1e-9
+    vd = [(0.0, -255 * U),
+          (15.5e-9, -255 * U), (16.5e-9, 255 * U),
+          (25.5e-9, 255 * U), (26.5e-9, -U),
+          (35.5e-9, -U), (36.5e-9, U + static + tail), (t_tail_end, U + static),
+          (t_end, U + static)]
+    clk = clock_points(t_end)
+    grid = sorted(set([p[0] for p in vd] + [p[0] for p in clk if p[0] <= t_end] + [t_end]))
+    tv, vv = zip(*vd)
+    tc, vc = zip(*clk)
+    rows = [(t, a, t, b) for t, a, b in zip(grid, np.interp(grid, tv, vv), np.interp(grid, tc, vc))]
+    write(name, header, rows, "{:.9e} {:.9e} {:.9e} {:.9e}")
+
+
+glitch_tail_case("glitch_tail_static.txt",
+                 ["written by tests/cases/make_cases.py: wrdata-style columns t vd t vclk",
+                  "update (falling) edges at 5, 15, 25, 35, 45 ns; step 0->255 at edge 1, carry 127->128 at edge 3",
+                  "the carry is the scaled step plus a static error of +0.5 mV (reached along its 1 ns ramp) and",
+                  "a tail of +2 mV at the ramp's end (36.5 ns) falling linearly to 0 at 43.5 ns:",
+                  "glitch_net_pvs = 0.5 mV x (0.5 + 8.5) ns + 2 mV x (1 + 7) ns / 2 = 4.5 + 8.0 = 12.500"],
+                 0.5e-3, 2e-3, 7.0)
+
+
+# ---------------- wake: an output that rings out of the band after first entering it ----------------
+
+def ring_rows():
+    """wake_exp.txt's vn, and vp = 1.6 V + 0.2 V exp(-x/20 ns) plus a triangle of +4 mV peaking at x = 150 ns
+    (zero at 130 and 170 ns)."""
+    rows = []
+    for k in range(126):
+        t = 3e-9 + k * T
+        x = t - T_EN
+        ring = 4e-3 * max(0.0, 1.0 - abs(x - 150e-9) / 20e-9)
+        vp = V_OFF if x < 0 else V_OFF - DROP + DROP * math.exp(-x / 20e-9) + ring
+        vn = V_OFF if x < 0 else V_OFF - DROP + DROP * math.exp(-x / 30e-9)
+        rows.append((t, vp, vn))
+    return rows
+
+
+def last_exit_ns(rows, col):
+    """The band's last exit by the stated rule (linear between the last sample outside and the next)."""
+    final = sum(r[col] for r in rows[-10:]) / 10
+    dev = [r[col] - final for r in rows]
+    k = max(i for i, d in enumerate(dev) if abs(d) > 1.56e-3)
+    edge = math.copysign(1.56e-3, dev[k])
+    f = (dev[k] - edge) / (dev[k] - dev[k + 1])
+    return (rows[k][0] + f * (rows[k + 1][0] - rows[k][0]) - T_EN) * 1e9
+
+
+_ring = ring_rows()
+write("wake_ring.txt",
+      ["written by tests/cases/make_cases.py: `t vp vn`, sampled at 3 ns + k * 10 ns; en at t_en = 100 ns",
+       "vn as wake_exp.txt; vp as wake_exp.txt's plus a +4 mV triangle peaking 150 ns after en (zero at 130, 170):",
+       f"vp first enters the band at {crossing_ns(20e-9):.3f} ns, rings out of it, and leaves it for the last time",
+       f"at {last_exit_ns(_ring, 1):.3f} ns: wake_p_ns = {last_exit_ns(_ring, 1):.3f}, wake_ns = wake_p_ns"],
+      _ring, "{:.9e} {:.9e} {:.9e}")
