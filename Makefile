@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake power powerdown replica_loop
 CORNER  ?= tt
 
-.PHONY: all build stim sim unit test signoff pending $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim sim unit test signoff pending linearity-full segment-sigma $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
@@ -34,6 +34,16 @@ sim: build
 # One bench at one corner while designing: make bench-settle CORNER=slow
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0
+
+# Long sweeps outside CI (sweeps/finestep_sweeps.toml); their results, failures too, go in doc/sweeps.md.
+SWEEPS := sweeps/finestep_sweeps.toml
+linearity-full: build
+	-$(SIGNOFF) sim $(SWEEPS) linearity_full --corner slow --samples 2
+	@cat build/signoff/finestep_sweeps.sim.linearity_full/spec/table.md
+
+segment-sigma: build
+	-$(SIGNOFF) sim $(SWEEPS) segment --corner slow --samples 20
+	@cat build/signoff/finestep_sweeps.sim.segment/spec/table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -25,6 +25,8 @@ FUNCTION = [128, 128, 128, 0, 255, 0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 
 LINEARITY_CODES = [0, 255, 32, 64, 96, 128, 160, 192, 224, 16, 8, 4, 2, 1]
 LINEARITY = [128, 128] + LINEARITY_CODES
 LINEARITY_PAUSE_NS = 40.0
+# linearity_full (make linearity-full, not in CI): every code in turn, read the same way
+LINEARITY_FULL = [128, 128] + list(range(256))
 # glitch: the full-scale step 0 -> 255 at one update edge, then the carry 127 -> 128 at a later one.
 GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128]
 # settle: 0 -> 255 and 255 -> 0, each code held four periods.
@@ -101,11 +103,12 @@ def write_paused_inc(name, codes, pause_ns, out_dir):
 def main(argv):
     out_dir = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent / "benches" / "stim"
     out_dir.mkdir(parents=True, exist_ok=True)
-    for name, codes in [("function", FUNCTION), ("linearity", LINEARITY), ("glitch", GLITCH),
+    for name, codes in [("function", FUNCTION), ("linearity", LINEARITY), ("linearity_full", LINEARITY_FULL),
+                        ("glitch", GLITCH),
                         ("settle", SETTLE), ("power", POWER)]:
         if any(not 0 <= c <= 255 for c in codes):
             raise SystemExit(f"gen_stim: code out of range in {name}")
-        if name == "linearity":
+        if name.startswith("linearity"):
             write_paused_inc(name, codes, LINEARITY_PAUSE_NS, out_dir)
         else:
             write_inc(name, codes, out_dir)

@@ -1,0 +1,6 @@
+* linearity_full testbench: one mismatch sample through all 256 codes, each read settled
+.include benches/common.inc
+.include benches/enable.inc
+.include benches/stim/linearity_full.inc
+.include benches/levels.inc
+.end
