@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake power powerdown replica_loop
 CORNER  ?= tt
 
-.PHONY: all build stim sim unit test signoff pending linearity-full segment-sigma $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
@@ -41,9 +41,25 @@ linearity-full: build
 	-$(SIGNOFF) sim $(SWEEPS) linearity_full --corner slow --samples 2
 	@cat build/signoff/finestep_sweeps.sim.linearity_full/spec/table.md
 
+bias-kick: build
+	-$(SIGNOFF) sim $(SWEEPS) biaskick --corner $(CORNER) --samples 0
+	@cat build/signoff/finestep_sweeps.sim.biaskick/spec/table.md
+
 segment-sigma: build
 	-$(SIGNOFF) sim $(SWEEPS) segment --corner slow --samples 20
 	@cat build/signoff/finestep_sweeps.sim.segment/spec/table.md
+
+# The crossings of process, supply, temperature and passives outside the locked corners (sweeps/finestep_crossings.toml),
+# each block's shortest bench once at each; results in doc/crossings.md. Logs in build/crossings/.
+CROSSINGS := ss_hot ff_lowv_hot ss_passives_low ff_passives_high
+CROSS_BENCHES ?= headroom replica_loop settle function powerdown wake
+crossings: build
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  echo "== $$b at $$c"; \
+	  $(SIGNOFF) sim sweeps/finestep_crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	  grep -E "^(row|$$b )" build/crossings/$$b.$$c.log; \
+	done; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

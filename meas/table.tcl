@@ -81,3 +81,26 @@ proc ::meas::main {script body} {
         exit 1
     }
 }
+
+# Splits a command line into options (--name value, anywhere) and positional words. defaults is a dict of the
+# known options and their values; an unknown option or one without a value is an error.
+proc ::meas::options {argv defaults} {
+    set opts $defaults
+    set words {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {[string match --* $a]} {
+            set k [string range $a 2 end]
+            if {![dict exists $defaults $k]} {
+                ::meas::fail "unknown option $a (known: [join [dict keys $defaults] {, }])"
+            }
+            if {$i + 1 >= [llength $argv]} {
+                ::meas::fail "option $a needs a value"
+            }
+            dict set opts $k [lindex $argv [incr i]]
+        } else {
+            lappend words $a
+        }
+    }
+    return [list $opts $words]
+}

@@ -31,6 +31,9 @@ LINEARITY_FULL = [128, 128] + list(range(256))
 GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128]
 # settle: 0 -> 255 and 255 -> 0, each code held four periods.
 SETTLE = [0, 0, 0, 0, 255, 255, 255, 255, 0, 0, 0, 0]
+# biaskick (make bias-kick, not in CI): full-scale steps and carries, then mid-code held 30 periods for the settled
+# levels of the bias lines.
+BIASKICK = [128, 128, 128, 0, 255, 0, 255, 127, 128, 127, 128, 0, 255, 85, 170, 0, 255] + [128] * 30
 # power: 100 pseudo-random codes from a named, fixed seed, after two periods at mid-code.
 _rng = random.Random("finestep-power-100")
 POWER = [128, 128] + [_rng.randrange(256) for _ in range(100)]
@@ -104,7 +107,7 @@ def main(argv):
     out_dir = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent / "benches" / "stim"
     out_dir.mkdir(parents=True, exist_ok=True)
     for name, codes in [("function", FUNCTION), ("linearity", LINEARITY), ("linearity_full", LINEARITY_FULL),
-                        ("glitch", GLITCH),
+                        ("glitch", GLITCH), ("biaskick", BIASKICK),
                         ("settle", SETTLE), ("power", POWER)]:
         if any(not 0 <= c <= 255 for c in codes):
             raise SystemExit(f"gen_stim: code out of range in {name}")

@@ -28,4 +28,12 @@ test table-6 {too few lines fail} -body {
     ::meas::read_table [scratch t6.txt {{1 2}}] 2 3
 } -returnCodes error -match glob -result {*1 data lines, expected at least 3}
 
+test table-7 {options anywhere on the line, defaults kept} -body {
+    ::meas::options {a.txt --final 3 b.txt} {final 5 from 0}
+} -result {{final 3 from 0} {a.txt b.txt}}
+
+test table-8 {an unknown option or a missing value fails} -body {
+    list [catch {::meas::options {--fnal 3} {final 5}}] [catch {::meas::options {--final} {final 5}}]
+} -result {1 1}
+
 finish
