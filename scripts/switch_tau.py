@@ -7,20 +7,22 @@ fs_sw cells, from the specification's two equations (K. Vasilakopoulos, M.A.Sc. 
   RG  = Rshg WF / (3 NF L) + Rcon / (Ncon NF)
 
 Kit figures: poly sheet resistance 48.2 ohm/sq (sw_rp1) and poly contact 145 ohm (sw_rcp1), both from
-$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice. Device figures per unit finger
-(0.42/0.15) from an ngspice .op of the tt scratch bench (two segments, replica loop closed; switch on at
-3.864 uA, Vds 0.153 V): switch gm 49.05 uS, Cgs 0.217 fF, Cgd 0.0229 fF, Cdb 0.0147 fF, Csb 0.0190 fF;
-Cint = the lvt cascode's Cgs 0.189 fF + Csb 0.009 fF + 0.05 fF wire estimate. Every cell is built from
-unit fingers (m=N mult=N) and its driver from copies of b0's, with the same load per driver copy (b1 and b0
+$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice. Each unit source feeds two switch
+fingers (0.42/0.15) and two lvt cascode fingers. Device figures per finger from an ngspice .op at tt of one
+finger and its cascode at half a unit's current (1.961 uA; gate 0.06 V under vdda, cascode gate at vdda, switch
+Vds 0.20 V): switch gm 30.49 uS, Cgs 0.205 fF, Cgd 0.0047 fF, Cdb 0.0106 fF, Csb 0.0150 fF;
+Cint = the lvt cascode's Cgs 0.181 fF + Csb 0.0073 fF + 0.05 fF wire estimate. Every cell is built from
+fingers (m=N mult=N) and its driver from copies of b0's, with the same load per driver copy (b1 and b0
 padded), so the fanout k is the same in every cell (k = 1 here) and the cells differ through RG/RL only.
+The swing dV is the first cut's tt figure; it scales every cell alike.
 Slow and fast corners are not run here."""
-UNIT = dict(gm=49.05e-6, cgs=0.217e-15, cgd=0.0229e-15, cdb=0.0147e-15, csb=0.0190e-15)
-I_UNIT = 3.864e-6
+UNIT = dict(gm=30.49e-6, cgs=0.205e-15, cgd=0.0047e-15, cdb=0.0106e-15, csb=0.0150e-15)
+I_UNIT = 1.961e-6              # current per finger, A
 RSHG, RCON, NCON, L, WF = 48.2, 145.0, 1, 0.15, 0.42
 DV = 0.362                     # switch swing at tt (scratch bench), V
 RL_B0 = 56e3                   # driver output resistance of the b0 driver (R2), scaled 1/k
-CINT_UNIT = (0.189 + 0.009 + 0.05) * 1e-15   # lvt cascode Cgs + Csb + wire estimate, per unit
-CELLS = [("u", 32, 8), ("b4", 16, 4), ("b3", 8, 2), ("b2", 4, 1), ("b1", 2, 1), ("b0", 1, 1)]
+CINT_UNIT = (0.181 + 0.0073 + 0.05) * 1e-15  # lvt cascode Cgs + Csb + wire estimate, per finger
+CELLS = [("u", 64, 8), ("b4", 32, 4), ("b3", 16, 2), ("b2", 8, 1), ("b1", 4, 1), ("b0", 2, 1)]
 K = 1.0                        # fanout: one switch gate per driver output
 
 def cell(n, copies):

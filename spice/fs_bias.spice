@@ -102,18 +102,12 @@ XTBN bba p vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XTBP bba pbn vbn vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDB vbn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* --- vcn: cascode replica diode (w=4 l=0.5 at 10 uA, the unit cascode's density) on 39 kohm: the unit
-*     drain sits near 10 uA x 39 kohm: 0.368 V tt, 0.381 V slow, 0.352 V fast (run tb_wake_*.sp); output
-*     impedance about 44 kohm, so vcn recovers slowly from kicks. At slow in the whole DAC the switch source
-*     nodes sit at 0.40 V, which leaves the unit cascode V_ds 0.05 V (V_dsat 0.106), in triode: each segment's
-*     current then follows its src node at ~12 %/V (run /tmp/work_a2/sim/op_base_slow). A lower level (w=0.5 at
-*     8x density on 11.6 kohm: 0.284 V at every corner) fixed that but slowed wake at fast (193 ns, post_wake
-*     1.08 LSB; run /tmp/work_a2/repo_f wake fast), so it is not taken ---
-XCR vcn vcn rc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRCR rc vss vss sky130_fd_pr__res_high_po w=0.69 l=81
-* wake copy x8 (80 uA, x9 total): w=32 on 39k/8, source cut by a switch when p is low
-XCB vcn vcn rcb vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRCB rcb rcs vss sky130_fd_pr__res_high_po w=0.69 l=9
+* --- vcn: wide-swing cascode bias, a diode of the unit's length at 10 uA ---
+* w=1.15 l=4 runs at 2.2x the unit's density, so vcn - V_gs(cascode) puts the unit drain 59 to 96 mV above
+* the unit's V_dsat from ff/-40 C to ss/125 C (it tracks the unit's V_dsat, 0.22 to 0.34 V)
+XCR vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* wake copy x8 (80 uA), same density, source cut by a switch when p is low
+XCB vcn vcn rcs vss sky130_fd_pr__nfet_01v8 w=1.15 l=4 m=8 mult=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XCBS rcs p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDC vcn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
@@ -125,14 +119,8 @@ XPDR vrb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XBL vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUL vbl eni vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* --- vcs: 3.33 uA through 60 kohm from vdda: vdda - 0.22 V tt, - 0.25 V slow, - 0.21 V fast; the drop scales
-*     with res_high_po like the loads ---
-XSS rst enb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRS rst vcs vss sky130_fd_pr__res_high_po w=0.69 l=124
+* --- vcs: tied to vdda by a pfet while awake, so it carries no static current and no kick survives ---
+* The lvt switch cascodes keep 0.3 V to spare with their gates at vdda at slow; the switch gets the rest.
+XSS vcs enb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDS vcs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wake copy x9: 30 uA through 60k/9 from the same switched top, joined to vcs by a pfet on pbn during p
-XRSB rst vsb vss sky130_fd_pr__res_high_po w=0.69 l=13.5
-XTSP vsb pbn vcs vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNSS vsb p nsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNSB nsb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fs_bias

@@ -1,50 +1,34 @@
-* fs_sw_b0: driver, cascoded switch pair and lvt switch cascodes for segment b0 (1 unit = 3.9 uA).
-* Ports: vdda, vss; q, qb (from fs_latch, reduced swing: high vdda, low vdda - 0.40..0.49 V; q high = segment on);
-*   vsw (from this segment's fs_replica: gate of the driver tail, 0.79..0.88 V; vss in power-down);
-*   vcs (switch cascode gate, ~vdda - 0.2 V); src (drain of this segment's cascoded unit sources in fs_src);
-*   outp, outn (fs_load nodes, vdda - 0.2 V at mid-code); q high steers the segment current into outn.
-* Budget: driver 6.25 uA nominal from vdda (6.8 uA at tt: 12 drivers 0.44 mA against 1.0 mA, power row).
-*   Switch gate levels V_H = vdda - I*R1, V_L = V_H - I*R2; vsw sets the swing I*R2 so that the off side
-*   carries ~0.05% (function row off_side_pct). Scratch runs (two segments, replica closed, tt / slow / fast):
-*   V_H = vdda - 0.187 / 0.174 / 0.228 V (<= vdda - 0.15 V at slow), swing 0.375 / 0.348 / 0.456 V, off share
-*   0.054 / 0.034 / 0.059% steady. Latch + driver (reduced-swing fs_latch): ckl fall (50%) to switch-gate
-*   crossing 0.48 ns at tt (budget 0.8 ns; binary cells from the unary: b3 +5.7, b2 -2.2, b1 -2.1, b0 +3.6 ps, b4 ~0 interpolated; scratch
-*   /tmp/work_b3/lat/bench6.sp), 0.58 ns slow, 0.42 ns fast (unary, /tmp/work_b3/lat/bench.sp). Driver output RC
-*   equal in all six cells and switch open-circuit time constants equal within 3% (glitch row;
-*   scripts/switch_tau.py); src node capacitance proportional to weight within 5% (DR10, table below).
-* Driver: a CML stage, one tail (gate vsw) steered by q/qb between two R2 loads from a rail h that R1 drops
-*   from vdda. The tail current through R1 is constant, so h needs no decoupling. The stage is M/4 parallel
-*   copies of the b0 driver (M = 4: 1 copy), which fs_replica copies once, so every
-*   driver has the same levels at the same vsw and the same output RC (R2 / k, C x k). Every device is
-*   written as m=N mult=N copies of one finger: the kit's corner and mismatch shape factor uses the
-*   instance w, so fingers of different cells (and of fs_replica) get the same Vth at every corner.
+* fs_sw_b0: driver, switch pair and lvt switch cascodes of a 1-unit segment
 .subckt fs_sw_b0 vdda vss q qb vsw vcs src outp outn
-* R1: 28 kohm / 1 (res_high_po w=0.35 l=27.1, 1 in parallel): V_H = vdda - 6.25 uA * R1 = vdda - 0.175 V nominal
-XR1 vdda h vss sky130_fd_pr__res_high_po w=0.35 l=27.1
-* R2: 56 kohm / 1: swing = 6.25 uA * R2 = 0.35 V nominal (vsw sets the current: 0.375 V at tt)
+
+* driver: one copy of b0's, the one fs_replica copies
+* R1 sets the switch gate high level, about 0.06 V under vdda at slow (6.25 uA a copy)
+XR1 vdda h vss sky130_fd_pr__res_high_po w=0.35 l=9.3
+* R2 sets the swing; vsw sets the current
 XR2P h gp vss sky130_fd_pr__res_high_po w=0.35 l=55.2
 XR2N h gn vss sky130_fd_pr__res_high_po w=0.35 l=55.2
-* driver pair: w = 0.105 um per 1.5625 uA of tail (l=0.15), saturated: its source sits ~0.8 V under vdda
+* driver pair, saturated at the latch's reduced swing
 XMDA gp q t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDB gn qb t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* latch-load padding: dummy pair devices (drain = source = vss) so the switch-gate crossing follows the unary cell's: 4 fingers, set for the reduced-swing fs_latch from a sweep of the dummy count (~10.5 ps a finger at tt; cell within ~6 ps of the unary at tt, scratch /tmp/work_b3/lat/bench6.sp)
+* latch-load padding, so the switch-gate crossing follows the unary cell's (about 10.5 ps a finger at tt)
 XMQP vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* tail: w = 0.25 um per 1.5625 uA, l=1 as the replica's and b0's tail (mirror from the same vsw)
+* tail, l=1 as the replica's copy
 XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch pair: 1 finger of 0.42/0.15 (one current density, Vth shape the same for every finger);
-* gates contacted at both ends, one contact an end: R_G = 190.0 ohm against the driver's 56 kohm; open-circuit
-* time constant 57.0 ps, the same as every cell's within 0.11% (scripts/switch_tau.py, tt .op figures)
-* gp high -> current to outp; gn high -> current to outn
-XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switch-gate padding: 3 unit gates (MOS capacitors) on each of gp/gn so the driver RC equals b2's
-XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
-XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
-* switch cascodes: nfet_01v8_lvt, same fingers as the switch (lvt: the switch keeps Vds >= 0.2 V at slow)
-XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* DR10 src node capacitance (fF, tt .op, per-unit figures x 1; wire 3 fF a node is an estimate for the level above):
-*   switch pair 0.29 + unit-source cascode drains 0.52 + wire 3.00 + pad 0.00 = 3.81 = 1 x 3.810
-*   (all six cells: 3.81 fF a unit; the ratio holds while the wire is equal for every segment)
+
+* switch pair: two 0.42/0.15 fingers a unit source (2 here), at half the density of one finger a unit,
+* so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
+* R_G 95.0 ohm (gates contacted at both ends) against the driver's 56 kohm; open-circuit time constant
+* the same in all six cells (scripts/switch_tau.py)
+XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+* switch-gate padding, so the driver RC equals b2's
+XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6
+XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6
+* lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
+XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+
+* src node capacitance in proportion to weight (fF at tt; the 3 fF wire is the level above's estimate):
+*   switch pair 0.58 + source cascode drains 0.52 + wire 3.00 + pad 0.00 = 4.10 = 1 x 4.10
 .ends fs_sw_b0
