@@ -1,10 +1,6 @@
-* function: the whole macro at 100 MS/s through full-scale steps and every major carry (benches/stim/function.inc).
-* Each code is sampled 0.2 ns before the update edge that follows its own (review item DR4) and compared with
-* the endpoint line through the run's own codes 0 and 255.
-* Prints: code_error_lsb  worst |level - endpoint line| over the sampled codes, in differential LSB
-*         off_side_pct    the off output's drop over the on output's drop, at code 0 and at code 255, the larger (DR5)
-*         fs_swing_v      signed v(outp)-v(outn) at code 255 minus at code 0 (+0.8 V at tt: polarity and scale)
-*         i_fs_ma         total current through the two loads at code 255 (the full-scale current)
+* function: the whole macro at 100 MS/s through full-scale steps and every major carry (benches/stim/function.inc)
+* Each code is sampled 0.2 ns before the update edge that follows its own and compared with the endpoint line
+* through codes 0 and 255 read at the end of their 21-period holds, where the off-side share is read too.
 .include benches/common.inc
 .include benches/awake.inc
 .include benches/stim/function.inc
@@ -19,6 +15,8 @@ let inn = abs(@r.xdut.xload.xrn.rbody[i])
 let lv = vector(n)
 let have0 = 0
 let have255 = 0
+let held = 0
+let prev = -1
 * the first three codes (mid-code) flush the register after the operating point; samples start at index 3
 let i = 3
 while i < n
@@ -26,8 +24,15 @@ while i < n
   let ts = (i + 2)*10n - 0.2n
   meas tran vs find vd at=$&ts
   let lv[i] = vs
+  if c = prev
+    let held = held + 1
+  else
+    let held = 1
+  end
+  let prev = c
+* codes 0 and 255 count once held 20 periods; the last sample of the hold is kept
   if c = 0
-    if have0 = 0
+    if held ge 20
       let v0 = vs
       meas tran p0 find v(outp) at=$&ts
       meas tran n0 find v(outn) at=$&ts
@@ -35,7 +40,7 @@ while i < n
     end
   end
   if c = 255
-    if have255 = 0
+    if held ge 20
       let v255 = vs
       meas tran p255 find v(outp) at=$&ts
       meas tran n255 find v(outn) at=$&ts
@@ -47,11 +52,11 @@ while i < n
   let i = i + 1
 end
 if have0 = 0
-  echo "function: no sample of code 0"
+  echo "function: code 0 is not held 20 periods"
   quit 1
 end
 if have255 = 0
-  echo "function: no sample of code 255"
+  echo "function: code 255 is not held 20 periods"
   quit 1
 end
 let lsb = (v255 - v0)/255

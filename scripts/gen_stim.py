@@ -16,9 +16,11 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_PS = 100.0
 
-# function: full-scale steps and every major carry in both directions, then steps near each end.
-FUNCTION = [128, 128, 128, 0, 255, 0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 31, 32, 223, 224,
-            15, 16, 255, 128, 127, 0, 1, 254, 85, 170, 0]
+# function: codes 0 and 255 held 21 periods each (the static off-side share is read at the end of each hold),
+# then full-scale steps and every major carry in both directions, then steps near each end.
+FUNCTION = ([128, 128, 128] + [0] * 21 + [255] * 21
+            + [0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 31, 32, 223, 224,
+               15, 16, 255, 128, 127, 0, 1, 254, 85, 170, 0])
 # linearity: the 14 codes that isolate the 12 segments, one period each (a full-scale step settles to 0.01 LSB in
 # about 10 output time constants, 5 ns, well inside the 9.8 ns before the sample).
 LINEARITY_CODES = [0, 255, 32, 64, 96, 128, 160, 192, 224, 16, 8, 4, 2, 1]
