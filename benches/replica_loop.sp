@@ -6,7 +6,6 @@
 * Everything around the replicas is the macro's own blocks: fs_bias from a 50 uA reference (10 Mohm beside it),
 * en high (at vccd = vdd) through 50 ohm, fs_src feeding the two switch pairs (its other segment outputs returned to vdda), the
 * latches transparent (ckl low) holding s = 1 (q high), fs_load with 1 pF on each output.
-* Prints: pm_deg, the worse of the two phase margins; pm_unary_deg, pm_b0_deg, ugf_*_hz, dc_gain_* (at 1 kHz).
 .include spice/finestep_dac.spice
 Vvdda vdda 0 {vdda}
 Ven en_s 0 {vdd}
@@ -15,10 +14,14 @@ Iiref vdda iref 50u
 Riref vdda iref 10Meg
 Xbias vdda 0 iref en vbn vcn vcs vbl vrb fs_bias
 Xsrc 0 vbn vcn srcu vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda srcb0 fs_src
-* latches: transparent, s = 1, so q is high and qb low in both segments
-Vckl ckl 0 0
-Vs s 0 {vdda}
-Vsb sb 0 0
+* latches: transparent, s = 1, so q is high and qb low in both segments; the logic levels come through 50 ohm,
+* as from the clock tree and decoder (an ac bench has no edges to give them)
+Vckl ckl_s 0 0
+Rckl ckl_s ckl 50
+Vs s_s 0 {vdd}
+Rs s_s s 50
+Vsb sb_s 0 0
+Rsb sb_s sb 50
 Xlu vdda 0 ckl s sb vbl qu qbu fs_latch
 Xlb vdda 0 ckl s sb vbl qb0 qbb0 fs_latch
 Xload vdda outp outn fs_load
@@ -59,6 +62,21 @@ let pm = pm1
 if pm2 lt pm1
   let pm = pm2
 end
+* gain margin: |T| where the phase crosses -180 deg; a loop whose phase never gets there fails the run
+meas ac f180u when p1=-180 fall=1
+meas ac f180b when p2=-180 fall=1
+if length(f180u) = 0
+  echo "replica_loop: no -180 deg crossing (unary load)"
+  quit 1
+end
+meas ac g180u find m1 at=f180u
+meas ac g180b find m2 at=f180b
+let gm1 = -db(g180u)
+let gm2 = -db(g180b)
+let gm = gm1
+if gm2 lt gm1
+  let gm = gm2
+end
 echo "dc_gain_unary = $&dc1"
 echo "dc_gain_b0 = $&dc2"
 echo "ugf_unary_hz = $&ugf1"
@@ -66,5 +84,10 @@ echo "ugf_b0_hz = $&ugf2"
 echo "pm_unary_deg = $&pm1"
 echo "pm_b0_deg = $&pm2"
 echo "pm_deg = $&pm"
+echo "f180_unary_hz = $&f180u"
+echo "f180_b0_hz = $&f180b"
+echo "gm_unary_db = $&gm1"
+echo "gm_b0_db = $&gm2"
+echo "gm_db = $&gm"
 .endc
 .end
