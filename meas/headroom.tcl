@@ -1,11 +1,10 @@
-# headroom: least V_ds - V_dsat of the output stack's on devices at codes 0 and 255.
-#
-# Input: the deck's table (headroom.txt in $SIGNOFF_DIR, or the path given), one line a time point:
-# time, then for each segment u1..u7 b4..b0 twelve columns, V_ds and V_dsat of the unit source, unit
-# cascode, p switch, n switch, p switch cascode and n switch cascode. Code 0 steers every segment to
-# outp (p side on), code 255 to outn (n side on); each is read at its own time, interpolated.
+# headroom: least V_ds - V_dsat of the output stack's on devices at codes 0 and 255
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
+# The deck's table (headroom.txt in $SIGNOFF_DIR, or the path given) has a line a time point: the time,
+# then twelve columns for each segment, V_ds and V_dsat of the unit source, unit cascode, p switch,
+# n switch, p switch cascode and n switch cascode. Code 0 steers every segment to outp (p side on) and
+# code 255 to outn (n side on); each code is read at its own time, interpolated between lines.
 namespace eval ::headroom {
     variable segments {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
     # column offsets within a segment's twelve (V_ds; V_dsat follows)

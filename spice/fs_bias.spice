@@ -102,10 +102,13 @@ XTBN bba p vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XTBP bba pbn vbn vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDB vbn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* --- vcn: wide-swing cascode bias, a diode of the unit's length at 10 uA ---
-* w=1.15 l=4 runs at 2.2x the unit's density, so vcn - V_gs(cascode) puts the unit drain 59 to 96 mV above
-* the unit's V_dsat from ff/-40 C to ss/125 C (it tracks the unit's V_dsat, 0.22 to 0.34 V)
-XCR vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* --- vcn: wide-swing cascode bias, a diode of the unit's length at 120 uA ---
+* w=1.15 l=4 fingers at 10 uA each run at 2.2x the unit's density, so vcn - V_gs(cascode) puts the unit drain
+* 54 to 96 mV above the unit's V_dsat (0.22 to 0.34 V) at every corner and crossing (headroom bench).
+* Twelve fingers, not one, so the switching's kick on vcn dies within a period: 0.08 mV left at the next
+* update edge at slow (0.49 mV with one finger).
+XPCX vcn pline vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=33 mult=33 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=4 m=12 mult=12 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 * wake copy x8 (80 uA), same density, source cut by a switch when p is low
 XCB vcn vcn rcs vss sky130_fd_pr__nfet_01v8 w=1.15 l=4 m=8 mult=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XCBS rcs p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -119,8 +122,13 @@ XPDR vrb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XBL vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUL vbl eni vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* --- vcs: tied to vdda by a pfet while awake, so it carries no static current and no kick survives ---
-* The lvt switch cascodes keep 0.3 V to spare with their gates at vdda at slow; the switch gets the rest.
-XSS vcs enb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- vcs: tied to vdda by a wide pfet while awake, so it carries no static current and kicks die fast ---
+* The lvt switch cascodes keep 0.2 to 0.4 V to spare with their gates at vdda; the switch gets the rest.
+* The off cascodes' source nodes charge for tens of ns after switch-off and draw gate current from vcs, so
+* the switch is wide: 0.06 mV of a full-scale step's kick is left at the next update edge at slow.
+* local inverter from eni drives the switch's gate, low while awake
+XSIP vcsg eni vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIN vcsg eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS vcs vcsg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPDS vcs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fs_bias

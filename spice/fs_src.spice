@@ -2,7 +2,7 @@
 .subckt fs_src vss vbn vcn src_u1 src_u2 src_u3 src_u4 src_u5 src_u6 src_u7 src_b4 src_b3 src_b2 src_b1 src_b0
 
 * unit w=1.5 l=4: sigma(I)/I 1.14 % at slow by the kit's expression (sigma(V_th) 1.57 mV at gm/I 7.2 /V)
-* cascode w=1.5 l=0.5 in moderate inversion; vcn keeps the unit drain 60 to 90 mV above the unit's V_dsat
+* cascode w=1.5 l=0.5 in moderate inversion; vcn keeps the unit drain 54 to 96 mV above the unit's V_dsat
 * Each segment is its own instance pair with m=N mult=N, so it draws its own mismatch.
 
 * unary segments u1..u7: 32 units each
