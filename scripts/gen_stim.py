@@ -16,9 +16,11 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_PS = 100.0
 
-# function: full-scale steps and every major carry in both directions, then steps near each end.
-FUNCTION = [128, 128, 128, 0, 255, 0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 31, 32, 223, 224,
-            15, 16, 255, 128, 127, 0, 1, 254, 85, 170, 0]
+# function: codes 0 and 255 held 21 periods each (the static off-side share is read at the end of each hold),
+# then full-scale steps and every major carry in both directions, then steps near each end.
+FUNCTION = ([128, 128, 128] + [0] * 21 + [255] * 21
+            + [0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 31, 32, 223, 224,
+               15, 16, 255, 128, 127, 0, 1, 254, 85, 170, 0])
 # linearity: the 14 codes that isolate the 12 segments. Each code is followed by a pause with the clock stopped low
 # (latches transparent, register and pins static), so its level is read settled: the off cascodes' source nodes
 # keep charging for tens of ns after a large step, which a read one period after the step still saw.
