@@ -8,13 +8,15 @@ T is the median spacing of the update edges; every spacing must lie within 1% of
     glitch = integral over tau in [0, T] of
              [vd(t_c + tau) - vd_pre(t_c)] - (1/255) [vd(t_s + tau) - vd_pre(t_s)]
 
-t_s is the update edge of the full-scale step 0->255 (index --step-edge), t_c that of the carry 127->128 (index
---carry-edge), both 0-based among the update edges. vd_pre(t_e), the level just before an edge, is the time average
+t_s is the update edge of the full-scale step 0->255 (index --step-edge), t_c that of a carry 127->128 (index
+--carry-edge, given once a carry), all 0-based among the update edges. With several carries (128 held, and 128
+followed by a code launched inside the measured period) the figure is the worst |glitch| of them. vd_pre(t_e), the level just before an edge, is the time average
 of vd over [t_e - T/10, t_e]. vd is taken as piecewise linear between the written points, so the integrals are
 exact for it. The full-scale step must be positive (vd rises), or the outputs are swapped.
 
-Prints glitch_pvs = |glitch| and glitch_net_pvs = glitch (signed), in pV*s, and the period period_ns.
-Usage: python3 meas/glitch.py [glitch_wave.txt] --step-edge N --carry-edge M
+Prints glitch_pvs = the worst |glitch| and glitch_net_pvs = that carry's signed glitch, in pV*s, glitch_carryK_pvs
+(signed) for the K-th carry given (from 1), and the period period_ns.
+Usage: python3 meas/glitch.py [glitch_wave.txt] --step-edge N --carry-edge M [--carry-edge M2 ...]
 """
 import argparse
 import os
@@ -66,18 +68,24 @@ def falling_edges(t, v):
 
 
 def glitch_area(path, step_edge, carry_edge):
-    """Figures of the glitch measurement (dict name -> value); MeasError if the input can't decide them."""
+    """Figures of the glitch measurement (dict name -> value); MeasError if the input can't decide them.
+    carry_edge is one edge index or a list of them; the worst carry decides glitch_pvs."""
+    carries = [carry_edge] if isinstance(carry_edge, int) else list(carry_edge)
+    if not carries:
+        raise MeasError("no carry edge given")
+    if len(set(carries)) != len(carries):
+        raise MeasError("a carry edge is given twice")
     a = read_table(path, 4)
     t, vd, t2, vclk = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
     if not np.allclose(t, t2, rtol=1e-9, atol=0.0):
         raise MeasError(f"{path}: the two time columns differ (not `wrdata vd v(clk)` output)")
     check_time(t, path)
-    if step_edge < 0 or carry_edge < 0:
+    if step_edge < 0 or min(carries) < 0:
         raise MeasError("edge indices are 0-based and must not be negative")
-    if step_edge == carry_edge:
-        raise MeasError("the step edge and the carry edge are the same edge")
+    if step_edge in carries:
+        raise MeasError("the step edge and a carry edge are the same edge")
     edges = falling_edges(t, vclk)
-    need = max(step_edge, carry_edge) + 1
+    need = max(step_edge, *carries) + 1
     if edges.size < need:
         raise MeasError(f"{path}: {edges.size} update (falling) clock edges, edge {need - 1} is missing")
     if edges.size < 2:
@@ -88,9 +96,10 @@ def glitch_area(path, step_edge, carry_edge):
         k = int(np.argmax(np.abs(gaps - period)))
         raise MeasError(f"{path}: irregular clock: update edges {k} and {k + 1} are {gaps[k] * 1e9:.4g} ns apart, "
                         f"median period {period * 1e9:.4g} ns (an edge missing or extra)")
-    t_s, t_c = float(edges[step_edge]), float(edges[carry_edge])
+    t_s = float(edges[step_edge])
+    t_cs = [float(edges[c]) for c in carries]
     w = PRE_FRACTION * period
-    for name, te in (("step", t_s), ("carry", t_c)):
+    for name, te in [("step", t_s)] + [(f"carry {k + 1}", tc) for k, tc in enumerate(t_cs)]:
         if te - w < t[0]:
             raise MeasError(f"{path}: the file starts after {name} edge - T/10 ({(te - w) * 1e9:.4g} ns)")
         if te + period > t[-1]:
@@ -100,26 +109,34 @@ def glitch_area(path, step_edge, carry_edge):
     def pre(te):
         return integral(t, vd, te - w, te) / w
 
-    pre_s, pre_c = pre(t_s), pre(t_c)
+    pre_s = pre(t_s)
     step_end = integral(t, vd, t_s + period - w, t_s + period) / w
     if step_end - pre_s <= 0:
         raise MeasError(f"{path}: the full-scale step at edge {step_edge} falls ({pre_s:.4g} V to {step_end:.4g} V): "
                         "outputs swapped or wrong edge")
-    carry_area = integral(t, vd, t_c, t_c + period) - pre_c * period
     step_area = integral(t, vd, t_s, t_s + period) - pre_s * period
-    net = carry_area - step_area / 255.0
-    return {
+    nets = []
+    for t_c in t_cs:
+        carry_area = integral(t, vd, t_c, t_c + period) - pre(t_c) * period
+        nets.append(carry_area - step_area / 255.0)
+    net = max(nets, key=abs)
+    out = {
         "glitch_pvs": abs(net) * 1e12,
         "glitch_net_pvs": net * 1e12,
         "period_ns": period * 1e9,
     }
+    if len(nets) > 1:
+        for k, n in enumerate(nets):
+            out[f"glitch_carry{k + 1}_pvs"] = n * 1e12
+    return out
 
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("path", nargs="?", help=f"waveform file (default $SIGNOFF_DIR/{FILE})")
     p.add_argument("--step-edge", type=int, required=True, help="0-based index of the full-scale step's update edge")
-    p.add_argument("--carry-edge", type=int, required=True, help="0-based index of the 127->128 update edge")
+    p.add_argument("--carry-edge", type=int, required=True, action="append",
+                   help="0-based index of a 127->128 update edge (once a carry; the worst decides)")
     args = p.parse_args(argv)
     return run_main(lambda: glitch_area(args.path or default_path(FILE), args.step_edge, args.carry_edge))
 

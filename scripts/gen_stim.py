@@ -23,10 +23,12 @@ FUNCTION = [128, 128, 128, 0, 255, 0, 127, 128, 127, 63, 64, 63, 191, 192, 191, 
 # about 10 output time constants, 5 ns, well inside the 9.8 ns before the sample).
 LINEARITY_CODES = [0, 255, 32, 64, 96, 128, 160, 192, 224, 16, 8, 4, 2, 1]
 LINEARITY = [128, 128] + LINEARITY_CODES
-# glitch: the full-scale step 0 -> 255 at one update edge, then the carry 127 -> 128 at a later one.
-GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128]
-# settle: 0 -> 255 and 255 -> 0, each code held four periods.
-SETTLE = [0, 0, 0, 0, 255, 255, 255, 255, 0, 0, 0, 0]
+# glitch: the full-scale step 0 -> 255 (update edge 4), the carry 127 -> 128 with 128 held (edge 10), and the carry
+# 127 -> 128 followed by 127 (edge 16), whose period sees the register launch a code that toggles every bit.
+GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128, 127, 127, 127, 128, 127, 127]
+# settle: held 0 (edges 0 to 4; the register launches 255 in period 4), 0 -> 255 followed by 0 (edge 5),
+# held 255 (edges 10 to 13; 0 launched in period 13), 255 -> 0 followed by 255 (edge 14).
+SETTLE = [0, 0, 0, 0, 0, 255, 0, 0, 0, 0, 255, 255, 255, 255, 0, 255, 255, 255, 255]
 # power: 100 pseudo-random codes from a named, fixed seed, after two periods at mid-code.
 _rng = random.Random("finestep-power-100")
 POWER = [128, 128] + [_rng.randrange(256) for _ in range(100)]

@@ -106,3 +106,49 @@ def test_script_fails_on_missing_file(tmp_path):
     assert r.returncode != 0
     assert r.stdout == ""
     assert "missing" in r.stderr
+
+
+def two_carry_lines(area3, area5):
+    """Codes 0, 255, 127, 128, 127, 128, 127 at update edges 0..6 (5, 15, ... 65 ns), the same 0.2 ns ramp after
+    every edge, and a triangle of the given area (pV*s, 0.2 ns base) on the carries at edges 3 and 5."""
+    lsb = 0.8 / 255 / 2
+    codes = [0, 255, 127, 128, 127, 128, 127]
+    t = np.arange(0.0, 75e-9 + 1e-15, 5e-12)
+    vd = np.full_like(t, (2 * codes[0] - 255) * lsb)
+    for k in range(1, len(codes)):
+        te = 5e-9 + 10e-9 * k
+        dv = 2 * (codes[k] - codes[k - 1]) * lsb
+        vd += dv * np.clip((t - te - 0.3e-9) / 0.2e-9, 0.0, 1.0)
+    for te, area in ((35e-9, area3), (55e-9, area5)):
+        peak = 2 * area * 1e-12 / 0.2e-9
+        vd += np.interp(t, [te + 1.0e-9, te + 1.1e-9, te + 1.2e-9], [0.0, peak, 0.0], left=0.0, right=0.0)
+    ph = np.mod(t, 10e-9)
+    clk = np.interp(ph, [0, 4.95e-9, 5.05e-9, 9.95e-9, 10e-9], [1.8, 1.8, 0.0, 0.0, 1.8])
+    return [f"{a:.12e} {b:.9e} {a:.12e} {c:.9e}" for a, b, c in zip(t, vd, clk)]
+
+
+@pytest.mark.parametrize("area3,area5,worst", [(1.0, -3.0, -3.0), (-3.0, 1.0, -3.0), (2.5, -0.5, 2.5),
+                                               (-0.5, 2.5, 2.5)])
+def test_worst_of_two_carries_in_both_orders(write, area3, area5, worst):
+    p = write("two.txt", two_carry_lines(area3, area5))
+    for order in ([3, 5], [5, 3]):
+        f = glitch_area(p, 1, order)
+        assert f["glitch_pvs"] == pytest.approx(abs(worst), abs=0.01)
+        assert f["glitch_net_pvs"] == pytest.approx(worst, abs=0.01)
+    f = glitch_area(p, 1, [3, 5])
+    assert f["glitch_carry1_pvs"] == pytest.approx(area3, abs=0.01)
+    assert f["glitch_carry2_pvs"] == pytest.approx(area5, abs=0.01)
+
+
+def test_two_carry_edges_from_the_command_line(write, tmp_path):
+    write("glitch_wave.txt", two_carry_lines(1.0, -3.0))
+    r = run_script("glitch", "--step-edge", 1, "--carry-edge", 3, "--carry-edge", 5, env_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["glitch_pvs"] == pytest.approx(3.0, abs=0.01)
+    assert f["glitch_carry1_pvs"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_carry_edge_given_twice_fails():
+    with pytest.raises(MeasError, match="twice"):
+        glitch_area(PULSE, 1, [3, 3])
