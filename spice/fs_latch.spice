@@ -1,35 +1,6 @@
-* fs_latch: reduced-swing quasi-CML latch, transparent while ckl is low, holds while ckl is high; drives one fs_sw driver.
-* Ports: vdda, vss; ckl (CMOS clock, 0..vdda, falling edge = update edge); s, sb (CMOS data, complementary,
-*   settle while ckl is high); vbl (latch bias from fs_bias: gate of a pfet_01v8 w=2 l=0.5 diode at 20 uA,
-*   at vdda in power-down); q, qb (differential out, reduced swing: high = vdda, low = vdda - 0.40 V tt, 0.46 slow, 0.49 fast;
-*   q high when s = 1).
-* Budget: 12 latches <= 0.5 mA from vdda (power row): 30 uA each (10 uA bias diode, 20 uA tail), 0.36 mA.
-*   Latch + driver <= 0.8 ns (settle row). Equal load on q/qb in every segment (binary drivers pad their
-*   inputs): glitch row. Whole-DAC runs (signoff sim, this file; settle and function before the padding re-set
-*   in fs_sw_b4..b0): settle 3.78 ns tt, 4.12 ns slow (4.2 / 5.0
-*   with the rail-to-rail latch); glitch 0.010 pV*s tt (0.06 before; 1.65 until the binary drivers' q/qb
-*   padding was re-set for this latch); function code error 0.056 LSB slow, 0.071 fast; powerdown 0.127 uA fast.
-*   Scratch bench (latch + fs_sw_u + replica, /tmp/work_b3/lat/bench.sp, run v2_slowb): ckl fall (50%) to q/qb crossing 0.44 ns, to switch-gate
-*   crossing 0.58 ns at slow; low level vdda - 0.46 V at slow; the driver pair's off device carries 0.0004%
-*   of its tail at slow, 0.057% at fast (run v2_fast: low level vdda - 0.49 V, ckl to switch gates 0.42 ns).
-* Topology (quasi-CML, K. Vasilakopoulos, M.A.Sc. thesis, Univ. of Toronto, 2016, sec. 4.1.2): resistive loads,
-*   current from one device MI at a bias level vtb (a local nfet diode fed from vbl), steered by the clock pair
-*   between the track pair (gates s, sb) and the cross-coupled hold pair. Unlike the thesis there is a tail
-*   device: without one (clocked devices as the only current limit) the low level and the hold failed (B2).
-*   The low level is vdda - I*R: I tracks iref, R the corner's res_high_po.
-* Why the tail is shared: a first cut with separate switched currents for track and hold (run v1) doubled
-*   the current on the low side while the clocks overlap; q/qb dipped 0.16 V at every update edge, coupled
-*   through the driver into the switch sources and moved the output 1.6 mV at unchanged codes (settle 30.7 ns
-*   at tt, /tmp/work_b3/dbg). With one steered tail the low level stays put (settle 3.78 ns).
-* s and sb both high (logic overlap) cannot join q to qb through the track pair: its source et sits at
-*   ~vdda - 0.75 V, so both gates would have to be above ~vdda - 0.2 V at once; complementary CMOS edges
-*   cross near vdda/2. (The rail-to-rail latch's et sat near vss, which is why B2 put the clocked device at
-*   the drain.) s moving couples into q/qb only through M1/M2's gate-drain capacitance.
-* Clocks: the track enable cke = NAND(ckl, ckd) and the hold enable ckd = ckl delayed by two inverters overlap
-*   by one gate delay at both edges, so the tail always has a path. Every clock device is l=0.35 (power-down
-*   leakage at fast, 125 C).
-* Power-down: vbl at vdda turns MPB off, vtb falls to vss and the tail is cut; the loads then hold q, qb
-*   at vdda and carry no current.
+* fs_latch: reduced-swing latch, transparent while ckl is low
+* The one tail device MI is steered by the clock pair between the track and hold pairs, so the low side stays at
+* vdda - I*R through the clocks' overlap; the quasi-CML form without a tail is still open.
 .subckt fs_latch vdda vss ckl s sb vbl q qb
 * clock: ckb = not ckl, ckd = not ckb (ckl two gate delays late), cke = NAND(ckl, ckd); l=0.35 for leakage
 XMIP ckb ckl vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -60,4 +31,8 @@ XM4 q qb th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 * loads: res_high_po w=0.35 l=21 (~21 kohm): low level vdda - 20 uA * R
 XRQ vdda q vss sky130_fd_pr__res_high_po w=0.35 l=21
 XRB vdda qb vss sky130_fd_pr__res_high_po w=0.35 l=21
+* neutralization: s couples into q and sb into qb as much as M1 and M2 couple them into qb and q, so the next
+* code's edges cancel on q/qb while the latch holds (half width: drain and source both on the output)
+XMZQ q s q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZB qb sb qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends fs_latch
