@@ -19,9 +19,8 @@ Xsrc 0 vbn vcn srcu vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda srcb0 fs_s
 Vckl ckl 0 0
 Vs s 0 {vdda}
 Vsb sb 0 0
-Xckr vdda 0 vbl vrl fs_ckrail
-Xlu vdda 0 ckl s sb vrl qu qbu fs_latch
-Xlb vdda 0 ckl s sb vrl qb0 qbb0 fs_latch
+Xlu vdda 0 ckl s sb vbl qu qbu fs_latch
+Xlb vdda 0 ckl s sb vbl qb0 qbb0 fs_latch
 Xload vdda outp outn fs_load
 Cloadp outp 0 1p
 Cloadn outn 0 1p
