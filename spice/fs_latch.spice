@@ -1,6 +1,4 @@
-* fs_latch: reduced-swing latch, transparent while ckl is low
-* The one tail device MI is steered by the clock pair between the track and hold pairs, so the low side stays at
-* vdda - I*R through the clocks' overlap; the quasi-CML form without a tail is still open.
+* fs_latch: reduced-swing latch with one steered tail, transparent while ckl is low
 .subckt fs_latch vdda vss ckl s sb vbl q qb
 * clock: ckb = not ckl, ckd = not ckb (ckl two gate delays late), cke = NAND(ckl, ckd); l=0.35 for leakage
 XMIP ckb ckl vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -31,8 +29,9 @@ XM4 q qb th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 * loads: res_high_po w=0.35 l=21 (~21 kohm): low level vdda - 20 uA * R
 XRQ vdda q vss sky130_fd_pr__res_high_po w=0.35 l=21
 XRB vdda qb vss sky130_fd_pr__res_high_po w=0.35 l=21
-* neutralization: s couples into q and sb into qb as much as M1 and M2 couple them into qb and q, so the next
-* code's edges cancel on q/qb while the latch holds (half width: drain and source both on the output)
+* neutralization, half width with drain and source on the output
+* s couples into q and sb into qb as much as M1 and M2 couple them into qb and q, so the next code's edges cancel
+* on q/qb while the latch holds.
 XMZQ q s q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMZB qb sb qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends fs_latch
