@@ -29,10 +29,12 @@ LINEARITY = [128, 128] + LINEARITY_CODES
 LINEARITY_PAUSE_NS = 40.0
 # linearity_full (make linearity-full, not in CI): every code in turn, read the same way
 LINEARITY_FULL = [128, 128] + list(range(256))
-# glitch: the full-scale step 0 -> 255 at one update edge, then the carry 127 -> 128 at a later one.
-GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128]
-# settle: 0 -> 255 and 255 -> 0, each code held four periods.
-SETTLE = [0, 0, 0, 0, 255, 255, 255, 255, 0, 0, 0, 0]
+# glitch: the full-scale step 0 -> 255 (update edge 4), the carry 127 -> 128 with 128 held (edge 10), and the carry
+# 127 -> 128 followed by 127 (edge 16), whose period sees the register launch a code that toggles every bit.
+GLITCH = [0, 0, 0, 0, 255, 255, 255, 127, 127, 127, 128, 128, 128, 127, 127, 127, 128, 127, 127]
+# settle: held 0 (edges 0 to 4; the register launches 255 in period 4), 0 -> 255 followed by 0 (edge 5),
+# held 255 (edges 10 to 13; 0 launched in period 13), 255 -> 0 followed by 255 (edge 14).
+SETTLE = [0, 0, 0, 0, 0, 255, 0, 0, 0, 0, 255, 255, 255, 255, 0, 255, 255, 255, 255]
 # biaskick (make bias-kick, not in CI): full-scale steps and carries, then mid-code held 30 periods for the settled
 # levels of the bias lines.
 BIASKICK = [128, 128, 128, 0, 255, 0, 255, 127, 128, 127, 128, 0, 255, 85, 170, 0, 255] + [128] * 30
