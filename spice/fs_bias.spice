@@ -36,6 +36,8 @@ XI2N eni enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 * one-shot delay: about 150 kohm into about 1 pF of gate; p lasts while c is below the inverter threshold
 XRD eni c vss sky130_fd_pr__res_high_po w=0.35 l=150
 XCD vss c vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* re-arm: c emptied within a few ns of en falling, so a sleep of one clock period still gives a full pulse
+XCZ c enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI3P delb c vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI3N delb c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * pbn = NAND(eni, delb); p = NOT(pbn)
