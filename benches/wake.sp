@@ -1,28 +1,25 @@
-* wake: from power-down, en rises (50% at 15 ns) with the reference, the clock running and the pins at mid-code
-* (128). Two runs from the same power-down start:
-*  run 1: mid-code to 1.105 us; each output sampled once a period, 0.2 ns before every update edge, into
-*         wake_samples.txt (t vp vn). The post script meas/wake.py takes each output's final level as the mean of
-*         the last 10 samples, fails if that mean moved more than 0.1 mV over the last 200 ns, and prints wake_ns:
-*         the time from en after which every sample stays within 1.56 mV of the final level (review item DR3).
-*  run 2: the same to 705 ns, but code 255 is on the pins from the falling edge at 210 ns, so it reaches the
-*         outputs at the update edge of 220 ns, the first after 200 ns from en; samples into wake2_samples.txt.
-*         meas/wake.py prints post_wake_error_lsb: each output's error at the end of that first code-255 period
-*         (sample at 229.8 ns) against its settled code-255 level (the mean of the run's last 10 samples, which
-*         must not have moved more than 0.1 mV over the last 200 ns), in single-ended LSB, the worse of the two
-*         (review item DR8).
-* The deck also prints, from run 1, each replica's time from en to within 2% of its final vsw (replica_<seg>_ns).
-.param post=0
+* wake: from power-down, en rises with the reference at mid-code (128), the clock running; then a full-scale step
+* Three runs from the same power-down start:
+*  run 1: en's 50% crossing at 14.8 ns, just before the rising clk edge of 15 ns; mid-code to 1.105 us. Each output
+*         sampled 0.2 ns before every update edge into wake_samples.txt (t vp vn), vbn likewise into wake_vbn.txt,
+*         the precharge pulse's end and vbn there into wake_precharge.txt.
+*  run 2: the same with en at 15.2 ns, just after that edge: wake_late_samples.txt.
+*  run 3: en at 14.8 ns; code 255 on the pins from the falling edge at 210 ns reaches the outputs at the update
+*         edge of 220 ns, the first after 200 ns from en; samples to 705 ns into wake2_samples.txt.
+* meas/wake.py gives wake_ns (the later of runs 1 and 2) and post_wake_error_lsb (run 3); meas/precharge.tcl gives
+* vbn_precharge_mv. The deck prints each replica's time from en to within 2% of its final vsw (replica_<seg>_ns).
+.param post=0 ten=14.8n
 .include benches/common.inc
 Vclk clk_s 0 PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 Rclk clk_s clk 50
-Ven en_s 0 PWL(0 0 14.95n 0 15.05n {vdd})
+Ven en_s 0 PWL(0 0 {ten-50p} 0 {ten+50p} {vdd})
 Ren en_s en 50
 * the reference turns on with en, as the system's would; 10 Mohm beside it
-Iiref vdda iref PWL(0 0 14.95n 0 15.05n 50u)
+Iiref vdda iref PWL(0 0 {ten-50p} 0 {ten+50p} 50u)
 Riref vdda iref 10Meg
 Vd7 d7_s 0 {vdd}
 Rd7 d7_s d7 50
-* d6..d0: low (mid-code 128); in run 2 they rise at the falling edge of 210 ns (code 255)
+* d6..d0: low (mid-code 128); in run 3 they rise at the falling edge of 210 ns (code 255)
 Vdlow dlow_s 0 PWL(0 0 209.95n 0 210.05n {vdd*post})
 Rd6 dlow_s d6 50
 Rd5 dlow_s d5 50
@@ -31,29 +28,51 @@ Rd3 dlow_s d3 50
 Rd2 dlow_s d2 50
 Rd1 dlow_s d1 50
 Rd0 dlow_s d0 50
-.save v(outp) v(outn) v(vdda) v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
+.save v(outp) v(outn) v(vdda) v(xdut.vbn) v(xdut.xbias.p) v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
 .control
 tran 100p 1105n 0 300p
-echo "# wake run 1 (mid-code), written by benches/wake.sp: t vp vn" > wake_samples.txt
+echo "# wake run 1 (mid-code, en at 14.8 ns), written by benches/wake.sp: t vp vn" > wake_samples.txt
+echo "# wake run 1, written by benches/wake.sp: t vbn" > wake_vbn.txt
 let k = 1
 while k < 111
   let ts = k*10n - 0.2n
   meas tran sp find v(outp) at=$&ts
   meas tran sn find v(outn) at=$&ts
+  meas tran sb find v(xdut.vbn) at=$&ts
   echo "$&ts $&sp $&sn" >> wake_samples.txt
+  echo "$&ts $&sb" >> wake_vbn.txt
   let k = k + 1
 end
-let ten = 15n
+* end of the precharge pulse (its 50% fall) and vbn there
+let half = v(vdda)[0]/2
+meas tran tpe when v(xdut.xbias.p)=$&half fall=1
+meas tran vpe find v(xdut.vbn) at=$&tpe
+echo "# wake run 1, written by benches/wake.sp: t_end vbn_end" > wake_precharge.txt
+echo "$&tpe $&vpe" >> wake_precharge.txt
+let ten = 14.8n
 foreach seg u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0
   meas tran fin avg v(xdut.vsw_$seg) from=1005n to=1105n
   let out = (time gt ten)*(abs(v(xdut.vsw_$seg) - fin) gt 0.02*abs(fin))
   let tr = (vecmax(out*time) - ten)*1e9
   echo "replica_{$seg}_ns = $&tr"
 end
+alterparam ten=15.2n
+reset
+tran 100p 1105n 0 300p
+echo "# wake run 2 (mid-code, en at 15.2 ns), written by benches/wake.sp: t vp vn" > wake_late_samples.txt
+let k = 1
+while k < 111
+  let ts = k*10n - 0.2n
+  meas tran sp find v(outp) at=$&ts
+  meas tran sn find v(outn) at=$&ts
+  echo "$&ts $&sp $&sn" >> wake_late_samples.txt
+  let k = k + 1
+end
+alterparam ten=14.8n
 alterparam post=1
 reset
 tran 100p 705n 0 300p
-echo "# wake run 2 (code 255 from the update edge of 220 ns), written by benches/wake.sp: t vp vn" > wake2_samples.txt
+echo "# wake run 3 (code 255 from the update edge of 220 ns), written by benches/wake.sp: t vp vn" > wake2_samples.txt
 let k = 1
 while k < 71
   let ts = k*10n - 0.2n

@@ -12,6 +12,10 @@ next one, where the deviation crosses the band's edge on the side it came from.
 Prints wake_ns (the later of the two outputs), wake_p_ns, wake_n_ns, final_p_v, final_n_v.
 A run shorter than t_en + 1 us, no sample before t_en, or an output that is never outside the band fails.
 
+A second phase of en against clk (--late FILE, --t-en-late SECONDS: the same run with en at another time) is
+measured by the same rules; wake_ns is then the later of the two runs, and wake_early_ns and wake_late_ns are
+printed too (wake_p_ns .. final_n_v stay those of the first run).
+
 After waking (second file, wake2_samples.txt, same columns): code 255 reaches the outputs at the update edge --t-step.
 Each output's error at the end of that first period (the first sample after t_step) is taken against its settled
 code-255 level (the mean of the run's last 10 samples, with the same 0.1 mV / 200 ns drift check), in single-ended
@@ -20,8 +24,9 @@ rise and vn fall, or the outputs are swapped. Prints post_wake_error_lsb (the wo
 post_wake_n_lsb.
 
 Usage: python3 meas/wake.py [wake_samples.txt] --t-en SECONDS [--post wake2_samples.txt] [--t-step SECONDS]
-With no samples path both files are read from $SIGNOFF_DIR and both are required; with a path, the post-wake
-figures are made only when --post is given.
+       [--t-en-late SECONDS [--late wake_late_samples.txt]]
+With no samples path the files are read from $SIGNOFF_DIR (wake_late_samples.txt only with --t-en-late) and each
+is required; with a path, the post-wake and second-phase figures are made only when --post and --late are given.
 """
 import argparse
 import os
@@ -40,6 +45,7 @@ DRIFT_SPAN = 200e-9     # s between the two means compared
 DRIFT_MAX = 0.1e-3      # V
 MIN_RUN = 1e-6          # s after t_en
 FILE_POST = "wake2_samples.txt"
+FILE_LATE = "wake_late_samples.txt"
 T_STEP = 220e-9         # s: update edge at which code 255 reaches the outputs in benches/wake.sp run 2
 POST_CODES = 127        # each output moves 127 LSB from mid-code 128 to 255
 
@@ -130,10 +136,21 @@ def main(argv=None):
     p.add_argument("--post", help=f"samples after waking with code 255 (default $SIGNOFF_DIR/{FILE_POST} when no "
                                    "samples path is given)")
     p.add_argument("--t-step", type=float, default=T_STEP, help="update edge at which code 255 reaches the outputs")
+    p.add_argument("--late", help=f"samples of the run with en at its second phase (default $SIGNOFF_DIR/{FILE_LATE} "
+                                   "when no samples path is given and --t-en-late is)")
+    p.add_argument("--t-en-late", type=float, help="time en crosses 50%% in the second-phase run, in seconds")
     args = p.parse_args(argv)
+    if args.late and args.t_en_late is None:
+        p.error("--late needs --t-en-late")
 
     def figures():
         out = wake_time(args.path or default_path(FILE), args.t_en)
+        late = args.late or (None if args.path or args.t_en_late is None else default_path(FILE_LATE))
+        if late:
+            second = wake_time(late, args.t_en_late)
+            out["wake_early_ns"] = out["wake_ns"]
+            out["wake_late_ns"] = second["wake_ns"]
+            out["wake_ns"] = max(out["wake_early_ns"], out["wake_late_ns"])
         post = args.post or (None if args.path else default_path(FILE_POST))
         if post:
             out.update(post_wake_error(post, args.t_step))

@@ -140,3 +140,29 @@ def test_script_in_signoff_dir_needs_both_files(tmp_path):
     f = figures(r.stdout)
     assert f["wake_ns"] == pytest.approx(CROSS_N, abs=1.0)
     assert f["post_wake_error_lsb"] == pytest.approx(E_SLOW, rel=1e-3)
+
+
+# ---- second phase of en against clk (benches/wake.sp run 2) ----
+def test_late_phase_worse_either_order(tmp_path):
+    # the same samples read with en 20 ns earlier take 20 ns longer: the later run is picked in either order
+    (tmp_path / "s.txt").write_text(open(EXP).read())
+    for t_en, t_late, early, late in (("100e-9", "80e-9", CROSS_N, CROSS_N + 20),
+                                      ("80e-9", "100e-9", CROSS_N + 20, CROSS_N)):
+        r = run_script("wake", tmp_path / "s.txt", "--t-en", t_en, "--late", tmp_path / "s.txt", "--t-en-late", t_late)
+        assert r.returncode == 0, r.stderr
+        f = figures(r.stdout)
+        assert f["wake_early_ns"] == pytest.approx(early, abs=1.0)
+        assert f["wake_late_ns"] == pytest.approx(late, abs=1.0)
+        assert f["wake_ns"] == pytest.approx(CROSS_N + 20, abs=1.0)
+
+
+def test_script_in_signoff_dir_needs_the_late_file(tmp_path):
+    (tmp_path / "wake_samples.txt").write_text(open(EXP).read())
+    (tmp_path / "wake2_samples.txt").write_text(open(case("wake_post255.txt")).read())
+    r = run_script("wake", "--t-en", "100e-9", "--t-en-late", "100e-9", env_dir=tmp_path)
+    assert r.returncode != 0
+    assert "wake_late_samples.txt: missing" in r.stderr
+    (tmp_path / "wake_late_samples.txt").write_text(open(case("wake_drift.txt")).read())
+    r = run_script("wake", "--t-en", "100e-9", "--t-en-late", "100e-9", env_dir=tmp_path)
+    assert r.returncode != 0
+    assert "drifts" in r.stderr
