@@ -1,15 +1,16 @@
-* powerdown: en low, the reference off (its 10 Mohm output resistance stays), the clock stopped, from a transient
-* (a failed operating point would silently become a transient one; tools.md). Two runs: clk stopped low, then
-* stopped high (alterparam clkhi). idd_ua: the worse of the two, current from vdda and vccd together averaged over
-* the last 100 ns of a 300 ns run; the data pins rest at mid-code.
+* powerdown: entered from awake, as at the end of a burst; the settled current, clock stopped low and high
 .param clkhi=0
 .include benches/common.inc
-Vclk clk_s 0 {vdd*clkhi}
-Rclk clk_s clk 50
-Ven en_s 0 0
+
+* awake from t = 0 at mid-code; en and the reference fall at 54.8 ns; the clock's last falling edge is at 70 ns,
+* then it stays low (run 1) or rises at 75 ns and stays high (run 2); the data pins stay static
+Ven en_s 0 PWL(0 {vdd} 54.75n {vdd} 54.85n 0)
 Ren en_s en 50
-Iiref vdda iref 0
+Iiref vdda iref PWL(0 50u 54.75n 50u 54.85n 0)
 Riref vdda iref 10Meg
+Vclk1 clk_s ck1 PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n 7)
+Vclk2 ck1 0 PWL(0 0 74.95n 0 75.05n {vdd*clkhi})
+Rclk clk_s clk 50
 Vd7 d7_s 0 {vdd}
 Rd7 d7_s d7 50
 Vdlow dlow_s 0 0
@@ -20,27 +21,35 @@ Rd3 dlow_s d3 50
 Rd2 dlow_s d2 50
 Rd1 dlow_s d1 50
 Rd0 dlow_s d0 50
+
 .save i(Vvdda) i(Vvccd)
 .control
-tran 1n 300n
+* current from all supplies (the reference's 10 Mohm hangs on vdda, so it is counted), mean over 2 us windows.
+* The run lasts 20 us: at ff, 1.98 V, 125 C the vdda current still falls 3% a 100 ns at 2 us (floating nodes
+* discharging in subthreshold) and changes by under 1% between the last two windows.
+tran 1n 20u 0 20n
 let itot = -(i(Vvdda) + i(Vvccd))
-meas tran ilow avg itot from=200n to=300n
-let il = ilow*1e6
-* kept as a string: the next run makes a new plot
-set il_s = "$&il"
+echo "# powerdown, clock stopped low, written by benches/powerdown.sp: t_end i" > powerdown_low.txt
+let k = 0
+while k < 10
+  let ta = k*2u
+  let tb = ta + 2u
+  meas tran iw avg itot from=$&ta to=$&tb
+  echo "$&tb $&iw" >> powerdown_low.txt
+  let k = k + 1
+end
 alterparam clkhi=1
 reset
-tran 1n 300n
+tran 1n 20u 0 20n
 let itot = -(i(Vvdda) + i(Vvccd))
-meas tran ihigh avg itot from=200n to=300n
-let il = $il_s
-let ih = ihigh*1e6
-let worst = il
-if ih gt il
-  let worst = ih
+echo "# powerdown, clock stopped high, written by benches/powerdown.sp: t_end i" > powerdown_high.txt
+let k = 0
+while k < 10
+  let ta = k*2u
+  let tb = ta + 2u
+  meas tran iw avg itot from=$&ta to=$&tb
+  echo "$&tb $&iw" >> powerdown_high.txt
+  let k = k + 1
 end
-echo "idd_clk_low_ua = $&il"
-echo "idd_clk_high_ua = $&ih"
-echo "idd_ua = $&worst"
 .endc
 .end
