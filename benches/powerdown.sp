@@ -1,4 +1,4 @@
-* powerdown: entered from awake, as at the end of a burst; the settled current, clock stopped low and high
+* powerdown: entered from awake at the end of a burst, clock stopped low and high
 .param clkhi=0
 .include benches/common.inc
 

@@ -1,13 +1,4 @@
-* wake: from power-down, en rises with the reference at mid-code (128), the clock running; then a full-scale step
-* Three runs from the same power-down start:
-*  run 1: en's 50% crossing at 14.8 ns, just before the rising clk edge of 15 ns; mid-code to 1.105 us. Each output
-*         sampled 0.2 ns before every update edge into wake_samples.txt (t vp vn), vbn likewise into wake_vbn.txt,
-*         the precharge pulse's end and vbn there into wake_precharge.txt.
-*  run 2: the same with en at 15.2 ns, just after that edge: wake_late_samples.txt.
-*  run 3: en at 14.8 ns; code 255 on the pins from the falling edge at 210 ns reaches the outputs at the update
-*         edge of 220 ns, the first after 200 ns from en; samples to 705 ns into wake2_samples.txt.
-* meas/wake.py gives wake_ns (the later of runs 1 and 2) and post_wake_error_lsb (run 3); meas/precharge.tcl gives
-* vbn_precharge_mv. The deck prints each replica's time from en to within 2% of its final vsw (replica_<seg>_ns).
+* wake: from power-down at mid-code, en at two phases against clk, then a full-scale step
 .param post=0 ten=14.8n
 .include benches/common.inc
 Vclk clk_s 0 PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
@@ -30,6 +21,8 @@ Rd1 dlow_s d1 50
 Rd0 dlow_s d0 50
 .save v(outp) v(outn) v(vdda) v(xdut.vbn) v(xdut.xbias.p) v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
 .control
+* run 1: en at 14.8 ns, just before the rising clk edge of 15 ns; mid-code to 1.105 us, each output and vbn
+* sampled 0.2 ns before every update edge
 tran 100p 1105n 0 300p
 echo "# wake run 1 (mid-code, en at 14.8 ns), written by benches/wake.sp: t vp vn" > wake_samples.txt
 echo "# wake run 1, written by benches/wake.sp: t vbn" > wake_vbn.txt
@@ -44,6 +37,7 @@ while k < 111
   let k = k + 1
 end
 * end of the precharge pulse (its 50% fall) and vbn there
+* replica_<seg>_ns: each replica's time from en to within 2% of its final vsw
 let half = v(vdda)[0]/2
 meas tran tpe when v(xdut.xbias.p)=$&half fall=1
 meas tran vpe find v(xdut.vbn) at=$&tpe
@@ -56,6 +50,7 @@ foreach seg u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0
   let tr = (vecmax(out*time) - ten)*1e9
   echo "replica_{$seg}_ns = $&tr"
 end
+* run 2: the same with en at 15.2 ns, just after that edge
 alterparam ten=15.2n
 reset
 tran 100p 1105n 0 300p
@@ -68,6 +63,8 @@ while k < 111
   echo "$&ts $&sp $&sn" >> wake_late_samples.txt
   let k = k + 1
 end
+* run 3: en at 14.8 ns; code 255 on the pins from the falling edge at 210 ns reaches the outputs at the update
+* edge of 220 ns, the first after 200 ns from en
 alterparam ten=14.8n
 alterparam post=1
 reset
