@@ -1,39 +1,14 @@
-* fs_bias: cascode-mirror bias distribution from iref, with fast-wake precharge and power-down of every line.
-* Ports: vdda; vss; iref (bench pushes 50 uA into it from vdda, off in power-down); en (0 = power-down,
-*   vdda = awake); vbn (unit-source gate, 0.83 to 0.89 V); vcn (unit-cascode gate, 1.08 to 1.24 V); vcs (switch
-*   cascode gate, vdda - 0.2 V); vbl (latch PMOS bias, diode of pfet w=2 l=0.5 at 20 uA); vrb (replica servo
-*   NMOS bias, diode of nfet w=2 l=1 at 10 uA). Off levels: vbn vcn vcs vrb at vss, vbl at vdda.
-* Budget: I_unit = 3.922 uA by geometry (full scale 1.000 mA, function and linearity rows); vbn within
-*   1 mV of final by 120 ns after en (wake row, 200 ns; whole DAC 177.7 ns at fast, post_wake 0.07 LSB, run /tmp/work_a2/repo_v wake fast; tt and slow not rerun); <= 0.25 mA from vdda awake, iref included (power
-*   row); power-down leakage within the 1.5 uA shared by bias, replicas, latches, drivers (powerdown row).
-* Current plan (all ratios by whole device counts from iref = 50 uA):
-*   iref diode 15 x (w=2 l=2), 3.333 uA a device, as a low-voltage cascode mirror (R_I from the pin node ni
-*   to the bottom gates nb; cascodes w=4 l=0.5 at one density, gates on ni), so the pfet master's sink
-*   runs at the diode's V_ds (0.23 V at every corner) whatever pline does (0.33 V slow .. 0.94 V fast).
-*   nfet sinks: pfet master 6 (20 uA, cascoded), vbl 6 (20 uA), vcs 1 (3.33 uA) (those two need no precision).
-*   pfet mirrors (w=2 l=1): vbn reference 40 (133.3 uA = 34 units x 3.922 uA), vcn 3 (10 uA), vrb 3 (10 uA).
-*   Master sink current (scratch runs /tmp/work_a2/sim/b3_<corner>, fs_bias + fs_src, src held at 0.4 V):
-*   20.01 uA tt, 19.98 slow, 20.05 fast (was 20.03 / 19.44 / 20.49 with a plain sink at V_ds = pline).
-*   The pfet stage still moves with corner by about +-0.9 % (vbn reference 133.4 / 132.0 / 134.9 uA): the
-*   master's V_sd (V_sg - 0.23 V) and the mirror's (vdda - vbn) differ by 0.3 V at slow and fast, and pline
-*   has no room for pfet cascodes at slow (V_sg 1.29 V of 1.62 V).
-*   Total from vdda, iref included (op, fs_bias alone, /tmp/work_a2/sim/cur2_<corner>): 247.6 uA tt, 245.0 slow,
-*   250.1 fast (250 uA plan budget; 246.8 / 239.5 / 252.7 before the cascoded master sink).
-*   iref pin sits at 1.52 V slow, 1.48 tt, 1.40 fast: the series pfet XSI needs V_sg ~1.3 V at slow, so a
-*   real reference needs to comply to vdda - 0.1 V at slow (unchanged by this mirror: 1.516 V before).
-* Fast wake: a one-shot p (en to a 150 um res_high_po into a MOS capacitor; 57 to 64 ns wide) switches in
-*   parallel copies at the same density, so the levels hold while current, slew and gm rise: pfet master
-*   x6 (36 devices, 120 uA), vbn 68 more units (short-L pfet copy of 56 x w=1 l=0.5, counted to the same density
-*   at tt), vcn x9, vcs x10. When p ends the copies are cut; no steady level depends on them.
-* Power-down: every switch and gate at l >= 0.5 (l=0.15 leaked 1.2 uA at fast); 2.4 nA measured at fast.
+* fs_bias: bias lines from iref, fast-wake precharge, every line off while en is low
 .subckt fs_bias vdda vss iref en vbn vcn vcs vbl vrb
 *
 * --- enable logic (vdda level; en comes at vccd = vdda) ---
+* Every switch and gate here is l >= 0.5: l = 0.15 devices leaked 1.2 uA in power-down at fast.
 XI1P enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI2P eni enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2N eni enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* one-shot delay: about 150 kohm into about 1 pF of gate; p lasts while c is below the inverter threshold
+* one-shot delay: about 150 kohm into about 1 pF of gate; p (57 to 64 ns) lasts while c is below the inverter
+* threshold and switches in the wake copies below, at the main devices' density, so levels hold while gm rises
 XRD eni c vss sky130_fd_pr__res_high_po w=0.35 l=150
 XCD vss c vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * re-arm: c emptied within a few ns of en falling, so a sleep of one clock period still gives a full pulse
@@ -51,12 +26,16 @@ XI4N p pb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XI5P pbn p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI5N pbn p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
+* All ratios are whole device counts from iref = 50 uA: iref diode 15, master sink 6 (20 uA), vbl 6, vcs 1;
+* pfet mirrors (w=2 l=1) vbn reference 40 (133.3 uA = 34 units), vcn 3, vrb 3.
+*
 * --- iref input: series switch so the bench's 10 Mohm draws nothing in power-down ---
+* The pin sits near 1.52 V at slow (1.48 tt, 1.40 fast): a real reference must comply to vdda - 0.1 V.
 XSI iref enb ni vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDI ni enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * iref input: low-voltage cascode. ni (pin side) = V_gs(bottom) + 50 uA * R_I; the bottom gates sit at nb;
 * the cascodes (gates ni) hold the bottom drains nic and npc at ni - V_gs(cascode), 0.23 V at every corner
-* (R_I = l 7 on w 0.69, about 3.3 kohm: 0.232 slow / 0.230 tt / 0.232 fast at nic; runs b3_<corner>).
+* (R_I = l 7 on w 0.69, about 3.3 kohm: 0.232 slow / 0.230 tt / 0.232 fast at nic).
 * Bottom l=2 for whole-number ratios to every sink; alone it moves 7.5 %/V with V_ds above 0.3 V.
 XRI ni nb vss sky130_fd_pr__res_high_po w=0.69 l=7
 XMIC nb ni nic vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
