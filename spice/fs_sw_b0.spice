@@ -29,6 +29,7 @@ XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 
-* src node capacitance in proportion to weight (fF at tt; the 3 fF wire is the level above's estimate):
+* src node capacitance in proportion to weight (fF, tt .op figures a unit, the switch pair's doubled from
+* one finger a unit; the 3 fF wire is the level above's estimate):
 *   switch pair 0.58 + source cascode drains 0.52 + wire 3.00 + pad 0.00 = 4.10 = 1 x 4.10
 .ends fs_sw_b0

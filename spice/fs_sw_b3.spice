@@ -26,7 +26,8 @@ XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
-* src node capacitance in proportion to weight (fF at tt; the 3 fF wire is the level above's estimate):
+* src node capacitance in proportion to weight (fF, tt .op figures a unit, the switch pair's doubled from
+* one finger a unit; the 3 fF wire is the level above's estimate):
 *   switch pair 4.64 + source cascode drains 4.16 + wire 3.00 + pad 21.00 = 32.80 = 8 x 4.10
 * src pad, MIM to vss
 XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
