@@ -12,11 +12,13 @@
 #             [t_E, t_E + T] at which |vd - target| > LSB/2, less t_E; T when vd is still outside at t_E + T.
 #             The next code is launched inside that period, so a late move counts. settle_ns is the worse.
 #   hold      for the held codes' periods at --lo and --hi, in which the register launches a code that toggles
-#             every bit: the largest |vd(t_E + x) - vd(t_E' + x)| over x in [0, T], in LSB, where E' = E - 1 is the
-#             period before (the same code held, the same code launched). The periodic clock-edge move of a held
-#             code cancels; what the next code moves does not. hold_feedthrough_lsb is the worse of the two.
+#             every bit: the largest |vd - level(E)| over [t_E, t_E + T], in LSB: how far the held output moves in
+#             that period, whatever moves it. hold_feedthrough_lsb is the worse of the two (hold_lo_lsb, hold_hi_lsb).
+#   next      the part the next code causes: the largest |vd(t_E + x) - vd(t_E' + x)| over x in [0, T], E' = E - 1
+#             being the period before (the same code held, the same code launched), so the clock-edge move of a held
+#             code cancels; hold_next_lsb is the worse of the two, printed beside the row.
 #   quiet     the largest |vd - level(E')| over the period before (no launch): the held code's clock-edge move,
-#             printed beside the row, not a row.
+#             printed beside the row.
 #
 # Usage: tclsh meas/settle.tcl ?settle_wave.txt? --up E --down E --lo E --hi E
 
@@ -243,10 +245,12 @@ proc ::settle::measure {path up down lo hi} {
     foreach {name e} [list lo $lo hi $hi] {
         set te [lindex $edges $e]
         set tq [lindex $edges [expr {$e - 1}]]
-        dict set out hold_${name}_lsb [expr {[largest_difference $t $v $te $tq $period] / $lsb}]
+        dict set out hold_${name}_lsb [expr {[largest_move $t $v $te $period [dict get $level $e]] / $lsb}]
+        set next($name) [expr {[largest_difference $t $v $te $tq $period] / $lsb}]
         set quiet($name) [expr {[largest_move $t $v $tq $period [dict get $level [expr {$e - 1}]]] / $lsb}]
     }
     dict set out hold_feedthrough_lsb [expr {max([dict get $out hold_lo_lsb], [dict get $out hold_hi_lsb])}]
+    dict set out hold_next_lsb [expr {max($next(lo), $next(hi))}]
     dict set out hold_quiet_lsb [expr {max($quiet(lo), $quiet(hi))}]
     dict set out lsb_mv [expr {$lsb * 1e3}]
     dict set out period_ns [expr {$period * 1e9}]
@@ -293,7 +297,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set figs [::settle::measure [lindex $parsed 0] [dict get $opts up] [dict get $opts down] \
             [dict get $opts lo] [dict get $opts hi]]
         foreach k {settle_ns settle_up_ns settle_down_ns hold_feedthrough_lsb hold_lo_lsb hold_hi_lsb \
-                   hold_quiet_lsb lsb_mv period_ns} {
+                   hold_next_lsb hold_quiet_lsb lsb_mv period_ns} {
             ::meas::figure $k [dict get $figs $k]
         }
     }

@@ -30,19 +30,20 @@ proc changed {case name cmd} {
     return [scratch $name $out]
 }
 
-test settle-1 {late bump after the step down (a doubled band or a window under 8 ns gives 1.75 ns); the clock-edge bump of every held period cancels in the hold figure (0.3 LSB if it did not)} -body {
+test settle-1 {late bump after the step down (a doubled band or a window under 8 ns gives 1.75 ns); the hold figure counts the clock-edge bump (0.3 LSB) where it is larger than the next code's move (0.25 LSB at code 0); the next code's part alone is printed beside it} -body {
     lassign [run_meas settle [case settle_late_down.txt] {*}$edges] code out
     set d [figures $out]
     list $code [near $d settle_ns 7.6875] [near $d settle_up_ns 4.25] [near $d settle_down_ns 7.6875] \
-        [near $d hold_feedthrough_lsb 0.4] [near $d hold_lo_lsb 0.25] [near $d hold_hi_lsb 0.4] \
-        [near $d hold_quiet_lsb 0.3] [near $d lsb_mv 3.1373 0.001] [near $d period_ns 10 1e-6]
-} -result {0 ok ok ok ok ok ok ok ok ok}
+        [near $d hold_feedthrough_lsb 0.4] [near $d hold_lo_lsb 0.3] [near $d hold_hi_lsb 0.4] \
+        [near $d hold_next_lsb 0.4] [near $d hold_quiet_lsb 0.3] [near $d lsb_mv 3.1373 0.001] \
+        [near $d period_ns 10 1e-6]
+} -result {0 ok ok ok ok ok ok ok ok ok ok}
 
 test settle-2 {the other order: the worse step and the worse hold are taken from the other side} -body {
     lassign [run_meas settle [case settle_late_up.txt] {*}$edges] code out
     set d [figures $out]
     list $code [near $d settle_ns 7.6875] [near $d settle_up_ns 7.6875] [near $d settle_down_ns 1.75] \
-        [near $d hold_feedthrough_lsb 0.4] [near $d hold_lo_lsb 0.4] [near $d hold_hi_lsb 0.25]
+        [near $d hold_feedthrough_lsb 0.4] [near $d hold_lo_lsb 0.4] [near $d hold_hi_lsb 0.3]
 } -result {0 ok ok ok ok ok ok}
 
 test settle-3 {the file from SIGNOFF_DIR, as signoff runs it} -body {

@@ -85,3 +85,41 @@ cascode's source node in fs_sw (signoff/pending).
 Cause: the bench's first draft set its own temperature and models, and then drove en from {vdda} only, so signoff
 refused it (a deck must use the corner's {vdd}). Fix: the deck takes models and temperature from signoff and drives
 en at the vccd level, {vdd}; 55.4 / 49.4 / 72.7 deg.
+
+## 2026-12-20 the unit cascode in triode at slow (headroom -71 mV), dnl 0.519 LSB
+Cause: vcs sat 0.25 V and the switch gate high level V_H 0.18 V under vdda, and vcn held the unit drain at a fixed
+0.35 to 0.38 V, so the switch source nodes sat near 0.40 V at slow. Fix: vcs tied to vdda through a pfet switch,
+V_H 0.06 V under vdda (R1 l 27.1 -> 9.3), vcn from a diode of the unit's length that tracks its V_dsat: the least
+V_ds - V_dsat of the output stack came to 60 mV at slow (signoff sim signoff/finestep.toml headroom --corner slow).
+
+## 2026-12-20 levels alone left ss, 1.62 V, 125 C short (unit cascode -59 mV)
+Cause: with vcs at vdda, the spare V_ds of the switch and of the unit cascode add up to a sum that V_H only moves
+between them; it was 51 mV against the 100 mV the two need. Fix: two 0.42/0.15 switch and switch-cascode fingers a
+unit source (half the current density: the lvt cascode's V_gs 70 mV lower, the switch's V_dsat 35 mV lower), then
+R1 l=9.3 to share the rest: 53 mV for the cascode, 76 mV for the switch (headroom --corner slow --at temp=125).
+
+## 2026-12-20 vcs and vcn kept a switching kick into the next period
+Cause: at the next update edge after a full-scale step vcs (through a 3.2 kohm switch) held 1.35 mV and vcn (one
+diode finger) 0.49 mV of the kick at slow; the off cascodes draw gate current while their source nodes recharge.
+Fix: a 200 ohm pfet from vdda for vcs, twelve diode fingers at the same density for vcn: 0.055 and 0.080 mV left
+(a scratch copy of the function deck at slow with the lines saved; the recorded run is make bias-kick, doc/sweeps.md).
+
+## 2026-12-20 replica loop gain margin 6.7 dB at slow
+Cause: the integrating node x had only its own 35 fF, so the loop's unity-gain frequency sat close to the second
+pole. Fix: a 34 fF MIM pad on x halves the unity-gain frequency: 11.4 / 11.9 / 13.7 dB slow / tt / fast, phase
+margin 79 to 99 deg (signoff sim ... replica_loop).
+
+## 2026-12-20 full_switching was read on the off cascode's charging tail
+Cause: off_side_pct was read 9.8 ns after a full-scale step. Fix: codes 0 and 255 are now held 21 periods and the
+share is read at the end of each hold: 0.051 / 0.041 / 0.075 % tt / slow / fast (signoff sim ... function).
+
+## 2026-12-20 settle lost margin with two switch fingers a unit (3.4 -> 5.9 ns at fast)
+Cause: when a switch turns off, its lvt cascode goes on charging its source node from the output with a current
+that falls roughly as 1/t and scales with the node's capacitance, which the second finger doubled. Not fixed: a
+small keep-alive current on each switch-cascode source node is the next thing to try.
+
+## 2026-12-20 linearity read levels one period after steps of up to 255 codes (FC2)
+Cause: the off cascodes' tails had not settled: 0.159 / 0.190 LSB of INL / DNL at tt without mismatch, 0.204 /
+0.260 at slow with the two-finger switches. Fix: after each code the clock stops low for 40 ns and the level is read
+at the end of the pause: 0.0076 / 0.0076 LSB at tt without mismatch, and the levels agree within 0.002 LSB with a
+pause of 80 ns (signoff sim signoff/finestep.toml linearity --corner tt --samples 0, first-cut circuit).
