@@ -1,13 +1,6 @@
-* finestep_dac: top level of the 8-bit, 100 MS/s current-steering DAC macro: instances and estimated wire loads.
-* Ports: vdda (analog supply), vccd (logic supply), vss, iref (50 uA pushed in from vdda by the system),
-*   en (1 = awake, 0 = power-down), clk (update edge = falling edge), d7..d0 (code, captured on the rising edge),
-*   outp, outn (current outputs into the on-chip 400 ohm loads; v(outp) - v(outn) = R_L*I_LSB*(2*code - 255)).
-* Signal path: fs_logic (clock tree, register, 3->7 thermometer decoder, complementary s/sb) -> 12 fs_latch
-*   (quasi-CML, transparent while ckl is low) -> 12 fs_sw_<seg> (driver, cascoded switch pair) -> fs_load;
-*   fs_src (255 cascoded unit sources, one node a segment); one fs_replica a segment sets its driver swing (vsw);
-*   fs_bias makes every bias line from iref, with the fast-wake precharge, and holds them off while en is low.
-* Wire loads: each C below is a wire-load ESTIMATE (plain capacitor), kept out of the leaf cells and removed once
-*   the block it belongs to is drawn and extracted. Figures: about 0.2 fF/um for a metal-2/3 route.
+* finestep_dac: top level of the 8-bit current-steering DAC macro, with estimated wire loads
+* Each C under "wire-load estimates" is a plain capacitor standing in for a route (about 0.2 fF/um on metal 2/3),
+* kept out of the leaf cells and removed once its block is drawn and extracted.
 .subckt finestep_dac vdda vccd vss iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn
 
 * logic: sky130_fd_sc_hd cells on vccd
@@ -57,7 +50,7 @@ xr_b0 vdda vss en vbn vcn vcs vrb vsw_b0 fs_replica
 
 xload vdda outp outn fs_load
 
-* --- wire-load estimates (plain capacitors; see the header) ---
+* --- wire-load estimates ---
 * clock: ckl to the 12 latches by a balanced tree, equal length to each: 12 x 25 um
 Cw_ckl ckl vss 60f
 * s/sb: 24 equal routes from the decoder's output buffers to the latches, 15 um each
@@ -123,9 +116,9 @@ Cw_vsw_b3 vsw_b3 vss 4f
 Cw_vsw_b2 vsw_b2 vss 4f
 Cw_vsw_b1 vsw_b1 vss 4f
 Cw_vsw_b0 vsw_b0 vss 4f
-* src: the matched bundle from fs_src to the switch pairs, 15 um each, the same for every segment (3 fF); each
-*   switch cell pads its src node with a MIM capacitor so that the node's capacitance, this wire included, scales
-*   with the segment's weight (architecture.md, Budgets, Glitch; review item DR10; table in spice/fs_sw_u.spice)
+* src: a matched bundle from fs_src to the switch pairs, 15 um each, the same for every segment
+* Each switch cell pads its src node with a MIM capacitor, so the node's capacitance, this wire included, scales
+* with the segment's weight.
 Cw_src_u1 src_u1 vss 3f
 Cw_src_u2 src_u2 vss 3f
 Cw_src_u3 src_u3 vss 3f
