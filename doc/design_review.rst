@@ -1,54 +1,252 @@
-Second review of the plan: cases and what answers them
-=======================================================
+Review table
+============
 
-Three cases from a second reading of the plan (``architecture.md``) and the specification, found by reading
-alone; nothing was simulated by that reading. Each is entered here in the project's own words, with the change
-that answers it and the run that shows it. Figures named below come from the runs the table names.
+This is the project's one review table. It holds every finding of every review of finestep-dac: the review of
+the plan (DR1 to DR10), the three cases of the second reading of the plan (C1 to C3), the review of the first cut
+on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), and the crossings of process, supply,
+temperature and passives outside the locked corners (X1 to X4). Each row gives the failing case, its severity, the
+fix or the reason for none, the test or run that shows it, and its status.
+
+Figures are schematic figures; nothing is drawn yet. "CI" means ``signoff run signoff/finestep.toml`` in the run
+of ``.ci/run`` on a clean clone that the README's results table names; other runs are named where they are used.
+Severity: *high* can miss a binding row or hide a wrong part; *medium* biases a figure or costs margin; *low* is
+house style or cost.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 34 30
+   :widths: 5 22 6 27 20 20
 
-   * - Case
-     - What could pass unseen
-     - What the project does about it
-     - Shown by
-   * - 1
-     - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row: function, dnl and inl judge
-       against the endpoint line through the measured codes 0 and 255, so a uniform scale or a sign flip stays
-       invisible; settle and off_side_pct are ratios; glitch, wake and power get easier with less current.
-     - The function bench prints ``fs_swing_v`` (signed v(outp)-v(outn) at code 255 less at code 0) and
-       ``i_fs_ma`` (the current through both loads at code 255, from the load resistors' own currents). Two
-       project rows hold them: ``fs_swing`` at +0.76 to +0.84 V at tt (the load moves with the res corner, so the
-       voltage is held where the load is nominal) and ``fs_current`` at 0.97 to 1.03 mA at every corner.
-     - function bench, rows fs_swing and fs_current (signoff/finestep.toml)
-   * - 2
-     - The post-wake step to code 255 came after the 1 us that the final mid-code level needs, so a swing replica
-       that took 600 ns to wake would pass both wake rows while a user's code 255 at 200 ns came out wrong.
-     - The wake bench runs twice from power-down: the first run holds mid-code for the final level and wake_ns;
-       the second puts code 255 on the outputs at the first update edge after 200 ns from en (220 ns) and judges
-       ``post_wake_error_lsb`` at the end of that period against the settled code-255 level of the same run.
-     - wake bench, project row post_wake at every corner
-   * - 3
-     - A replica switch pair of one unit (0.42/0.15 um) has a threshold mismatch of about 55 mV a device by the
-       kit's expression, which moves the replica's off-side share, and so every unary segment's, by large
-       factors; a 32-unit segment with off share e loses 64e LSB, so dnl would fail in most samples.
-     - The replica pair is built of unit fingers at the segments' current density: the on side 8 units, the off
-       side 64 (it carries 8 times the share that it senses), on a replica source of 8 cascoded unit sources. By
-       the kit's expression (evaluated in ``spice/fs_replica.spice``) the pair's threshold mismatch is 20.6 mV and,
-       with the chain tail's, the swing error is about 25 mV a sigma: at 4 sigma the off share rises to about 0.75%
-       and a unary segment loses 0.48 LSB, inside the 0.5 LSB bound (a hand estimate; the linearity rows run the
-       kit's mismatch). The replicas draw about 0.61 mA together, against the plan's 0.25 mA, which is raised to
-       suit; active power stays about 5 mW of the specification's 10 mW.
-     - linearity rows dnl and inl (20 samples a corner); the sizing numbers in the replica's comments
-
-Status at the last CI run (schematic figures, ``signoff run signoff/finestep.toml``):
-
-- Case 1: fs_swing +0.798 V at tt; fs_current 1.000 / 0.987 / 1.013 mA (tt / slow / fast): both met. A planted
-  slip of the same family (segment b1 given three unit sources, ``tests/faults/b1_three_units.patch``) is caught by
-  the function row at every corner (0.88 to 0.95 LSB).
-- Case 2: the bench now shows what the case predicted at one corner: post_wake 0.38 / 0.71 / 0.08 LSB, missed at
-  slow. The replicas themselves are within 2% of their final vsw by 141 ns at slow; the remaining error is a slow
-  creep of the on output after the step, not yet traced (``signoff/pending``, row post_wake).
-- Case 3: dnl met at tt (0.34 LSB) and fast (0.39); missed at slow (0.52, 2 of 20 samples), where the cause found so
-  far is headroom at the unit cascode, not the replica (``doc/failures.md``).
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - DR1
+     - Typical, any code: the swing servo closed only around a replica pair, and one vsw fed latches and drivers.
+     - high
+     - One ``fs_replica`` a segment: a static copy of a driver half, a replica switch pair on its own unit sources,
+       a servo on its own segment's driver tail only. The latch has its own bias line vbl.
+     - Rows replica_loop (phase margin) and replica_gain_margin, unary and b0 loads; full_switching.
+     - Fixed. See FC5 and FC11 for the figures.
+   * - DR2
+     - Fast corner, any code change: the register launch and the latch close on the same edge.
+     - high
+     - The register is clocked from a clock leaf after ckl (``spice/fs_logic.spice``).
+     - The function bench samples before each update edge, so a race shows as a code error; hold_feedthrough.
+       flow_hold comes with the logic's flow.
+     - Fixed on transistors (no code error at any corner); flow_hold pending with the flow.
+   * - DR3
+     - Wake at slow with a slow tail: a final level read after 5 tau makes the wake look early.
+     - medium
+     - The final level is the mean of the last 10 samples of a run at least 1 us after en; the measurement fails
+       on more than 0.1 mV of drift over its last 200 ns (``meas/wake.py``).
+     - ``tests/test_wake.py`` (known crossings, a drifting case that must fail), ``tests/test_wake_ring.py``.
+     - Fixed.
+   * - DR4
+     - Slow, full-scale steps: a sample 5 ns after the update edge lies inside the settling that the row allows.
+     - medium
+     - Every code is sampled 0.2 ns before the next update edge; settle is timed from the clk pin, clock
+       insertion included.
+     - function and settle at every corner.
+     - Fixed.
+   * - DR5
+     - Every segment leaking the same off share gives a gain error that the endpoint line removes.
+     - medium
+     - off_side_pct, the off output's drop over the on output's drop at codes 0 and 255.
+     - Project row full_switching at every corner.
+     - Fixed; see FC5.
+   * - DR6
+     - dnl at slow over 20 samples: the bare Pelgrom constant at typical's overdrive under-sizes the unit.
+     - high
+     - Unit w=1.5 l=4, sized at slow's overdrive with the kit's expression and shape factor.
+     - Rows dnl and inl (20 samples a corner); ``make segment-sigma`` (``doc/sweeps.md``).
+     - Fixed: sigma(I)/I of a unit 1.36 % at slow over 20 seeds (``make segment-sigma``, first-cut circuit).
+   * - DR7
+     - A segment written as one instance with m=32 draws one unit's mismatch.
+     - high
+     - Each segment its own instance pair, m=N with mult=N.
+     - ``make segment-sigma``: a 32-unit segment's sigma against the unit's.
+     - Fixed: 0.18 % for u1 against 1.36 % for a unit, within sigma_unit/sqrt(32) (``doc/sweeps.md``).
+   * - DR8
+     - A wake judged at mid-code cannot see whether the swing has woken.
+     - medium
+     - After waking the wake bench steps to code 255 and judges the first period; each replica's settling time
+       is printed.
+     - Project row post_wake at every corner.
+     - Fixed; figures in the README.
+   * - DR9
+     - 20 x 3 samples of a 256-code transient take too long for CI.
+     - medium
+     - 14 isolating codes a sample, the 256 levels by superposition in ``meas/inl.py``; a CI time table.
+     - ``make linearity-full`` against superposition; ``doc/ci-times.md``.
+     - Fixed; the full-transfer record is in ``doc/sweeps.md``.
+   * - DR10
+     - 127 to 128 at slow: source-node capacitance that does not scale with weight adds 0.8 to 1.6 pV*s.
+     - high
+     - Each src node's capacitance, its wire included, in proportion to the segment's weight (MIM pads, a table
+       in each switch cell); the switch cells' open-circuit time constants equal (``scripts/switch_tau.py``).
+     - glitch at every corner.
+     - Fixed on the schematic; the drawn cells are not extracted yet (pending key extraction).
+   * - C1
+     - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row judged against the endpoint
+       line or as a ratio.
+     - high
+     - The function bench prints fs_swing_v (signed) and i_fs_ma.
+     - Rows fs_swing (tt) and fs_current (every corner); planted fault b1_three_units.
+     - Fixed.
+   * - C2
+     - The post-wake step came after the 1 us that the final level needs, so a slow swing replica passed.
+     - high
+     - The wake bench's second run puts code 255 on the outputs at the first update edge after 200 ns from en.
+     - Project row post_wake.
+     - Fixed; see DR8.
+   * - C3
+     - A one-finger replica pair mismatches by about 55 mV and moves every unary segment's off share.
+     - high
+     - The replica pair is built of unit fingers at the segments' density on its own unit sources (16 and 128
+       fingers now, two a unit source).
+     - Rows dnl and inl.
+     - Fixed: dnl and inl met at slow (see FC1).
+   * - FC1
+     - Slow: the unit cascode 71 mV into triode (141 mV at ss, 1.62 V, 125 C); the switch 14 mV at tt; the unit
+       source 8 mV at fast; dnl 0.519 LSB at slow.
+     - high
+     - vcs tied to vdda through a 200 ohm pfet; V_H 0.06 V under vdda; vcn from a diode of the unit's length that
+       tracks its V_dsat; two switch and switch-cascode fingers a unit source, at half the current density.
+     - headroom bench, rows headroom (every corner), headroom_low_supply and headroom_high_supply (1.62 V and
+       1.98 V, -40 C and 125 C, at every corner's process); dnl at slow.
+     - Fixed: headroom at least 53 mV everywhere (ss, 1.62 V, 125 C the least); dnl 0.33 LSB at slow over 20
+       samples (``signoff sim signoff/finestep.toml linearity --corner slow``).
+   * - FC2
+     - Tt without mismatch: the linearity bench reported INL 0.159 and DNL 0.190 LSB of settling.
+     - medium
+     - After each code the clock stops low for 40 ns and the level is read at the end of that pause.
+     - ``signoff sim signoff/finestep.toml linearity --corner tt --samples 0``: INL 0.0076, DNL 0.0076 LSB; with an
+       80 ns pause the 14 levels agree within 0.002 LSB (first-cut circuit).
+     - Fixed.
+   * - FC3
+     - A held code while the register launches a next code that toggles every bit: the output moves 0.29 LSB.
+     - high
+     - A neutralization pair in fs_latch cancels the next code's coupling into q/qb (its part fell from 0.226 to
+       0.056 to 0.087 LSB). The held output still moves 0.23 to 0.39 LSB at every clock edge, launched code or not.
+     - Project row hold_feedthrough: the held output's largest move from its level over the launch period
+       (``meas/settle.tcl``, ``tests/tcl/settle.test``); hold_next_lsb and hold_quiet_lsb beside it.
+     - Open: the clock-edge move keeps the row missed (``signoff/pending``).
+   * - FC4
+     - Tt: vcs kept up to 1.7 mV and vcn 1.45 mV of the last codes' kick at the next update edge.
+     - high
+     - vcs from a 200 ohm pfet to vdda; vcn from twelve diode fingers.
+     - ``make bias-kick``: each bias line sampled before every update edge against its settled level.
+     - See ``doc/sweeps.md`` for the recorded run.
+   * - FC5
+     - off_side_pct 0.109 % at tt and 0.142 % at fast: read 9.8 ns after a full-scale step.
+     - medium
+     - Codes 0 and 255 held 21 periods; the share read at the end of each hold.
+     - Project row full_switching at every corner.
+     - Fixed: 0.051 / 0.041 / 0.075 % tt / slow / fast.
+   * - FC6
+     - A burst: a re-wake after a short sleep took over 300 ns.
+     - high
+     - The fast-wake precharge re-arms within one clock period of sleep (``spice/fs_bias.spice``).
+     - rewake bench over sleeps of 10 ns to 1 us (``meas/rewake.tcl``); project row rewake.
+     - See the README's results table.
+   * - FC7
+     - Power-down at fast entered from awake: 1.40 uA 200 ns after en falls, still falling; the bench reported
+       0.127 uA from an operating point.
+     - medium
+     - The bench enters power-down from awake (en falls, then the clock stops low or high) and judges the
+       current once it has settled (``meas/powerdown.tcl``).
+     - powerdown row at fast.
+     - See the README's results table.
+   * - FC8
+     - The latch steers one biased tail device, not the quasi-CML form.
+     - medium
+     - Three recorded attempts at a tailless latch whose clocked gates come from a replica-set rail through gates
+       powered from it (``doc/failures.md``); the third met every row at the corners but settle at ff, 1.62 V,
+       125 C (6.04 ns), so the latch keeps its tail.
+     - settle at the corners and crossings.
+     - Open (pending key latch-tail).
+   * - FC9
+     - Mutated measurement code passed its tests: glitch with a halved or shifted window or the carry's own
+       scale; wake taking the first entry into the band; settle's band doubled in the deck.
+     - medium
+     - Cases with a slow tail and a static carry error (``tests/test_glitch_tail.py``), a ringing wake
+       (``tests/test_wake_ring.py``); settle decided in ``meas/settle.tcl`` with tests.
+     - The mutants computed against the new cases give 8.25, 2.46, 12.0 and 8.0 pV*s against 12.5; the first
+       entry gives 97 ns against 162.5 ns; settle's doubled band, a short window and swapped edges fail.
+     - Fixed.
+   * - FC10
+     - The logic simulated with no junction or wire capacitance; replica_loop drove latches from ideal sources.
+     - medium
+     - A [[cell]] entry with ``parasitics = "c"`` on sky130_fd_sc_hd__dfxtp_1 left the simulated netlist
+       unchanged (run again here), so estimates stand in: capacitors on fs_logic's nets and outputs, each
+       commented as an estimate. replica_loop drives its latch levels through 50 ohm.
+     - function and settle at every corner.
+     - Fixed with estimates; the tool's part is a 'tool:' row in ``signoff/pending``.
+   * - FC11
+     - Replica loop at slow: 6.3 dB of gain margin.
+     - high
+     - A 34 fF MIM pad on the integrating node.
+     - Project row replica_gain_margin (at least 10 dB); replica_loop (phase margin) stays.
+     - Fixed: 11.4 / 11.9 / 13.7 dB slow / tt / fast, phase margin 79 to 99 deg.
+   * - FC12
+     - Netlists began with ports, budgets and run logs naming scratch decks and machine paths; two review tables.
+     - low
+     - One short line at the top of each file; histories in ``doc/failures.md``; this one table.
+     - Read.
+     - Fixed.
+   * - RP1
+     - ss, 1.62 V, 125 C: the unit cascode still short with V_H raised and vcn tracking.
+     - high
+     - Two switch fingers a unit source (lower switch V_gs and V_dsat), R1 to share the rest.
+     - headroom_low_supply at the slow corner's process (125 C).
+     - Fixed: 53 mV.
+   * - RP2
+     - The sequencer's synchroniser spreads ready over one period, so a 179 ns wake leaves no count.
+     - high
+     - The wake bench runs en just before and just after a rising clk edge.
+     - Project row wake_sync (at most 190 ns).
+     - See the README's results table; the sequencer itself comes with the logic.
+   * - RP3
+     - Power-down: the sequencer's flip-flops take the logic share to 1.4 to 1.9 uA.
+     - medium
+     - Logic share 2 uA, margin 0.5 uA.
+     - powerdown at fast, once the sequencer is in the netlist.
+     - Open until the sequencer is written.
+   * - RP4
+     - Wake: a 50 uA vbn diode against about 10 pF settles only 8 to 10 times in 70 ns.
+     - medium
+     - The precharge leaves vbn within 5 mV; the wake bench prints vbn's error at the end of the precharge.
+     - Project row vbn_precharge.
+     - See the README's results table.
+   * - RP5
+     - Slow: with vcs 0.1 V under vdda the switch keeps only about 40 mV.
+     - high
+     - vcs at vdda.
+     - headroom at slow.
+     - Fixed.
+   * - X1
+     - ss, 1.62 V, 125 C (slow process, low supply, hot).
+     - high
+     - Rows headroom_low_supply carry this crossing in CI; the other blocks' shortest benches were run once.
+     - ``make crossings`` (``doc/crossings.md``).
+     - See ``doc/crossings.md``.
+   * - X2
+     - ff, 1.62 V, 125 C (fast process at low supply, hot).
+     - high
+     - As X1.
+     - ``make crossings``.
+     - See ``doc/crossings.md``.
+   * - X3
+     - ss, 1.62 V, -40 C with resistors and capacitors low.
+     - medium
+     - Passives can't be crossed by a row's ``at``; the shortest benches were run once.
+     - ``make crossings``.
+     - See ``doc/crossings.md``.
+   * - X4
+     - ff, 1.98 V, 125 C with resistors and capacitors high.
+     - medium
+     - As X3.
+     - ``make crossings``.
+     - See ``doc/crossings.md``.
