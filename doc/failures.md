@@ -123,3 +123,51 @@ Cause: the off cascodes' tails had not settled: 0.159 / 0.190 LSB of INL / DNL a
 0.260 at slow with the two-finger switches. Fix: after each code the clock stops low for 40 ns and the level is read
 at the end of the pause: 0.0076 / 0.0076 LSB at tt without mismatch, and the levels agree within 0.002 LSB with a
 pause of 80 ns (signoff sim signoff/finestep.toml linearity --corner tt --samples 0, first-cut circuit).
+
+## 2026-12-20 hold feedthrough 0.226 LSB at tt
+Cause: while the latch holds, the next code's s/sb edges couple through the track pair's gate-drain capacitance
+into q and qb (q up about 39 mV, qb down about 56 mV), which moves the driver's tail node and the switch gate
+levels. Fix: a neutralization pair in fs_latch (a device with gate s on q, one with gate sb on qb, drain and source
+on the output) takes the opposite charge: the next code's part came to 0.062 / 0.059 / 0.072 LSB tt / slow / fast
+(signoff sim signoff/finestep.toml settle). Still open: the held output moves 0.23 to 0.39 LSB at every clock edge
+whether or not a code is launched, so the row hold_feedthrough is missed (signoff/pending).
+
+## 2026-12-20 fs_latch without a tail: three attempts, none kept
+The clocked devices' sources to vss and their gate high level from a rail set by a replica of the clocked device.
+Attempt 1 (scratch deck of one segment): a rail from a replica-biased lvt follower, clocked gates powered from it;
+the rail-powered pfets rose slowly and the gates overshot the rail by up to 0.2 V, so the two clocked devices
+carried three times the latch current or none during the handover: clock-edge kicks of 1.4 to 6.0 LSB (scaled to
+the whole DAC), delay about 1 ns. Attempt 2: make-before-break, each clocked gate falling only once the other is
+high; no gap, but about 2.5 times the current in the overlap, kicks 1.2 LSB, delay 1.26 ns. Attempt 3 (whole DAC):
+fs_ckrail, ten copies of the vbl pfet into ten diode copies of the clocked device with 3.4 pF of decoupling, the
+rail at 0.88 to 0.95 V; settle 3.91 / 4.20 / 3.52 ns tt / slow / fast but 6.04 ns at ff, 1.62 V, 125 C, from a 0.62
+LSB kick at the latch's closing edge (signoff sim signoff/finestep.toml settle --corner fast --at vdd=1.62
+--at vdda=1.62). Three variants against that kick (weaker NAND pfet, more gate capacitance, three times the
+decoupling) left it at 0.44 to 0.54 LSB. The latch keeps its one steered tail (pending key latch-tail). The common
+cause: two separately set currents hand over at each clock edge.
+
+## 2026-12-20 a re-wake after a short sleep took over 300 ns
+Cause: the fast-wake one-shot's capacitor emptied only through its 150 kohm resistor, so after a short sleep it was
+still charged and no precharge pulse came. Fix: an nfet on enb empties it within a few ns of en falling; a re-wake
+now equals the first wake (signoff sim signoff/finestep.toml rewake, sleeps of 10 ns to 1 us).
+
+## 2026-12-20 power-down current judged while still falling
+Cause: after en falls from awake, floating nodes discharge slowly: 0.2 to 3.5 uA in the first microseconds at
+fast, still falling 3 % per 100 ns at 2 us. Fix: the powerdown bench runs 20 us from awake (clock stopped low, and
+high) and takes the last 2 us window once it is within 1 % of the one before: 0.104 uA at fast.
+
+## 2026-12-20 wake at fast 180 ns: the wake copies kicked the lines when the pulse ended
+Cause: each wake copy's drain was cut at the pulse's end but its gate stayed on the shared line, so its gate charge
+kicked pline by +64 mV and vbn by -45 mV at fast, which recovered with a time constant near 30 ns. Fixing only the
+kicks made slow worse (196 to 209 ns), because the pline kick had masked a vbn overshoot from vcn being low at slow.
+Fix: each copy's gate is also cut from its line by a transmission gate, the pulse drivers are four times stronger,
+the vbn copy is cascoded like the reference, the supply copies are the mirrors' own device, and the pulse lasts 71 to
+80 ns: wake 121 / 188 / 132 ns tt / slow / fast on the bias block of this change before it was joined with the new
+output stack (signoff sim signoff/finestep.toml wake).
+
+## 2026-12-20 vbn's error at the end of the precharge above 5 mV
+Three attempts: the first cut's precharge 53.4 / 100.8 / 8.2 mV tt / slow / fast; copies cut at their gates with
+stronger drivers, -1.5 mV at fast but -148.7 mV at slow (scratch decks); the kept design 24.8 / 87.6 / 8.2 mV
+(signoff sim ... wake). Cause at slow: the vcn precharge copy sits about 166 mV low during the pulse and the
+reference's cascode carries that error into vbn's target; a four times longer pulse still left 33 mV. Open
+(signoff/pending, row vbn_precharge).
