@@ -27,8 +27,8 @@ XI4N p pb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XI5P pbn p vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XI5N pbn p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* All ratios are whole device counts from iref = 50 uA: iref diode 15, master sink 6 (20 uA), vbl 6, vcs 1;
-* pfet mirrors (w=2 l=1) vbn reference 40 (133.3 uA = 34 units), vcn 3, vrb 3.
+* All ratios are whole device counts from iref = 50 uA: iref diode 15, master sink 6 (20 uA), vbl 6;
+* pfet mirrors (w=2 l=1) vbn reference 40 (133.3 uA = 34 units), vcn 36, vrb 3.
 *
 * --- iref input: series switch so the bench's 10 Mohm draws nothing in power-down ---
 * The pin sits near 1.52 V at slow (1.48 tt, 1.40 fast): a real reference must comply to vdda - 0.1 V.
@@ -45,7 +45,6 @@ XNP npc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd
 * pfet master's sink, cascoded as the diode (6 of the 15 cascode fingers' density): V_ds(XNP) = V_ds(XMI)
 XNPC pline ni npc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNL vbl nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS vcs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wake copy of the pfet master's sink: 30 devices (x5 more), on only during p
 XNB nbc nbw vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its cascode, as the master sink's, so the copy runs at the same V_ds and density (uncascoded, it ran ~5 %
