@@ -1,0 +1,27 @@
+# Sweeps outside CI
+
+These are the longer runs that CI does not make. Each is a make target on `sweeps/finestep_sweeps.toml` (the same
+cells, corners and kit as the sign-off configuration, with benches of its own), and each result below names its
+commit and says what it shows, misses included. All figures are schematic figures.
+
+## segment-sigma: does each segment draw its own mismatch?
+
+`make segment-sigma` runs fs_bias and fs_src alone (benches/segment.sp) for 20 fixed seeds at slow, with every
+source node held at 0.55 V. `meas/segment.tcl` divides each segment's current by its share of the total, so an
+error of the reference that all segments share cancels, and signoff takes the sigma over the seeds.
+
+| figure | 20 seeds at slow | expected |
+|---|---|---|
+| sigma(I)/I of one unit (b0) | 1.27 % | at most 1.5 % (unit sizing) |
+| sigma(I)/I of a 32-unit segment (u1) | 0.138 % | about 1.27 % / sqrt(32) = 0.225 %, less the part its own share of the total takes out |
+
+A segment written as one instance with m = 32 would draw one unit's mismatch and show about 1.3 % here; 0.138 %
+shows 32 independent draws. (Run on commit 5fa475f, and on the first-cut bias of commit 0428e02, where it gave 1.36 % and
+0.179 %; with 20 seeds a sigma is known to about 16 %.)
+
+## linearity at tt without mismatch: are the levels read settled?
+
+`signoff sim signoff/finestep.toml linearity --corner tt --samples 0` on the first-cut circuit (commit 1c4fb89):
+with each code followed by a 40 ns pause with the clock stopped, INL 0.0076 LSB and DNL 0.0076 LSB. The same run with
+80 ns pauses moved no level by more than 0.002 LSB, so 40 ns reads settled levels within the 0.01 LSB asked. The
+one-period reads before gave 0.159 / 0.190 LSB.
