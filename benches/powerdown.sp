@@ -25,13 +25,13 @@ Rd0 dlow_s d0 50
 .save i(Vvdda) i(Vvccd)
 .control
 * current from all supplies (the reference's 10 Mohm hangs on vdda, so it is counted), mean over 2 us windows.
-* The run lasts 20 us: at ff, 1.98 V, 125 C the vdda current still falls 3% a 100 ns at 2 us (floating nodes
-* discharging in subthreshold) and changes by under 1% between the last two windows.
-tran 1n 20u 0 20n
+* The run lasts 40 us: at ff, 1.98 V, 125 C the current falls from about 4 uA at 4 us to 0.13 uA at 20 us, still
+* 10% a window there; the falls shrink by about half a window, so 40 us leaves it settled within 1%.
+tran 1n 40u 0 20n
 let itot = -(i(Vvdda) + i(Vvccd))
 echo "# powerdown, clock stopped low, written by benches/powerdown.sp: t_end i" > powerdown_low.txt
 let k = 0
-while k < 10
+while k < 20
   let ta = k*2u
   let tb = ta + 2u
   meas tran iw avg itot from=$&ta to=$&tb
@@ -40,11 +40,11 @@ while k < 10
 end
 alterparam clkhi=1
 reset
-tran 1n 20u 0 20n
+tran 1n 40u 0 20n
 let itot = -(i(Vvdda) + i(Vvccd))
 echo "# powerdown, clock stopped high, written by benches/powerdown.sp: t_end i" > powerdown_high.txt
 let k = 0
-while k < 10
+while k < 20
   let ta = k*2u
   let tb = ta + 2u
   meas tran iw avg itot from=$&ta to=$&tb
