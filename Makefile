@@ -8,12 +8,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake power powerdown replica_loop
 CORNER  ?= tt
 
-.PHONY: all build stim sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim layout sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
-# Everything the runs use that is built from source: the benches' data-pin stimulus.
-build: stim
+# Everything the runs use that is built from source: the benches' data-pin stimulus and the switch cells' GDS.
+build: stim layout
+
+# The six switch cells, drawn by layout/fs_sw.tcl in Magic, one run a cell.
+# Each run draws its own resistor cells: Magic left the resistor layers out of later cells written in one run.
+MAGIC     ?= magic
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SW_CELLS  := fs_sw_u fs_sw_b4 fs_sw_b3 fs_sw_b2 fs_sw_b1 fs_sw_b0
+layout: $(SW_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/fs_sw.tcl
+	@mkdir -p build/gds build/mag
+	rm -f $@
+	FS_SW_CELLS=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fs_sw.tcl > build/gds/$*.log 2>&1 \
+	  || { cat build/gds/$*.log; echo "magic failed on $*"; exit 1; }
+	@grep -q "^drew $*$$" build/gds/$*.log && test -s $@ \
+	  || { cat build/gds/$*.log; echo "magic did not draw $*"; exit 1; }
 
 stim:
 	$(PYTHON) scripts/gen_stim.py
