@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake power powerdown replica_loop
 CORNER  ?= tt
 
-.PHONY: all build stim layout sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
@@ -29,6 +29,10 @@ build/gds/%.gds: layout/fs_sw.tcl
 	  || { cat build/gds/$*.log; echo "magic failed on $*"; exit 1; }
 	@grep -q "^drew $*$$" build/gds/$*.log && test -s $@ \
 	  || { cat build/gds/$*.log; echo "magic did not draw $*"; exit 1; }
+
+# The datasheet's picture of a drawn cell (committed): doc/fs_sw_b0.png
+layout-png: build/gds/fs_sw_b0.gds
+	klayout -zz -r layout/fs_sw_png.py -rd cell=fs_sw_b0 -rd out=doc/fs_sw_b0.png
 
 stim:
 	$(PYTHON) scripts/gen_stim.py

@@ -24,6 +24,8 @@ set row_x0 [expr {[llength $left_spines] * $spine_pitch + 1.5}]
 # periods of the switch row (two switch and two cascode fingers a side each) in one row
 set periods_per_row 8
 set track_pitch 0.5
+# gate tracks wider apart: gp and gn are high-impedance, and their coupling to neighbours slows the switch
+set gate_pitch 0.75
 
 proc um {v} { return "[format %.3f $v]um" }
 # paints nothing in a dry run, which only measures the rows
@@ -75,7 +77,7 @@ proc track {net layer y x1 x2} {
 # contacted at each end where its net has a track. The outermost track, vss, lies over a substrate tap.
 # Returns {top xend}.
 proc draw_row {ybase w islands coltracks toptracks bottracks} {
-    global row_x0 track_pitch
+    global row_x0 track_pitch gate_pitch
     set gatenets {}
     foreach island $islands {
         foreach item $island {
@@ -93,7 +95,7 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
     set ypc_bot -0.3
     set yt [expr {max($yc + $band + 0.4, $ypc_top + 0.3)}]
     set yb [expr {min($yc - $band - 0.4, $ypc_bot - 0.3)}]
-    set lowest [expr {[llength $bottracks] ? $yb - ([llength $bottracks] - 1) * $track_pitch - 0.35 : $yc - $band - 0.2}]
+    set lowest [expr {[llength $bottracks] ? $yb - ([llength $bottracks] - 1) * $gate_pitch - 0.35 : $yc - $band - 0.2}]
     set y0 [expr {$ybase - $lowest}]
     set yc [expr {$y0 + $yc}]
     set ypc_top [expr {$y0 + $ypc_top}]
@@ -106,8 +108,8 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
     }
     set ytop [dict create]
     set ybot [dict create]
-    foreach net $toptracks { dict set ytop $net $yt; set yt [expr {$yt + $track_pitch}] }
-    foreach net $bottracks { dict set ybot $net $yb; set yb [expr {$yb - $track_pitch}] }
+    foreach net $toptracks { dict set ytop $net $yt; set yt [expr {$yt + $gate_pitch}] }
+    foreach net $bottracks { dict set ybot $net $yb; set yb [expr {$yb - $gate_pitch}] }
     set both [llength $bottracks]
     set poly_bot [expr {$both ? $ypc_bot - 0.165 : $y0 - 0.13}]
     set poly_top [expr {[llength $toptracks] ? $ypc_top + 0.165 : $y0 + $w + 0.13}]
@@ -119,7 +121,7 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
         set first 1
         foreach item $island {
             if {[lindex $item 0] eq "-"} {
-                set x [expr {$x + 0.2}]
+                set x [expr {$x + 0.25}]
                 rect poly $x $poly_bot [expr {$x + [lindex $item 2]}] $poly_top
                 set x [expr {$x + [lindex $item 2]}]
                 set first 0
@@ -166,8 +168,9 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
     }
     set xend [expr {$x + 0.3}]
 
-    # metal-2 column tracks
+    # metal-2 column tracks; a track with no column keeps its place
     dict for {net ty} $ytrack {
+        if {![dict exists $colx $net]} { continue }
         set xs [dict get $colx $net]
         track $net metal2 $ty [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
     }
@@ -191,7 +194,7 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
             }
         }
     }
-    return [list [expr {$yt - $track_pitch + 0.35}] $xend]
+    return [list [expr {$yt - $gate_pitch + 0.35}] $xend]
 }
 
 # fingers: switch gate, lvt cascode, dummy poly
@@ -207,8 +210,11 @@ proc draw_rows {spec} {
     set xright 0
 
     # switch rows: src gp xp cs outp cs xp gp src gn xn cs outn cs xn gn src, dummies at both ends;
-    # vcs's track between gp's and gn's, which swing in opposite ways
+    # vcs's track between gp's and gn's, which swing in opposite ways. In b0 and b1 switch-gate padding
+    # (two fingers a side) stands in the switch row for the switch periods they lack, in islands of a
+    # period's length, so that gp and gn see b2's wiring.
     set periods [expr {$ns / 2}]
+    set pads [expr {$ng / 2}]
     while {$periods > 0} {
         set p [expr {min($periods, $periods_per_row)}]
         set island [list [dm] src]
@@ -216,19 +222,15 @@ proc draw_rows {spec} {
             lappend island [sw gp] xp [cs] outp [cs] xp [sw gp] src [sw gn] xn [cs] outn [cs] xn [sw gn] src
         }
         lappend island [dm]
-        lassign [draw_row $y 0.42 [list $island] {outn xn src xp outp} {gp vcs gn vss} {gn vcs gp vss}] y xr
+        set islands [list $island]
+        for {set i 0} {$i < $pads} {incr i} {
+            lappend islands [list [dm] [dm] vss [sw gp] vss [sw gp] vss [sw gn] vss [sw gn] vss [dm] [dm]]
+        }
+        set pads 0
+        lassign [draw_row $y 0.42 $islands {vss outn xn src xp outp} {gp vcs gn vss} {gn vcs gp vss}] y xr
         set xright [expr {max($xright, $xr)}]
         set y [expr {$y + 0.6}]
         set periods [expr {$periods - $p}]
-    }
-
-    # switch-gate padding, gates contacted at one end: gp's above, gn's below
-    if {$ng > 0} {
-        set island [list vss]
-        for {set i 0} {$i < $ng} {incr i} { lappend island [list gp nfet 0.15] vss [list gn nfet 0.15] vss }
-        lassign [draw_row $y 0.42 [list $island] {vss} {gp vss} {gn vss}] y xr
-        set xright [expr {max($xright, $xr)}]
-        set y [expr {$y + 0.6}]
     }
 
     # driver pair, ABBA, dummies at both ends

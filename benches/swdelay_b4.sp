@@ -1,0 +1,10 @@
+* fs_sw_b4 switch delay testbench
+.param weight = 16
+.include benches/swdelay.inc
+Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_b4
+
+.control
+tran 2p 12n
+wrdata swdelay_wave.txt v(q) v(qb) i(vip) i(vin)
+.endc
+.end
