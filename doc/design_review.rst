@@ -7,7 +7,7 @@ on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), and t
 temperature and passives outside the locked corners (X1 to X4). Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and its status.
 
-Figures are schematic figures; nothing is drawn yet. "CI" means ``signoff run signoff/finestep.toml`` in the run
+Figures are schematic figures unless marked extracted. "CI" means ``signoff run signoff/finestep.toml`` in the run
 of ``.ci/run`` on a clean clone that the README's results table names; other runs are named where they are used.
 Severity: *high* can miss a binding row or hide a wrong part; *medium* biases a figure or costs margin; *low* is
 house style or cost.
@@ -87,7 +87,9 @@ house style or cost.
      - Each src node's capacitance, its wire included, in proportion to the segment's weight (MIM pads, a table
        in each switch cell); the switch cells' open-circuit time constants equal (``scripts/switch_tau.py``).
      - glitch at every corner.
-     - Fixed on the schematic; the drawn cells are not extracted yet (pending key extraction).
+     - Fixed on the schematic. The drawn cells, extracted into the DAC, give glitch 0.071 / 0.069 pV*s tt / slow,
+       but their src wiring a unit is not yet in proportion (1.9 to 3.8 fF) and settle misses with them (pending
+       key extraction).
    * - C1
      - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row judged against the endpoint
        line or as a ratio.
@@ -150,15 +152,15 @@ house style or cost.
      - high
      - The fast-wake precharge re-arms within one clock period of sleep (``spice/fs_bias.spice``).
      - rewake bench over sleeps of 10 ns to 1 us (``meas/rewake.tcl``); project row rewake.
-     - See the README's results table.
+     - Fixed: 125 / 148 / 120 ns tt / slow / fast.
    * - FC7
      - Power-down at fast entered from awake: 1.40 uA 200 ns after en falls, still falling; the bench reported
        0.127 uA from an operating point.
      - medium
      - The bench enters power-down from awake (en falls, then the clock stops low or high) and judges the
        current once it has settled (``meas/powerdown.tcl``).
-     - powerdown row at fast.
-     - See the README's results table.
+     - powerdown row at fast (40 us runs; the current still falls 10 % a window at 20 us).
+     - Fixed: 0.118 uA at fast, clock stopped low (0.112 high).
    * - FC8
      - The latch steers one biased tail device, not the quasi-CML form.
      - medium
@@ -207,7 +209,7 @@ house style or cost.
      - high
      - The wake bench runs en just before and just after a rising clk edge.
      - Project row wake_sync (at most 190 ns).
-     - See the README's results table; the sequencer itself comes with the logic.
+     - Fixed on transistors: 126 / 149 / 119 ns; the sequencer itself comes with the logic.
    * - RP3
      - Power-down: the sequencer's flip-flops take the logic share to 1.4 to 1.9 uA.
      - medium
@@ -219,7 +221,7 @@ house style or cost.
      - medium
      - The precharge leaves vbn within 5 mV; the wake bench prints vbn's error at the end of the precharge.
      - Project row vbn_precharge.
-     - See the README's results table.
+     - Open: 30 / 84 / 10.7 mV tt / slow / fast after three attempts (``signoff/pending``); the wake itself is met.
    * - RP5
      - Slow: with vcs 0.1 V under vdda the switch keeps only about 40 mV.
      - high

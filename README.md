@@ -1,22 +1,26 @@
 # finestep-dac
 
-An 8-bit, 100 MS/s current-steering DAC hard macro on SKY130 (sky130A: sky130_fd_pr devices, sky130_fd_sc_hd
-logic), for an automotive sensor interface that wakes it only for short excitation bursts. Differential current
-output, 1.0 mA full scale into two on-chip 400-ohm res_high_po loads to vdda: 0.8 Vpp differential, 1 pF on each
-output. Its main figure is the mid-scale carry glitch (127 -> 128): at most 3 pV·s after extraction.
+finestep-dac is an 8-bit, 100 MS/s current-steering DAC hard macro on SKY130 (sky130A: sky130_fd_pr devices,
+sky130_fd_sc_hd logic) for an automotive sensor interface that wakes it only for short excitation bursts. It has a
+differential current output, 1.0 mA full scale into two on-chip 400-ohm res_high_po loads to vdda: 0.8 Vpp
+differential, with 1 pF on each output. Its main figure is the mid-scale carry glitch (127 -> 128), which must be at
+most 3 pV·s after extraction.
 
-Its technique: a reduced-swing quasi-CML latch drives a MOS-MOS cascoded switch pair (nfet_01v8 switches under
-nfet_01v8_lvt cascodes) through a CML driver, and a replica beside each segment holds the switch-gate swing at the
-least that fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner.
-The latch's outputs swing from vdda to about vdda - 0.4 V; it still steers one biased tail device, where the
-reference's quasi-CML form has none (open, pending key latch-tail).
+Each segment's switch is a MOS-MOS cascoded pair (nfet_01v8 switches under nfet_01v8_lvt cascodes) driven through a
+CML driver by a reduced-swing latch, and a replica beside each segment holds the switch-gate swing at the least that
+fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner. The
+latch's outputs swing from vdda to about vdda - 0.4 V. It still steers one biased tail between its track and hold
+pairs, where the reference's quasi-CML form has none (open, pending key latch-tail).
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
-Status: the whole macro works on transistors (schematic) at typical and simulates at the slow and fast corners;
-the rows still open, with their figures and causes, are listed in `signoff/pending`. Nothing is drawn yet, so
-every figure below is a schematic figure. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this
-design is not signed off.
+Status: the whole macro works on transistors at the three corners, with mismatch where matching matters. The
+output stack keeps at least 50 mV of V_ds - V_dsat on every device at the corners and at 1.62 V and 1.98 V, cold and
+hot. The six switch-cell designs are drawn in Magic and each passes DRC, LVS and extraction in its own
+configuration, but the DAC's benches still simulate their schematics: with the extracted cells, settle misses at
+slow (pending key extraction). The rows still open, with their figures and causes, are listed in
+`signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this design is not signed
+off.
 
 ## Block diagram
 
@@ -24,12 +28,13 @@ design is not signed off.
  clk ──► fs_logic (vccd; sky130_fd_sc_hd): clock buffer ──► ckl ──► 12 latches
  d7..d0 ─►   8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
-    fs_latch (reduced-swing quasi-CML, transparent while ckl is low; bias vbl) ─► q/qb
-      ─► fs_sw_<seg>: CML driver (tail gate vsw; levels V_H, V_L) ─► switch pair (nfet_01v8, 0.42/0.15 fingers)
-           ─► lvt switch cascodes (gate vcs) ─► outp / outn ─► fs_load: 2 × 400 Ω res_high_po to vdda
+    fs_latch (reduced swing, transparent while ckl is low; bias vbl; neutralization pair) ─► q/qb
+      ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (two 0.42/0.15 nfet_01v8
+           fingers a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω
     fs_replica: a copy of one driver half + a replica switch pair on 8 unit sources + servo ─► vsw
  fs_src: 255 cascoded unit sources (nfet_01v8 1.5/4 under 1.5/0.5), one output node a segment
- fs_bias: iref (50 µA) ─► mirrors ─► vbn vcn vcs vbl vrb; fast-wake one-shot; every line off while en is low
+ fs_bias: iref (50 µA) ─► mirrors ─► vbn, vcn (a diode that tracks the unit's V_dsat), vcs (a pfet to vdda), vbl,
+          vrb; fast-wake precharge that re-arms within one clock period of sleep; every line off while en is low
 ```
 
 The falling edge of clk is the update edge: the latches open and all twelve switches move on it. The register
@@ -50,13 +55,15 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from `signoff run signoff/finestep.toml` in the run of `.ci/run` on
-a clean clone of commit 292aaa8 (its circuits, benches and configuration are this commit's; verdict SIGNOFF OPEN:
-every miss is on the pending list);
-tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C, res and cap low.
-Mismatch rows: 20 fixed-seed samples a corner, the worst shown. Rows below the locked ones are the project's own:
-full_switching (off-side share), post_wake (code 255 at the first update edge after 200 ns from en), fs_swing
-(signed full-scale swing at tt) and fs_current (full-scale current at every corner).
+Schematic figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit
+RUNCOMMIT (verdict VERDICT). tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
+125 C, res and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is shown. Rows below the
+locked ones are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update
+edge after 200 ns from en), wake_sync (the later of en just before and just after a rising clk edge), vbn_precharge
+(vbn's error when the precharge ends), rewake (the worst re-wake after sleeps of 10 ns to 1 us), fs_swing and
+fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and 125 C),
+replica_gain_margin, and hold_feedthrough (a held output's largest move while the register launches a code that
+toggles every bit).
 
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
@@ -88,19 +95,22 @@ full_switching (off-side share), post_wake (code 255 at the first update edge af
 
 The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-glitch and settle are judged after extraction by the specification; until the switch cells are drawn they are
-schematic figures here (pending key `extraction`). The model rows (sfdr, model_settle), the logic's bench and
-reset test, and the flow's rows have no bench yet and stand in `signoff/pending`. Open at the slow and fast
-corners, with their causes in `signoff/pending` and `doc/failures.md`: dnl at slow (the unit cascode in triode:
-the switch source nodes sit near 0.40 V), full_switching at tt and fast (the off cascode's source node still
-charging 9.8 ns after a full-scale step), post_wake at slow (a slow creep of the on output after the step).
-Not simulated: noise (ngspice's devices are silent in transient; no estimate is made yet). CI time per bench and
-corner: `doc/ci-times.md`.
+glitch and settle are judged after extraction by the specification. The six switch-cell designs are drawn
+(`layout/fs_sw.tcl`, picture `doc/fs_sw_b0.png`) and each passes DRC, LVS and capacitance extraction with a switch
+delay row in its own configuration (`signoff/fs_sw_*.toml`). With those cells extracted into the DAC, settle came to
+5.82 ns at tt and 6.84 ns at slow (glitch 0.071 and 0.069 pV·s), so the DAC's benches keep the schematics until the
+drivers are re-sized against the extracted gate and output wiring (pending key extraction). hold_feedthrough misses
+because the held output moves about a quarter LSB at every clock edge, launched code or not; vbn_precharge misses
+because the vcn copy is far from its level during the precharge, though the wake itself is met. Noise is not
+simulated (ngspice's devices are silent in transient; no estimate is made yet). CI time per bench and corner is in
+`doc/ci-times.md`; the longer sweeps are in `doc/sweeps.md` and the crossings of process, supply, temperature and
+passives outside the locked corners in `doc/crossings.md`.
 
 ## Set-up and use
 
 Required tools (on PATH): `signoff` (the project's sign-off command; `signoff help`), ngspice 45 with the SKY130
-kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, GNU make. Only `SIGNOFF PASS` is signed off.
+kit under `$PDK_ROOT` (sky130A), Magic (the switch cells' drawing), KLayout (signoff's DRC; the layout picture),
+tclsh 8.6 with tcllib, Python 3 with numpy and pytest, GNU make. Only `SIGNOFF PASS` is signed off.
 
 ```
 make sim     # the main job: the whole DAC on transistors at typical (function bench) and its table
@@ -108,22 +118,32 @@ make test    # the measurement code's tests, then signoff run on each configurat
 ```
 
 Other targets: `make bench-NAME CORNER=slow` runs one bench at one corner (function, linearity, glitch, settle,
-wake, power, powerdown, replica_loop); `make stim` rewrites the benches' data-pin stimulus from
-`scripts/gen_stim.py`; `make pending` prints the open rows.
+wake, rewake, power, powerdown, replica_loop, headroom); `make stim` rewrites the benches' stimulus from
+`scripts/gen_stim.py`; `make layout` draws the six switch cells into `build/gds/`; `make pending` prints the open
+rows. The sweeps outside CI, each recorded in `doc/`: `make linearity-full` (two samples' full 256-code transfer
+against superposition, at slow), `make segment-sigma` (20 seeds of a segment's current against a unit's),
+`make bias-kick CORNER=slow` (the bias lines before every update edge against their settled levels) and
+`make crossings` (each block's shortest bench at the four crossings).
 
 ## Files
 
 - `spice/`: one leaf block a file (fs_logic, fs_bias, fs_src, fs_latch, fs_sw_u, fs_sw_b4..b0, fs_replica,
   fs_load) and the top level `finestep_dac.spice` with its estimated wire loads.
+- `layout/`: `fs_sw.tcl`, the Magic script that draws the six switch-cell designs; `fs_sw_png.py`, KLayout's
+  picture of one (KLayout's scripting is Python or Ruby).
 - `benches/`: plain ngspice decks, one a bench, each driving the macro through its pins (`common.inc`,
-  `awake.inc`); `benches/stim/` is generated by `scripts/gen_stim.py`.
-- `meas/`: product measurement code (glitch area, INL/DNL by superposition, wake final level and time), with its
-  tests in `tests/` (inputs written by the project in `tests/cases/`).
-- `scripts/switch_tau.py`: the switch cells' open-circuit time constants and finger gate resistance from the
-  specification's two equations; `scripts/gen_stim.py`: the benches' data-pin stimulus; `scripts/results_table.py`
-  and `scripts/ci_times.py`: this page's results table and `doc/ci-times.md` from a run's folders.
+  `enable.inc`, `awake.inc`); `benches/stim/` is generated by `scripts/gen_stim.py`; `swdelay_*.sp` drive one
+  switch cell alone.
+- `meas/`: product measurement code. Tcl: settle and hold feedthrough, headroom, re-wake, power-down, vbn's
+  precharge error, switch delay, segment shares and bias kicks, on the reader `table.tcl`. Python, to be ported:
+  glitch area, INL/DNL by superposition, wake. Tests in `tests/` (pytest) and `tests/tcl/` (tcltest), inputs in
+  `tests/cases/`.
+- `scripts/`: `switch_tau.py` (the switch cells' open-circuit time constants and finger gate resistance from the
+  specification's two equations), `gen_stim.py` (the benches' stimulus), `results_table.py` and `ci_times.py`
+  (this page's table and `doc/ci-times.md` from a run's folders).
 - `signoff/`: `finestep.toml` (the configuration), `finestep.limits.toml` (the locked limits, an unchanged copy),
-  `pending` (every unmet row, and every part not built yet).
-- `doc/`: `review.md` (the design review's findings and what answers each), `design_review.rst` (a second review's
-  cases), `failures.md` (design failures, cause and fix), `ci-times.md` (seconds a bench and corner).
-- `tests/faults/`: planted faults, each a patch that signoff applies to a copy (`[[fault]]` in the configuration).
+  `fs_sw_*.toml` (each drawn switch cell), `pending` (every unmet row, and every part not built yet).
+- `sweeps/`: the configurations of the sweeps and crossings outside CI.
+- `doc/`: `design_review.rst` (every review finding, its fix, test and status), `failures.md` (design failures,
+  cause and fix), `ci-times.md`, `sweeps.md`, `crossings.md`, `fs_sw_b0.png`.
+- `tests/faults/`: planted faults, each a patch that signoff applies to a copy (`[[fault]]` in a configuration).

@@ -171,3 +171,29 @@ stronger drivers, -1.5 mV at fast but -148.7 mV at slow (scratch decks); the kep
 (signoff sim ... wake). Cause at slow: the vcn precharge copy sits about 166 mV low during the pulse and the
 reference's cascode carries that error into vbn's target; a four times longer pulse still left 33 mV. Open
 (signoff/pending, row vbn_precharge).
+
+## 2026-12-20 drawn switch cells: full-height spines made the switch 3.7 times slower
+Cause: 78 um of parallel metal-3 spines put 17.9 fF between gp and gn; b0's switch delay was 1446 ps against
+390 ps on the schematic (signoff run signoff/fs_sw_b0.toml). Fix: each spine only as long as its connections, gp
+and gn beside the rows and resistors with the vcs track between them, the b0 and b1 gate padding in the switch row:
+1105 to 1230 ps over the six cells at tt.
+
+## 2026-12-20 drawn switch cells: shapes doubled, resistors mis-extracted, dummies counted by LVS
+Causes: Magic's load picked up the .mag an earlier run had left, doubling shapes and shorting ports; when one Magic
+run wrote several cells, every cell after the first had its resistors extracted as res_generic_po; dummy devices
+with drain and source on the gate net were counted by LVS. Fixes: the .mag is deleted before drawing, Magic runs
+once a cell, and the dummies are poly only past the strip's ends.
+
+## 2026-12-20 settle misses at slow with the drawn cells extracted into the DAC (6.84 ns)
+Cause: the gp/gn wiring adds 15.6 to 18.9 fF a b0-sized driver, two to three times the gate load the 56 kohm
+driver was sized for, so the driver and switch take 1.1 to 1.3 ns instead of 0.37; and the twelve cells add about
+425 fF of wiring on each output against the 150 fF budget. Moving the output tracks away from xp/xn cut u's outp
+wiring from 54 to 43 fF but raised outn's and slowed u, so it was not kept. Open: the drivers must be re-sized
+against the extraction (pending key extraction); the DAC benches keep the schematic cells until then. settle 5.82
+ns tt, 6.84 slow; glitch 0.071 / 0.069 pV*s (signoff sim signoff/finestep.toml settle|glitch, the cells' layout
+keys applied in a copy).
+
+## 2026-12-20 powerdown gave no figure on the joined design
+Cause: with the new output stack the current after en falls from awake still fell 10 % a 2 us window at 20 us
+(0.148 then 0.133 uA at fast), so the settling rule refused it. Fix: 40 us runs; 0.118 uA at fast (signoff sim
+signoff/finestep.toml powerdown --corner fast).
