@@ -1,37 +1,52 @@
-* fs_latch: reduced-swing latch with one steered tail, transparent while ckl is low
+* fs_latch: reduced-swing latch, track and hold currents steered at their drains, transparent while ckl is low
 .subckt fs_latch vdda vss ckl s sb vbl q qb
-* clock: ckb = not ckl, ckd = not ckb (ckl two gate delays late), cke = NAND(ckl, ckd); l=0.35 for leakage
+
+* clock: ckb = not ckl, ckd = not ckb, cke = NAND(ckl, ckd); l=0.35 for leakage
+* The NAND is skewed (strong pfets, weak nfets) and ckd rises fast, so at each edge the rising clock is nearly
+* high before the falling one leaves the top: the steered drain nodes never dip in the handover.
 XMIP ckb ckl vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMIN ckb ckl vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.35 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMDP ckd ckb vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMIN ckb ckl vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+XMDP ckd ckb vdda vdda sky130_fd_pr__pfet_01v8 w=3.78 l=0.35 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 XMDN ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.35 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* NAND: series nfets twice the inverter's width
-XMAP1 cke ckl vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMAP2 cke ckd vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMAN1 cke ckl na vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XMAN2 na ckd vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+XMAP1 cke ckl vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMAP2 cke ckd vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMAN1 cke ckl na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN2 na ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * bias level vtb: pfet w=1 l=0.5 from vbl (20 uA * 1/2 = 10 uA) into an nfet diode w=1 l=0.5
 XMPB vtb vbl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB vtb vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vtb decoupling: nfet MOS capacitor 16 um2 (~0.13 pF) against the switched sources' coupling through Cgs
+* vtb decoupling: nfet MOS capacitor 16 um2 (~0.13 pF) against the tails' drain coupling through Cgd
 XMCB vss vtb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: one current device at vtb, 2 x (w=1 l=0.5) = 20 uA, steered by the clock pair MKT (track, cke) and
-* MKH (hold, ckd). While both are on (the clocks overlap) the 20 uA splits and the low level stays vdda - I*R.
-XMI ct vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XMKT et cke ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKH th ckd ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* track pair: s = 1 pulls qb down, so q = 1
-XM1 qb s et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 q sb et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold: cross-coupled pair w=1 l=0.15 (steers the 20 uA fully with 0.4 V between its gates)
-XM3 qb q th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 q qb th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* track pair on its own tail, 2 x (w=1 l=0.5) = 20 uA: s = 1 pulls qb down, so q = 1
+* Both pairs conduct all the time and only their drain currents are steered, so no source node floats and none
+* is recharged from q/qb at a clock edge (a steered tail's idle pair did, and moved q by 80 mV at every edge).
+XMIT et vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XM1 a1 s et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 a2 sb et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* track steering, minimum width for the least clock coupling into q/qb: to q/qb on cke, to qd on ckd
+* While the latch holds, the next code moves only a1/a2, which the off devices keep from q/qb.
+XMTA1 qb cke a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTA2 q cke a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD1 qd ckd a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD2 qd ckd a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold: cross-coupled pair w=1 l=0.15 on its own 20 uA tail
+XMIH th vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XM3 b1 q th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 b2 qb th vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold steering, the mirror of the track steering
+* While both clocks are high, each pair splits between q/qb and qd in mirror ratios, so q/qb keep one tail's
+* current through the handover.
+XMHA1 qb ckd b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHA2 q ckd b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD1 qd cke b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD2 qd cke b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * loads: res_high_po w=0.35 l=21 (~21 kohm): low level vdda - 20 uA * R
 XRQ vdda q vss sky130_fd_pr__res_high_po w=0.35 l=21
 XRB vdda qb vss sky130_fd_pr__res_high_po w=0.35 l=21
-* neutralization, half width with drain and source on the output
-* s couples into q and sb into qb as much as M1 and M2 couple them into qb and q, so the next code's edges cancel
-* on q/qb while the latch holds.
-XMZQ q s q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZB qb sb qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dump load, as q's, so the steering devices see the same V_ds on either side
+XRD vdda qd vss sky130_fd_pr__res_high_po w=0.35 l=21
 .ends fs_latch
