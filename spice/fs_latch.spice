@@ -21,7 +21,7 @@ XMCB vss vtb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 
 * track pair on its own tail, 2 x (w=1 l=0.5) = 20 uA: s = 1 pulls qb down, so q = 1
 * Both pairs conduct all the time and only their drain currents are steered, so no source node floats and none
-* is recharged from q/qb at a clock edge (a steered tail's idle pair did, and moved q by 80 mV at every edge).
+* is recharged from q/qb at a clock edge.
 XMIT et vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XM1 a1 s et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 a2 sb et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
