@@ -130,11 +130,13 @@ house style or cost.
    * - FC3
      - A held code while the register launches a next code that toggles every bit: the output moves 0.29 LSB.
      - high
-     - A neutralization pair in fs_latch cancels the next code's coupling into q/qb (its part fell from 0.226 to
-       0.056 to 0.087 LSB). The held output still moves 0.23 to 0.39 LSB at every clock edge, launched code or not.
+     - The latch's track and hold pairs each have their own tail and conduct all the time; the clocks steer their
+       drain currents to q/qb or to a dump load equal to q's load, so no pair's source node floats and is recharged
+       from q/qb at a clock edge. The next code only moves the pairs' inner drain nodes.
      - Project row hold_feedthrough: the held output's largest move from its level over the launch period
        (``meas/settle.tcl``, ``tests/tcl/settle.test``); hold_next_lsb and hold_quiet_lsb beside it.
-     - Open: the clock-edge move keeps the row missed (``signoff/pending``).
+     - Open: 0.079 LSB at tt, 0.143 at slow, 0.126 at fast (from 0.25 / 0.22 / 0.28), after three attempts
+       (``doc/failures.md``, ``signoff/pending``).
    * - FC4
      - Tt: vcs kept up to 1.7 mV and vcn 1.45 mV of the last codes' kick at the next update edge.
      - high
@@ -166,7 +168,7 @@ house style or cost.
      - medium
      - Three recorded attempts at a tailless latch whose clocked gates come from a replica-set rail through gates
        powered from it (``doc/failures.md``); the third met every row at the corners but settle at ff, 1.62 V,
-       125 C (6.04 ns), so the latch keeps its tail.
+       125 C (6.04 ns), so the latch keeps biased tails (now one a pair, drain-steered).
      - settle at the corners and crossings.
      - Open (pending key latch-tail).
    * - FC9
@@ -231,24 +233,26 @@ house style or cost.
    * - X1
      - ss, 1.62 V, 125 C (slow process, low supply, hot).
      - high
-     - Rows headroom_low_supply carry this crossing in CI; the other blocks' shortest benches were run once.
+     - headroom_low_supply carries this crossing in CI (53 mV). settle misses there: 6.61 ns with the latch with one
+       steered tail, 6.08 ns with the latch with a tail a pair.
      - ``make crossings`` (``doc/crossings.md``).
-     - See ``doc/crossings.md``.
+     - Open for settle (pending key crossing-settle); the other benches met.
    * - X2
      - ff, 1.62 V, 125 C (fast process at low supply, hot).
      - high
-     - As X1.
+     - settle 6.10 ns with the latch with one steered tail, 5.37 ns with the latch with a tail a pair.
      - ``make crossings``.
      - See ``doc/crossings.md``.
    * - X3
      - ss, 1.62 V, -40 C with resistors and capacitors low.
      - medium
-     - Passives can't be crossed by a row's ``at``; the shortest benches were run once.
+     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. The off-side share is
+       0.104 % against 0.1 %.
      - ``make crossings``.
-     - See ``doc/crossings.md``.
+     - Open for full_switching (pending key crossing-full-switching).
    * - X4
-     - ff, 1.98 V, 125 C with resistors and capacitors high.
+     - ff, 1.98 V, 125 C with resistors and capacitors high, and at 1.62 V.
      - medium
-     - As X3.
+     - As X3. headroom 51.0 mV at 1.98 V but 40.6 mV at 1.62 V, 125 C; settle 6.04 ns (latch with one steered tail).
      - ``make crossings``.
-     - See ``doc/crossings.md``.
+     - Open (pending keys crossing-headroom, crossing-settle).

@@ -9,8 +9,9 @@ most 3 pV·s after extraction.
 Each segment's switch is a MOS-MOS cascoded pair (nfet_01v8 switches under nfet_01v8_lvt cascodes) driven through a
 CML driver by a reduced-swing latch, and a replica beside each segment holds the switch-gate swing at the least that
 fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner. The
-latch's outputs swing from vdda to about vdda - 0.4 V. It still steers one biased tail between its track and hold
-pairs, where the reference's quasi-CML form has none (open, pending key latch-tail).
+latch's outputs swing from vdda to about vdda - 0.4 V. Its track and hold pairs each have a biased tail whose drain
+current the clocks steer to the outputs or to a dump load, where the reference's quasi-CML form has no tail source
+(open, pending key latch-tail).
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
@@ -28,7 +29,7 @@ off.
  clk ──► fs_logic (vccd; sky130_fd_sc_hd): clock buffer ──► ckl ──► 12 latches
  d7..d0 ─►   8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
-    fs_latch (reduced swing, transparent while ckl is low; bias vbl; neutralization pair) ─► q/qb
+    fs_latch (reduced swing, transparent while ckl is low; bias vbl; a tail a pair, drain-steered) ─► q/qb
       ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (two 0.42/0.15 nfet_01v8
            fingers a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω
     fs_replica: a copy of one driver half + a replica switch pair on 8 unit sources + servo ─► vsw
@@ -100,7 +101,7 @@ glitch and settle are judged after extraction by the specification. The six swit
 delay row in its own configuration (`signoff/fs_sw_*.toml`). With those cells extracted into the DAC, settle came to
 5.82 ns at tt and 6.84 ns at slow (glitch 0.071 and 0.069 pV·s), so the DAC's benches keep the schematics until the
 drivers are re-sized against the extracted gate and output wiring (pending key extraction). hold_feedthrough misses
-because the held output moves about a quarter LSB at every clock edge, launched code or not; vbn_precharge misses
+at slow and fast because the held output still moves at every clock edge, launched code or not; vbn_precharge misses
 because the vcn copy is far from its level during the precharge, though the wake itself is met. Noise is not
 simulated (ngspice's devices are silent in transient; no estimate is made yet). CI time per bench and corner is in
 `doc/ci-times.md`; the longer sweeps are in `doc/sweeps.md` and the crossings of process, supply, temperature and

@@ -197,3 +197,17 @@ keys applied in a copy).
 Cause: with the new output stack the current after en falls from awake still fell 10 % a 2 us window at 20 us
 (0.148 then 0.133 uA at fast), so the settling rule refused it. Fix: 40 us runs; 0.118 uA at fast (signoff sim
 signoff/finestep.toml powerdown --corner fast).
+
+## 2026-12-20 hold_feedthrough missed at every corner (0.22 to 0.28 LSB): the latch's idle pair was recharged from q
+Cause: fs_latch steered one tail between its track and hold pairs at their sources. The idle pair's source node
+floated up to its zero-current level and its clock edge kicked it 0.28 V higher; at each handover it discharged
+0.59 V into the tail, taking the current from the low output's load for about 0.1 ns, so q jumped 84 mV and,
+through the driver's off device, the on switch's gate and the src nodes, the output moved 0.78 mV with no code
+launched (tt, nodes saved in a copy of the settle bench). Attempts: on the old latch, capacitance on the tail node
+(worse), half-width clocked devices (0.67 mV) and kick-cancelling dummies (0.98 mV); drain steering with full-width
+steering devices (0.59 to 1.10 mV with various clock chains); kept: each pair its own tail, minimum-width devices
+steering its drain current to q/qb or to a dump load equal to q's load, a skewed NAND and a fast ckd. hold_feedthrough
+0.079 LSB tt, 0.143 slow, 0.126 fast, 0.152 at ss, 1.62 V, 125 C and 0.091 at ff, 1.62 V, 125 C (signoff sim
+signoff/finestep.toml settle). What is left comes from the steering devices' gate-drain coupling: about 30 mV common
+mode on q/qb at the falling ckl edge, with the two clock kicks 0.2 ns apart. Open (signoff/pending). The second
+tail in each latch raises active power by about 0.5 mW (5.8 mW at tt).
