@@ -25,3 +25,20 @@ shows 32 independent draws. (Run on commit 5fa475f, and on the first-cut bias of
 with each code followed by a 40 ns pause with the clock stopped, INL 0.0076 LSB and DNL 0.0076 LSB. The same run with
 80 ns pauses moved no level by more than 0.002 LSB, so 40 ns reads settled levels within the 0.01 LSB asked. The
 one-period reads before gave 0.159 / 0.190 LSB.
+
+## bias-kick: do the bias lines remember the last codes?
+
+`make bias-kick CORNER=slow` clocks full-scale steps and carries through the macro, then holds mid-code for 30
+periods, and samples vcs, vcn, vbn, vsw (u1 and b0) and vbl 0.2 ns before every update edge. `meas/biaskick.tcl`
+takes each line's largest departure from its level at the end of the hold.
+
+| line | first cut (commit 0428e02, tt) | now (commit a855727, slow) |
+|---|---|---|
+| vcs | 3.17 mV | 0.050 mV |
+| vcn | 0.50 mV | 0.070 mV |
+| vbn | 0.023 mV | 0.004 mV |
+| vsw, u1 / b0 | 0.96 / 1.08 mV | 0.072 / 0.031 mV |
+| vbl | 0.001 mV | 0.000 mV |
+
+Every line's kick has died to 0.1 mV or less by the next update edge (row bias_kick, at most 0.1 mV: met at slow).
+The other corners were not run.
