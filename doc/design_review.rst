@@ -142,7 +142,8 @@ house style or cost.
      - high
      - vcs from a 200 ohm pfet to vdda; vcn from twelve diode fingers.
      - ``make bias-kick``: each bias line sampled before every update edge against its settled level.
-     - See ``doc/sweeps.md`` for the recorded run.
+     - Fixed: the largest kick left is 0.072 mV (vsw) at slow, 0.050 mV on vcs (``doc/sweeps.md``); tt and fast
+       not run.
    * - FC5
      - off_side_pct 0.109 % at tt and 0.142 % at fast: read 9.8 ns after a full-scale step.
      - medium
