@@ -32,6 +32,9 @@ replaced it come from `signoff sim signoff/finestep.toml settle --corner slow --
 | function: code error (LSB) | <= 0.5 | 0.224 | 0.169 | 0.092 | 0.213 |
 | function: off-side share (%) | 0.02 to 0.1 | 0.045 | 0.093 | **0.104** | 0.045 |
 | function: full-scale current (mA) | 0.97 to 1.03 | 0.998 | 0.999 | 0.987 | 1.015 |
+| wake (ns), the later phase of en | <= 190 | 174.3 | 143.4 | 150.4 | 146.5 |
+| wake: post_wake (LSB) | <= 0.5 | 0.217 | 0.192 | 0.108 | 0.202 |
+| wake: vbn's precharge error (mV) | <= 5 | 50.5 | 44.3 | 248.8 | 9.8 |
 | powerdown (uA) | <= 5 | 0.046 | about 0.10, no figure | about 0.007, no figure | 0.117 |
 
 What failed, and what stands for it:
@@ -47,6 +50,10 @@ What failed, and what stands for it:
 - powerdown gives no figure at two crossings because the current still creeps about 2 % a window at 40 us; the level
   is about 0.10 uA at ff, 1.62 V, 125 C and 7 nA at ss with the passives low, far under the 5 uA that the fast corner
   is held to. The powerdown row is set at the fast corner alone.
+
+The wake is met at every crossing; vbn's precharge error misses there as at the corners (row vbn_precharge in
+`signoff/pending`), worst with the passives low at slow (248.8 mV), where the precharge copies' resistor-set levels
+move against the transistors.
 
 fs_swing is held at tt only (the load moves with the resistor corner), so its figure at a crossing is no finding.
 The hold_feedthrough figures at the crossings (0.22 to 0.29 LSB with the old latch; 0.152 and 0.091 with the new
