@@ -52,8 +52,7 @@ What failed, and what stands for it:
   is held to. The powerdown row is set at the fast corner alone.
 
 The wake is met at every crossing; vbn's precharge error misses there as at the corners (row vbn_precharge in
-`signoff/pending`), worst with the passives low at slow (248.8 mV), where the precharge copies' resistor-set levels
-move against the transistors.
+`signoff/pending`), worst with the passives low at slow (248.8 mV; not traced there).
 
 fs_swing is held at tt only (the load moves with the resistor corner), so its figure at a crossing is no finding.
 The hold_feedthrough figures at the crossings (0.22 to 0.29 LSB with the old latch; 0.152 and 0.091 with the new
