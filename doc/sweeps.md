@@ -42,3 +42,17 @@ takes each line's largest departure from its level at the end of the hold.
 
 Every line's kick has died to 0.1 mV or less by the next update edge (row bias_kick, at most 0.1 mV: met at slow).
 The other corners were not run.
+
+## linearity-full: does the superposition of 14 codes stand for the whole transfer?
+
+`make linearity-full` clocks all 256 codes of two mismatch samples at slow, each read after the same 40 ns pause as
+the linearity bench, and `meas/inl.py --full` compares the measured transfer with the one built from the same run's
+14 isolating codes (commit 43805c5, latch with a tail a pair).
+
+| sample | INL measured / superposed (LSB) | DNL measured / superposed (LSB) | worst difference (LSB) |
+|---|---|---|---|
+| 1 | 0.221 / 0.218 | 0.146 / 0.163 | 0.035 |
+| 2 | 0.160 / 0.159 | 0.163 / 0.144 | 0.019 |
+
+The superposed levels lie within 0.035 LSB of the measured ones (row superposition_error, at most 0.05 LSB: met),
+and both samples' full DNL is well inside 0.5 LSB. Two samples at one corner are all that was run.
