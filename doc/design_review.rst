@@ -80,7 +80,8 @@ house style or cost.
      - medium
      - 14 isolating codes a sample, the 256 levels by superposition in ``meas/inl.py``; a CI time table.
      - ``make linearity-full`` against superposition; ``doc/ci-times.md``.
-     - Fixed; the full-transfer record is in ``doc/sweeps.md``.
+     - Fixed: the superposed levels lie within 0.035 LSB of the full 256-code transfer (two samples at slow,
+       ``doc/sweeps.md``).
    * - DR10
      - 127 to 128 at slow: source-node capacitance that does not scale with weight adds 0.8 to 1.6 pV*s.
      - high
