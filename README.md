@@ -57,7 +57,7 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 ## Results
 
 Schematic figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit
-RUNCOMMIT (verdict VERDICT). tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
+541ee52 (verdict SIGNOFF OPEN: every miss is on the pending list; each of the six fs_sw configurations SIGNOFF PASS). tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
 125 C, res and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is shown. Rows below the
 locked ones are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update
 edge after 200 ns from en), wake_sync (the later of en just before and just after a rising clk edge), vbn_precharge
@@ -69,17 +69,17 @@ toggles every bit).
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 0.5 LSB | 0.05802 | - | - | schematic | met |
-| function | ≤ 0.5 LSB | 0.05802 | 0.06678 | 0.06899 | schematic | met |
-| dnl (20 samples) | ≤ 0.5 LSB | 0.3379 | 0.5187 | 0.3875 | schematic | missed (pending) |
-| inl (20 samples) | ≤ 1 LSB | 0.4432 | 0.489 | 0.309 | schematic | met |
-| glitch | ≤ 3 pV*s | 0.01657 | 0.1049 | 0.01476 | schematic | met |
-| glitch_stretch | ≤ 1.5 pV*s | 0.01657 | 0.1049 | 0.01476 | schematic | met (stretch) |
-| settle | ≤ 6 ns | 3.76 | 4.1 | 3.42 | schematic | met |
-| wake | ≤ 200 ns | 152 | 144 | 178.9 | schematic | met |
-| power | ≤ 10 mW | 5.172 | - | - | schematic | met |
-| powerdown | ≤ 5 uA | - | - | 0.1273 | schematic | met |
-| replica_loop | ≥ 45 deg | 55.41 | 49.42 | 72.68 | schematic | met |
+| function_tt | ≤ 0.5 LSB | 0.1498 | - | - | schematic | met |
+| function | ≤ 0.5 LSB | 0.1498 | 0.1347 | 0.1747 | schematic | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.2436 | 0.2973 | 0.1957 | schematic | met |
+| inl (20 samples) | ≤ 1 LSB | 0.2498 | 0.2877 | 0.2272 | schematic | met |
+| glitch | ≤ 3 pV*s | 0.3065 | 0.1966 | 0.215 | schematic | met |
+| glitch_stretch | ≤ 1.5 pV*s | 0.3065 | 0.1966 | 0.215 | schematic | met (stretch) |
+| settle | ≤ 6 ns | 5.035 | 5.4 | 5.287 | schematic | met |
+| wake | ≤ 200 ns | 125.3 | 148.4 | 119 | schematic | met |
+| power | ≤ 10 mW | 5.811 | - | - | schematic | met |
+| powerdown | ≤ 5 uA | - | - | 0.1217 | schematic | met |
+| replica_loop | ≥ 45 deg | 85.18 | 78.88 | 98.61 | schematic | met |
 | sfdr | ≥ 52 dBc | - | - | - | - | no bench yet |
 | sfdr_stretch | ≥ 58 dBc | - | - | - | - | not measured (stretch) |
 | model_settle | ≤ 15 % | - | - | - | - | no bench yet |
@@ -88,10 +88,18 @@ toggles every bit).
 | flow_setup | ≥ 0 ns | - | - | - | - | no bench yet |
 | flow_hold | ≥ 0 ns | - | - | - | - | no bench yet |
 | flow_violations | ≤ 0 | - | - | - | - | no bench yet |
-| full_switching | 0.02 to 0.1 % | 0.1092 | 0.08343 | 0.1422 | schematic | missed (pending) |
-| post_wake | ≤ 0.5 LSB | 0.3777 | 0.7088 | 0.07731 | schematic | missed (pending) |
-| fs_swing | 0.76 to 0.84 V | 0.7977 | - | - | schematic | met |
-| fs_current | 0.97 to 1.03 mA | 1 | 0.9871 | 1.013 | schematic | met |
+| full_switching | 0.02 to 0.1 % | 0.05133 | 0.04275 | 0.07425 | schematic | met |
+| post_wake | ≤ 0.5 LSB | 0.1597 | 0.1342 | 0.1965 | schematic | met |
+| wake_sync | ≤ 190 ns | 125.3 | 148.4 | 119 | schematic | met |
+| vbn_precharge | ≤ 5 mV | 29.71 | 83.2 | 10.64 | schematic | missed (pending) |
+| rewake | ≤ 200 ns | 125.2 | 148.1 | 120 | schematic | met |
+| fs_swing | 0.76 to 0.84 V | 0.7984 | - | - | schematic | met |
+| fs_current | 0.97 to 1.03 mA | 1 | 0.9892 | 1.013 | schematic | met |
+| headroom | ≥ 50 mV | 70 | 60.04 | 84.22 | schematic | met |
+| headroom_low_supply | ≥ 50 mV | 57 | 53.23 | 53.98 | schematic | met |
+| headroom_high_supply | ≥ 50 mV | 61.29 | 64.9 | 57.98 | schematic | met |
+| replica_gain_margin | ≥ 10 dB | 11.94 | 11.41 | 13.75 | schematic | met |
+| hold_feedthrough | ≤ 0.1 LSB | 0.07897 | 0.143 | 0.1264 | schematic | missed (pending) |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.

@@ -1,21 +1,25 @@
 # CI times
 
-From the run of `.ci/run` on a clean clone (8 cores, CI=true, empty HOME) of commit 292aaa8, the commit before
-the one that added this table: `.ci/run` took 22.0 min wall (1317 s), of which `make test` 1309 s: the measurement tests 3 s, `signoff run`
-1300 s (the spec check 1186 s, the planted fault 118 s, which reruns the function bench at the three corners).
-Aim: 30 minutes; hard limit 120. The longest single runs are wake (two transients from power-down, 1.1 us and
-0.7 us) and power (100 codes, 1 us); the 60 linearity samples are the largest sum.
+From the run of `.ci/run` on a clean clone of commit 541ee52 (8 cores, CI=true, empty HOME): `make test` took
+2895 s (48 min), of which the sign-off configuration's spec check 2537 s, its planted fault 258 s (the function bench
+again at the three corners), and the six switch-cell configurations about 100 s together. The machine was shared
+during that run with four crossing runs and two sweep runs of one core each, so these times read long. The aim is
+30 minutes and the hard limit 120: the three wake runs, the re-wake bursts and the 60 linearity samples are the
+largest parts.
 
 Seconds a bench and corner (one ngspice run on one core while the others share the machine), written by
-`scripts/ci_times.py build/signoff/finestep` from that run's folders:
+`scripts/ci_times.py build/signoff/finestep` from that run's folders (headroom: the corner itself; its four
+supply and temperature crossings a corner take about as long each):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| function | 125 | 147 | 117 |
-| glitch | 313 | 321 | 321 |
-| power | 373 | - | - |
-| powerdown | - | - | 19 |
-| replica_loop | 1 | 2 | 2 |
-| settle | 159 | 163 | 166 |
-| wake | 475 | 521 | 436 |
-| linearity (samples) | 20 x 73 = 1455 | 20 x 81 = 1627 | 20 x 65 = 1295 |
+| function | 336 | 367 | 324 |
+| glitch | 559 | 586 | 572 |
+| headroom | 47 | 55 | 52 |
+| power | 556 | - | - |
+| powerdown | - | - | 192 |
+| replica_loop | 2 | 3 | 2 |
+| rewake | 855 | 889 | 841 |
+| settle | 324 | 329 | 316 |
+| wake | 1049 | 1026 | 950 |
+| linearity (samples) | 20 x 132 = 2634 | 20 x 149 = 2984 | 20 x 109 = 2181 |
