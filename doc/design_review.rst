@@ -164,7 +164,7 @@ house style or cost.
      - The bench enters power-down from awake (en falls, then the clock stops low or high) and judges the
        current once it has settled (``meas/powerdown.tcl``).
      - powerdown row at fast (40 us runs; the current still falls 10 % a window at 20 us).
-     - Fixed: 0.118 uA at fast, clock stopped low (0.112 high).
+     - Fixed: 0.122 uA at fast, clock stopped low (0.116 high).
    * - FC8
      - The latch steers one biased tail device, not the quasi-CML form.
      - medium
@@ -213,7 +213,7 @@ house style or cost.
      - high
      - The wake bench runs en just before and just after a rising clk edge.
      - Project row wake_sync (at most 190 ns).
-     - Fixed on transistors: 126 / 149 / 119 ns; the sequencer itself comes with the logic.
+     - Fixed on transistors: 125 / 148 / 119 ns; the sequencer itself comes with the logic.
    * - RP3
      - Power-down: the sequencer's flip-flops take the logic share to 1.4 to 1.9 uA.
      - medium
@@ -225,7 +225,7 @@ house style or cost.
      - medium
      - The precharge leaves vbn within 5 mV; the wake bench prints vbn's error at the end of the precharge.
      - Project row vbn_precharge.
-     - Open: 30 / 84 / 10.7 mV tt / slow / fast after three attempts (``signoff/pending``); the wake itself is met.
+     - Open: 29.7 / 83.2 / 10.6 mV tt / slow / fast after three attempts (``signoff/pending``); the wake itself is met.
    * - RP5
      - Slow: with vcs 0.1 V under vdda the switch keeps only about 40 mV.
      - high

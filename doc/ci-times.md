@@ -2,7 +2,7 @@
 
 From the run of `.ci/run` on a clean clone of commit 541ee52 (8 cores, CI=true, empty HOME): `make test` took
 2895 s (48 min), of which the sign-off configuration's spec check 2537 s, its planted fault 258 s (the function bench
-again at the three corners), and the six switch-cell configurations about 100 s together. The machine was shared
+again at the three corners), and the rest (the tests, the layout build and the six switch-cell configurations) about 100 s. The machine was shared
 during that run with four crossing runs and two sweep runs of one core each, so these times read long. The aim is
 30 minutes and the hard limit 120: the three wake runs, the re-wake bursts and the 60 linearity samples are the
 largest parts.
