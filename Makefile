@@ -20,7 +20,7 @@ build: stim layout
 MAGIC     ?= magic
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SW_CELLS  := fs_sw_u fs_sw_b4 fs_sw_b3 fs_sw_b2 fs_sw_b1 fs_sw_b0
-layout: $(SW_CELLS:%=build/gds/%.gds)
+layout: $(SW_CELLS:%=build/gds/%.gds) $(SW_CELLS:%=build/ext/%.spice)
 
 build/gds/%.gds: layout/fs_sw.tcl
 	@mkdir -p build/gds build/mag
@@ -29,6 +29,16 @@ build/gds/%.gds: layout/fs_sw.tcl
 	  || { cat build/gds/$*.log; echo "magic failed on $*"; exit 1; }
 	@grep -q "^drew $*$$" build/gds/$*.log && test -s $@ \
 	  || { cat build/gds/$*.log; echo "magic did not draw $*"; exit 1; }
+
+# Each drawn cell's own extraction (layout/fs_sw_ext.tcl: Magic, flat, capacitance only, parallel fingers merged),
+# the netlist that every bench simulates; signoff checks it against the schematic and Magic's capacitance.
+build/ext/%.spice: build/gds/%.gds layout/fs_sw_ext.tcl
+	@mkdir -p build/ext
+	rm -f $@
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fs_sw_ext.tcl > build/ext/$*.log 2>&1 \
+	  || { cat build/ext/$*.log; echo "magic failed to extract $*"; exit 1; }
+	@grep -q "^extracted $*$$" build/ext/$*.log && test -s $@ \
+	  || { cat build/ext/$*.log; echo "magic did not extract $*"; exit 1; }
 
 # The datasheet's picture of a drawn cell (committed): doc/fs_sw_b0.png
 layout-png: build/gds/fs_sw_b0.gds

@@ -88,9 +88,9 @@ house style or cost.
      - Each src node's capacitance, its wire included, in proportion to the segment's weight (MIM pads, a table
        in each switch cell); the switch cells' open-circuit time constants equal (``scripts/switch_tau.py``).
      - glitch at every corner.
-     - Fixed on the schematic. The drawn cells, extracted into the DAC, give glitch 0.071 / 0.069 pV*s tt / slow,
-       but their src wiring a unit is not yet in proportion (1.9 to 3.8 fF) and settle misses with them (pending
-       key extraction).
+     - Fixed, extracted: each src node within 0.1 % of its weight's share (b1 +2.4 %), wiring from each cell's
+       extraction, and the switch delays set against the extraction (``signoff/fs_sw_*.toml``); glitch
+       1.20 / 1.29 / 0.85 pV*s tt / slow / fast (CI).
    * - C1
      - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row judged against the endpoint
        line or as a ratio.
@@ -116,7 +116,8 @@ house style or cost.
        source 8 mV at fast; dnl 0.519 LSB at slow.
      - high
      - vcs tied to vdda through a 200 ohm pfet; V_H 0.06 V under vdda; vcn from a diode of the unit's length that
-       tracks its V_dsat; two switch and switch-cascode fingers a unit source, at half the current density.
+       tracks its V_dsat; twice the switch and switch-cascode width a unit source, at half the current density (now one
+       0.84 um finger a unit, drawn).
      - headroom bench, rows headroom (every corner), headroom_low_supply and headroom_high_supply (1.62 V and
        1.98 V, -40 C and 125 C, at every corner's process); dnl at slow.
      - Fixed: headroom at least 53 mV everywhere (ss, 1.62 V, 125 C the least); dnl 0.33 LSB at slow over 20
@@ -136,15 +137,17 @@ house style or cost.
        from q/qb at a clock edge. The next code only moves the pairs' inner drain nodes.
      - Project row hold_feedthrough: the held output's largest move from its level over the launch period
        (``meas/settle.tcl``, ``tests/tcl/settle.test``); hold_next_lsb and hold_quiet_lsb beside it.
-     - Open: 0.079 LSB at tt, 0.143 at slow, 0.126 at fast (from 0.25 / 0.22 / 0.28), after three attempts
-       (``doc/failures.md``, ``signoff/pending``).
+     - Fixed, extracted: 0.043 / 0.069 / 0.067 LSB tt / slow / fast (CI). On the schematic cells it was 0.079 /
+       0.143 / 0.126 after three attempts on the latch (``doc/failures.md``); with the drawn cells extracted it came
+       under the limit, a change whose cause was not traced.
    * - FC4
      - Tt: vcs kept up to 1.7 mV and vcn 1.45 mV of the last codes' kick at the next update edge.
      - high
      - vcs from a 200 ohm pfet to vdda; vcn from twelve diode fingers.
      - ``make bias-kick``: each bias line sampled before every update edge against its settled level.
-     - Fixed: the largest kick left is 0.072 mV (vsw) at slow, 0.050 mV on vcs (``doc/sweeps.md``); tt and fast
-       not run.
+     - Fixed on the schematic: the largest kick left is 0.072 mV (vsw) at slow, 0.050 mV on vcs
+       (``doc/sweeps.md``); tt and fast not run. Reopened with the cells extracted: vcn still 0.48 mV from its level
+       9.5 ns after a full-scale step at fast (a settle run with its nodes saved; pending key bias-kick).
    * - FC5
      - off_side_pct 0.109 % at tt and 0.142 % at fast: read 9.8 ns after a full-scale step.
      - medium

@@ -1,13 +1,14 @@
 # fs_sw: draws the six switch cells in Magic and writes build/gds/CELL.gds (FS_SW_CELLS picks some)
 
-# driver copies, switch fingers a side, latch-load padding a side, switch-gate padding a side, MIM side
+# driver copies, switch fingers a side and their width, latch-load padding a side, switch-gate padding a side,
+# MIM side, and whether src's spine runs up to the MIM's place without one (b1: the spine alone is the pad it needs)
 set cells {
-    fs_sw_u  {k 8 ns 64 nq 0 ng 0 cap 6.67}
-    fs_sw_b4 {k 4 ns 32 nq 3 ng 0 cap 4.59}
-    fs_sw_b3 {k 2 ns 16 nq 5 ng 0 cap 3.09}
-    fs_sw_b2 {k 1 ns 8  nq 5 ng 0 cap 1.97}
-    fs_sw_b1 {k 1 ns 4  nq 4 ng 4 cap 1.07}
-    fs_sw_b0 {k 1 ns 2  nq 4 ng 6 cap 0}
+    fs_sw_u  {k 8 ns 16 wf 1.68 nq 0 ng 14 cap 7.35 stub 0}
+    fs_sw_b4 {k 4 ns 8  wf 1.68 nq 5 ng 9 cap 4.93 stub 0}
+    fs_sw_b3 {k 2 ns 4  wf 1.68 nq 7 ng 4 cap 3.14 stub 0}
+    fs_sw_b2 {k 1 ns 2  wf 1.68 nq 9 ng 0 cap 1.80 stub 0}
+    fs_sw_b1 {k 1 ns 2  wf 0.84 nq 9 ng 1 cap 0    stub 1}
+    fs_sw_b0 {k 1 ns 1  wf 0.84 nq 9 ng 3 cap 0    stub 0}
 }
 
 # one height for all six, so the cells abut in a row
@@ -23,8 +24,10 @@ set spine_width 0.5
 set row_x0 [expr {[llength $left_spines] * $spine_pitch + 1.5}]
 # periods of the switch row (two switch and two cascode fingers a side each) in one row
 set periods_per_row 8
-set track_pitch 0.5
-# gate tracks wider apart: gp and gn are high-impedance, and their coupling to neighbours slows the switch
+# xp and xn's capacitance sets the off cascode's slow tail after a step (C nVt / t into the load). In the switch
+# rows their tracks lie below the strip and src's, outp's and outn's above, so that neighbouring columns' risers
+# never run side by side.
+set track_pitch 1.0
 set gate_pitch 0.75
 
 proc um {v} { return "[format %.3f $v]um" }
@@ -68,6 +71,7 @@ proc track {net layer y x1 x2} {
         set x2 [expr {max($x2, [spine_x $net] + 0.16)}]
     }
     rect $layer $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    if {!$::dry && ![dict exists $::track_at $net]} { dict set ::track_at $net [list $layer $x1 $y] }
     if {[has_spine $net]} { to_spine $net $layer $y }
 }
 
@@ -115,38 +119,63 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
     set poly_top [expr {[llength $toptracks] ? $ypc_top + 0.165 : $y0 + $w + 0.13}]
 
     set x $row_x0
+    set ndum 0
     set colx [dict create]
     set gatex [dict create]
     foreach island $islands {
         set first 1
+        set after_dummy 0
+        set prev_tight 0
         foreach item $island {
             if {[lindex $item 0] eq "-"} {
-                set x [expr {$x + 0.25}]
+                set x [expr {$x + 0.3}]
                 rect poly $x $poly_bot [expr {$x + [lindex $item 2]}] $poly_top
+                # tied to vss, top and bottom in turn (a floating dummy leaves the operating point singular)
+                set xg [expr {$x + [lindex $item 2] / 2.0}]
+                if {$ndum % 2 == 0 || !$both} {
+                    set ypc $ypc_top
+                    set ty [dict get $ytop vss]
+                } else {
+                    set ypc $ypc_bot
+                    set ty [dict get $ybot vss]
+                }
+                incr ndum
+                rect poly [expr {$xg - 0.135}] [expr {$ypc - 0.165}] [expr {$xg + 0.135}] [expr {$ypc + 0.165}]
+                rect pc [expr {$xg - 0.085}] [expr {$ypc - 0.085}] [expr {$xg + 0.085}] [expr {$ypc + 0.085}]
+                rect locali [expr {$xg - 0.085}] [expr {min($ypc, $ty) - 0.165}] [expr {$xg + 0.085}] [expr {max($ypc, $ty) + 0.165}]
+                rect viali [expr {$xg - 0.085}] [expr {$ty - 0.085}] [expr {$xg + 0.085}] [expr {$ty + 0.085}]
                 set x [expr {$x + [lindex $item 2]}]
                 set first 0
+                set after_dummy 1
+                set prev_tight 0
             } elseif {[llength $item] == 1} {
-                # column: contacts, local interconnect, landing for the track
-                if {!$first} { set x [expr {$x + 0.2}] }
+                # column: contacts, local interconnect, landing for the track; src's and the outputs' columns sit
+                # 0.09 um from their gates (xp's and xn's keep 0.2: the lvt implant's spacing to the switch)
+                set tight [expr {$item in {src outp outn}}]
+                if {!$first} { set x [expr {$x + ($tight && !$after_dummy ? 0.09 : 0.2)}] }
                 set first 0
+                set after_dummy 0
                 set xcol [expr {$x + 0.085}]
                 if {![info exists xfirst]} { set xfirst $xcol }
                 set xlast $xcol
-                set ny [expr {$w > 0.8 ? 2 : 1}]
+                set ny [expr {int(($w - 0.34) / 0.34) + 1}]
+                set half [expr {($ny - 1) * 0.17}]
                 for {set j 0} {$j < $ny} {incr j} {
-                    set cy [expr {$ny == 1 ? $yc : $y0 + 0.33 + $j * ($w - 0.66)}]
+                    set cy [expr {$yc + ($j - ($ny - 1) / 2.0) * 0.34}]
                     rect ndc [expr {$xcol - 0.085}] [expr {$cy - 0.085}] [expr {$xcol + 0.085}] [expr {$cy + 0.085}]
                 }
-                rect locali [expr {$xcol - 0.085}] $y0 [expr {$xcol + 0.085}] [expr {$y0 + $w}]
+                rect locali [expr {$xcol - 0.085}] [expr {$yc - $half - 0.165}] [expr {$xcol + 0.085}] [expr {$yc + $half + 0.165}]
                 rect viali [expr {$xcol - 0.085}] [expr {$yc - 0.085}] [expr {$xcol + 0.085}] [expr {$yc + 0.085}]
                 set ty [dict get $ytrack $item]
                 rect metal1 [expr {$xcol - 0.13}] [expr {min($yc - 0.2, $ty)}] [expr {$xcol + 0.13}] [expr {max($yc + 0.2, $ty)}]
                 via1_at $xcol $ty
                 dict lappend colx $item $xcol
                 set x [expr {$x + 0.17}]
+                set prev_tight $tight
             } else {
                 lassign $item gnet gtype l
-                set x [expr {$x + 0.2}]
+                set x [expr {$x + ($prev_tight ? 0.09 : 0.2)}]
+                set prev_tight 0
                 set xg [expr {$x + $l / 2.0}]
                 dict lappend gatex $gnet $xg
                 rect poly $x $poly_bot [expr {$x + $l}] $poly_top
@@ -209,28 +238,34 @@ proc draw_rows {spec} {
     set y 1.0
     set xright 0
 
-    # switch rows: src gp xp cs outp cs xp gp src gn xn cs outn cs xn gn src, dummies at both ends;
-    # vcs's track between gp's and gn's, which swing in opposite ways. In b0 and b1 switch-gate padding
-    # (two fingers a side) stands in the switch row for the switch periods they lack, in islands of a
-    # period's length, so that gp and gn see b2's wiring.
-    set periods [expr {$ns / 2}]
-    set pads [expr {$ng / 2}]
-    while {$periods > 0} {
-        set p [expr {min($periods, $periods_per_row)}]
+    # switch rows: src gp xp cs outp cs xp gp src gn xn cs outn cs xn gn src, 0.84 um of width a unit (fingers of
+    # wf), dummies at both ends; b0's one finger a side is half a period in two islands. vcs's track lies between
+    # gp's and gn's, which swing in opposite ways.
+    set rows {}
+    if {$ns == 1} {
+        lappend rows [list [list [dm] src [sw gp] xp [cs] outp [dm]] [list [dm] outn [cs] xn [sw gn] src [dm]]]
+    }
+    for {set periods [expr {$ns / 2}]} {$periods > 0} {incr periods -$periods_per_row} {
         set island [list [dm] src]
-        for {set i 0} {$i < $p} {incr i} {
+        for {set i 0} {$i < min($periods, $periods_per_row)} {incr i} {
             lappend island [sw gp] xp [cs] outp [cs] xp [sw gp] src [sw gn] xn [cs] outn [cs] xn [sw gn] src
         }
-        lappend island [dm]
-        set islands [list $island]
-        for {set i 0} {$i < $pads} {incr i} {
-            lappend islands [list [dm] [dm] vss [sw gp] vss [sw gp] vss [sw gn] vss [sw gn] vss [dm] [dm]]
-        }
-        set pads 0
-        lassign [draw_row $y 0.42 $islands {vss outn xn src xp outp} {gp vcs gn vss} {gn vcs gp vss}] y xr
+        lappend rows [list [concat $island [list [dm]]]]
+    }
+    foreach islands $rows {
+        lassign [draw_row $y $wf $islands {vss xn xp src outp outn} {gp vcs gn vss} {gn vcs gp vss}] y xr
         set xright [expr {max($xright, $xr)}]
         set y [expr {$y + 0.6}]
-        set periods [expr {$periods - $p}]
+    }
+
+    # switch-gate padding, 0.42/0.15 fingers, gp's contacted above and gn's below: it sets each cell's switch
+    # delay to b2's, the slowest drive, counted against the extraction
+    if {$ng > 0} {
+        set island [list [dm] vss]
+        for {set i 0} {$i < $ng} {incr i} { lappend island [list gp nfet 0.15] vss [list gn nfet 0.15] vss }
+        lassign [draw_row $y 0.42 [list [concat $island [list [dm]]]] {vss} {gp vss} {gn vss}] y xr
+        set xright [expr {max($xright, $xr)}]
+        set y [expr {$y + 0.6}]
     }
 
     # driver pair, ABBA, dummies at both ends
@@ -279,6 +314,7 @@ proc draw_cell {name spec} {
     load $name
     box values 0 0 0 0
     set ::spine_ys [dict create]
+    set ::track_at [dict create]
     set ::spined [dict create]
     foreach net [concat $ports gp gn t] { dict set ::spined $net 1 }
     if {$ns / 2 > $::periods_per_row} { dict set ::spined xp 1; dict set ::spined xn 1 }
@@ -335,6 +371,8 @@ proc draw_cell {name spec} {
         dict lappend ::spine_ys vss [expr {$cy0 + 0.66}]
         dict lappend ::spine_ys src [expr {$cy0 + 0.3}]
         if {$cx0 + $cap + 0.6 > $right_x0 - 0.5} { error "$name: the MIM reaches the right spines" }
+    } elseif {$stub} {
+        dict lappend ::spine_ys src [expr {$y + 1.3}]
     }
 
     # spines and port labels
@@ -351,6 +389,12 @@ proc draw_cell {name spec} {
         label $net c metal3
         port make $i
         incr i
+    }
+    # inner nets named for the benches' node probes (not ports)
+    foreach net {gp gn xp xn} {
+        lassign [dict get $::track_at $net] layer x y
+        box values [um [expr {$x + 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.05}]]
+        label $net c $layer
     }
     box values [um 0.0] [um -1.0] [um [expr {$xrr + 0.5}]] [um $cell_height]
     property FIXED_BBOX [box values]

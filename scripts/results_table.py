@@ -6,7 +6,9 @@ With --readme, the lines between '<!-- results: begin -->' and '<!-- results: en
 the table is printed. Limits and units come from signoff/finestep.limits.toml and signoff/finestep.toml. For rows
 with mismatch samples the worst sample of each corner is shown (the largest for an upper limit, the smallest for
 a lower one). A row that the run did not measure shows '-'. Every figure is the run's own: the netlist column says
-whether it came from the schematic or an extracted layout.
+whether it came from the schematic or an extracted layout. signoff calls a bench's netlist 'schematic' while any of
+its blocks is; where the configuration gives the drawn switch cells their extracted netlists (every bench of it
+simulates them), such a figure is written 'extracted switch cells'.
 """
 import csv
 import sys
@@ -24,6 +26,11 @@ def rows_in_order():
     for f in ["signoff/finestep.limits.toml", "signoff/finestep.toml"]:
         specs += tomllib.loads((ROOT / f).read_text()).get("spec", [])
     return specs
+
+
+def drawn_cells():
+    cells = tomllib.loads((ROOT / "signoff/finestep.toml").read_text()).get("cell", [])
+    return [c["name"] for c in cells if c.get("extracted") or c.get("layout")]
 
 
 def limit_text(s):
@@ -54,6 +61,7 @@ def main(argv):
             nets[r["row"]].add(r["netlist"])
     pending = {ln.split()[0].split(":")[-1] for ln in (ROOT / "signoff/pending").read_text().splitlines()
                if ln.strip() and ln.split()[0].startswith("finestep:spec:")}
+    drawn = drawn_cells()
     out = ["| row | limit | tt | slow | fast | from | status |", "|---|---|---|---|---|---|---|"]
     for s in rows_in_order():
         name = s["name"]
@@ -75,7 +83,10 @@ def main(argv):
                 status += " (stretch)"
             elif not ok and name in pending:
                 status += " (pending)"
-        src = "/".join(sorted(nets.get(name, ()))) or "-"
+        kinds = nets.get(name, set())
+        if drawn and kinds == {"schematic"}:
+            kinds = {"extracted switch cells"}
+        src = "/".join(sorted(kinds)) or "-"
         n = s.get("samples")
         label = f"{name} ({n} samples)" if n else name
         out.append(f"| {label} | {limit_text(s)} | " + " | ".join(cells) + f" | {src} | {status} |")

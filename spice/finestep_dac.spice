@@ -78,31 +78,7 @@ Cw_s_b1 s_b1 vss 3f
 Cw_sb_b1 sb_b1 vss 3f
 Cw_s_b0 s_b0 vss 3f
 Cw_sb_b0 sb_b0 vss 3f
-* q/qb: latch to driver, abutted cells, 10 um each, the same for every segment
-Cw_q_u1 q_u1 vss 2f
-Cw_qb_u1 qb_u1 vss 2f
-Cw_q_u2 q_u2 vss 2f
-Cw_qb_u2 qb_u2 vss 2f
-Cw_q_u3 q_u3 vss 2f
-Cw_qb_u3 qb_u3 vss 2f
-Cw_q_u4 q_u4 vss 2f
-Cw_qb_u4 qb_u4 vss 2f
-Cw_q_u5 q_u5 vss 2f
-Cw_qb_u5 qb_u5 vss 2f
-Cw_q_u6 q_u6 vss 2f
-Cw_qb_u6 qb_u6 vss 2f
-Cw_q_u7 q_u7 vss 2f
-Cw_qb_u7 qb_u7 vss 2f
-Cw_q_b4 q_b4 vss 2f
-Cw_qb_b4 qb_b4 vss 2f
-Cw_q_b3 q_b3 vss 2f
-Cw_qb_b3 qb_b3 vss 2f
-Cw_q_b2 q_b2 vss 2f
-Cw_qb_b2 qb_b2 vss 2f
-Cw_q_b1 q_b1 vss 2f
-Cw_qb_b1 qb_b1 vss 2f
-Cw_q_b0 q_b0 vss 2f
-Cw_qb_b0 qb_b0 vss 2f
+* q/qb: the latch abuts its switch cell, whose extraction holds the route to the driver
 * vsw: replica to its own driver, 20 um
 Cw_vsw_u1 vsw_u1 vss 4f
 Cw_vsw_u2 vsw_u2 vss 4f

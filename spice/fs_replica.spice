@@ -16,12 +16,12 @@ XR2R hr lr vss sky130_fd_pr__res_high_po w=0.35 l=55.2
 XMDR lr vdda tr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the chain tail is the loop input (vtg, tied to vsw by fs_replica; benches/replica_loop.sp breaks it)
 XMTR tr vtg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- replica switch pair at the segments' density (0.42/0.15 fingers)
-* P1: 8 units on (gate V_H'), two fingers a unit as in the segments, its lvt cascode to vdda
-XMP1 dr1 hr sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XMC1 vdda vcs dr1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-* P2: 64 units, gate V_L'; fingers of one 0.42/0.15 instance (m with mult), as in the fs_sw cells
-XMP2 x lr sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+* --- replica switch pair at the segments' density (1.68/0.15 fingers, as in the unary cells)
+* P1: 8 units on (gate V_H'), one finger two units as in the unary segments, its lvt cascode to vdda
+XMP1 dr1 hr sr vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
+XMC1 vdda vcs dr1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
+* P2: 64 units, gate V_L'; fingers of one 1.68/0.15 instance (m with mult), as in the unary cells
+XMP2 x lr sr vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=32 mult=32
 * replica source: 8 unit sources (w=1.5 l=4) and cascodes (w=1.5 l=0.5) as fs_src's; 48 um2 on vbn
 XMS1 cr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
 XMS2 sr vcn cr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8

@@ -10,26 +10,26 @@ XR2N h gn vss sky130_fd_pr__res_high_po w=0.35 l=55.2
 * driver pair, saturated at the latch's reduced swing
 XMDA gp q t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDB gn qb t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* latch-load padding, so the switch-gate crossing follows the unary cell's (about 10.5 ps a finger at tt)
-XMQP vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+* latch-load padding: q's load, wiring included (extracted), as the unary cell's
+XMQP vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9
+XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9
 * tail, l=1 as the replica's copy
 XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch pair: two 0.42/0.15 fingers a unit source (2 here), at half the density of one finger a unit,
+* switch pair: one 0.84/0.15 finger a unit source (1 here), twice the width of a 0.42 um finger a unit,
 * so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
-* R_G 95.0 ohm (gates contacted at both ends) against the driver's 56 kohm; open-circuit time constant
+* R_G 235.0 ohm (gates contacted at both ends) against the driver's 56 kohm; open-circuit time constant
 * the same in all six cells (scripts/switch_tau.py)
-XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-* switch-gate padding, so the driver RC equals b2's
-XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6
-XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6
+XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* switch-gate padding: the switch delay set to b2's, wiring included (extracted)
+XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
+XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
 * lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
-XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* src node capacitance in proportion to weight (fF, tt .op figures a unit, the switch pair's doubled from
-* one finger a unit; the 3 fF wire is the level above's estimate):
-*   switch pair 0.58 + source cascode drains 0.52 + wire 3.00 + pad 0.00 = 4.10 = 1 x 4.10
+* src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
+* cell's extraction, the 3 fF route from fs_src the level above's estimate):
+*   devices 1.10 + cell wiring 1.37 + route 3.00 + pad 0.00 = 5.47 = 1 x 5.47 +0.0%
 .ends fs_sw_b0

@@ -10,25 +10,29 @@ XR2N h gn vss sky130_fd_pr__res_high_po w=0.35 l=55.2 m=4 mult=4
 * driver pair, saturated at the latch's reduced swing
 XMDA gp q t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 XMDB gn qb t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* latch-load padding, so the switch-gate crossing follows the unary cell's (about 10.5 ps a finger at tt)
-XMQP vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
-XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3
+* latch-load padding: q's load, wiring included (extracted), as the unary cell's
+XMQP vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5
+XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5
 * tail, l=1 as the replica's copy
 XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
-* switch pair: two 0.42/0.15 fingers a unit source (32 here), at half the density of one finger a unit,
+* switch pair: 0.84 um of width a unit source, as 8 fingers of 1.68/0.15 (two units a finger); twice a
+* 0.42 um finger a unit,
 * so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
-* R_G 5.9 ohm (gates contacted at both ends) against the driver's 14 kohm; open-circuit time constant
+* R_G 40.6 ohm (gates contacted at both ends) against the driver's 14 kohm; open-circuit time constant
 * the same in all six cells (scripts/switch_tau.py)
-XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8
+XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8
+* switch-gate padding: the switch delay set to b2's, wiring included (extracted)
+XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9
+XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9
 * lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
-XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8
+XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8
 
-* src node capacitance in proportion to weight (fF, tt .op figures a unit, the switch pair's doubled from
-* one finger a unit; the 3 fF wire is the level above's estimate):
-*   switch pair 9.28 + source cascode drains 8.32 + wire 3.00 + pad 45.00 = 65.60 = 16 x 4.10
+* src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
+* cell's extraction, the 3 fF route from fs_src the level above's estimate):
+*   devices 17.60 + cell wiring 15.25 + route 3.00 + pad 51.61 = 87.46 = 16 x 5.47 +0.0%
 * src pad, MIM to vss
-XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
+XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
 .ends fs_sw_b4

@@ -13,19 +13,23 @@ XMDB gn qb t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 
 * tail, l=1 as the replica's copy
 XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
-* switch pair: two 0.42/0.15 fingers a unit source (64 here), at half the density of one finger a unit,
+* switch pair: 0.84 um of width a unit source, as 16 fingers of 1.68/0.15 (two units a finger); twice a
+* 0.42 um finger a unit,
 * so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
-* R_G 3.0 ohm (gates contacted at both ends) against the driver's 7 kohm; open-circuit time constant
+* R_G 20.3 ohm (gates contacted at both ends) against the driver's 7 kohm; open-circuit time constant
 * the same in all six cells (scripts/switch_tau.py)
-XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=16 mult=16
+XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=16 mult=16
+* switch-gate padding: the switch delay set to b2's, wiring included (extracted)
+XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14 mult=14
+XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14 mult=14
 * lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
-XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=16 mult=16
+XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=16 mult=16
 
-* src node capacitance in proportion to weight (fF, tt .op figures a unit, the switch pair's doubled from
-* one finger a unit; the 3 fF wire is the level above's estimate):
-*   switch pair 18.56 + source cascode drains 16.64 + wire 3.00 + pad 93.00 = 131.20 = 32 x 4.10
+* src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
+* cell's extraction, the 3 fF route from fs_src the level above's estimate):
+*   devices 35.20 + cell wiring 24.15 + route 3.00 + pad 112.50 = 174.85 = 32 x 5.47 -0.0%
 * src pad, MIM to vss
-XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=6.67 l=6.67
+XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 .ends fs_sw_u

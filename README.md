@@ -15,13 +15,13 @@ current the clocks steer to the outputs or to a dump load, where the reference's
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
-Status: the whole macro works on transistors at the three corners, with mismatch where matching matters. The
-output stack keeps at least 50 mV of V_ds - V_dsat on every device at the corners and at 1.62 V and 1.98 V, cold and
-hot. The six switch-cell designs are drawn in Magic and each passes DRC, LVS and extraction in its own
-configuration, but the DAC's benches still simulate their schematics: with the extracted cells, settle misses at
-slow (pending key extraction). The rows still open, with their figures and causes, are listed in
-`signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this design is not signed
-off.
+Status: the whole macro works on transistors at the three corners, with mismatch where matching matters, and the
+twelve switch cells (six designs) are drawn in Magic and extracted into every DAC bench; the latches, bias, sources,
+logic and loads stay schematic, as the specification has it. The output stack keeps at least 50 mV of V_ds − V_dsat
+on every device at the corners and at 1.62 V and 1.98 V, cold and hot. Settle misses at the fast corner (6.40 ns
+against 6) through the off cascode's subthreshold tail, after three recorded attempts. The rows still open, with
+their figures and causes, are listed in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is
+signed off; this design is not signed off.
 
 ## Block diagram
 
@@ -30,8 +30,8 @@ off.
  d7..d0 ─►   8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
     fs_latch (reduced swing, transparent while ckl is low; bias vbl; a tail a pair, drain-steered) ─► q/qb
-      ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (two 0.42/0.15 nfet_01v8
-           fingers a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω
+      ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (one 0.84/0.15 nfet_01v8
+           finger a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω
     fs_replica: a copy of one driver half + a replica switch pair on 8 unit sources + servo ─► vsw
  fs_src: 255 cascoded unit sources (nfet_01v8 1.5/4 under 1.5/0.5), one output node a segment
  fs_bias: iref (50 µA) ─► mirrors ─► vbn, vcn (a diode that tracks the unit's V_dsat), vcs (a pfet to vdda), vbl,
@@ -104,16 +104,16 @@ toggles every bit).
 
 The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-glitch and settle are judged after extraction by the specification. The six switch-cell designs are drawn
-(`layout/fs_sw.tcl`, picture `doc/fs_sw_b0.png`) and each passes DRC, LVS and capacitance extraction with a switch
-delay row in its own configuration (`signoff/fs_sw_*.toml`). With those cells extracted into the DAC, settle came to
-5.82 ns at tt and 6.84 ns at slow (glitch 0.071 and 0.069 pV·s), so the DAC's benches keep the schematics until the
-drivers are re-sized against the extracted gate and output wiring (pending key extraction). hold_feedthrough misses
-at slow and fast because the held output still moves at every clock edge, launched code or not; vbn_precharge misses
-because the vcn copy is far from its level during the precharge, though the wake itself is met. Noise is not
-simulated (ngspice's devices are silent in transient; no estimate is made yet). CI time per bench and corner is in
-`doc/ci-times.md`; the longer sweeps are in `doc/sweeps.md` and the crossings of process, supply, temperature and
-passives outside the locked corners in `doc/crossings.md`.
+The switch cells (`layout/fs_sw.tcl`, picture `doc/fs_sw_b0.png`) are extracted by `layout/fs_sw_ext.tcl`
+(capacitance only, parallel fingers merged); each cell's configuration (`signoff/fs_sw_*.toml`) passes DRC, LVS
+against its schematic, the extraction check and a switch-delay row, and every bench of the sign-off configuration
+simulates those extractions, so the DAC's figures are marked extracted above. settle misses at fast: after a
+full-scale step the off side's cascode keeps charging its source node in subthreshold, a tail of about
+C_x nVt / t that is largest hot. vbn_precharge misses because the vcn copy is far from its level during the
+precharge, though the wake itself is met. Noise is not simulated (ngspice's devices are silent in transient; no
+estimate is made yet). CI time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in
+`doc/sweeps.md` (run on the schematic cells) and the crossings of process, supply, temperature and passives outside
+the locked corners in `doc/crossings.md`.
 
 ## Set-up and use
 
@@ -128,18 +128,20 @@ make test    # the measurement code's tests, then signoff run on each configurat
 
 Other targets: `make bench-NAME CORNER=slow` runs one bench at one corner (function, linearity, glitch, settle,
 wake, rewake, power, powerdown, replica_loop, headroom); `make stim` rewrites the benches' stimulus from
-`scripts/gen_stim.py`; `make layout` draws the six switch cells into `build/gds/`; `make pending` prints the open
-rows. The sweeps outside CI, each recorded in `doc/`: `make linearity-full` (two samples' full 256-code transfer
-against superposition, at slow), `make segment-sigma` (20 seeds of a segment's current against a unit's),
-`make bias-kick CORNER=slow` (the bias lines before every update edge against their settled levels) and
-`make crossings` (each block's shortest bench at the four crossings).
+`scripts/gen_stim.py`; `make layout` draws the six switch cells into `build/gds/` and extracts them into
+`build/ext/`; `make pending` prints the open rows. The sweeps outside CI, each recorded in `doc/`:
+`make linearity-full` (two samples' full 256-code transfer against superposition, at slow), `make segment-sigma`
+(20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the bias lines before every
+update edge against their settled levels) and `make crossings` (each block's shortest bench at the four
+crossings).
 
 ## Files
 
 - `spice/`: one leaf block a file (fs_logic, fs_bias, fs_src, fs_latch, fs_sw_u, fs_sw_b4..b0, fs_replica,
-  fs_load) and the top level `finestep_dac.spice` with its estimated wire loads.
-- `layout/`: `fs_sw.tcl`, the Magic script that draws the six switch-cell designs; `fs_sw_png.py`, KLayout's
-  picture of one (KLayout's scripting is Python or Ruby).
+  fs_load) and the top level `finestep_dac.spice` with the estimated wire loads of its routes between blocks.
+- `layout/`: `fs_sw.tcl`, the Magic script that draws the six switch-cell designs; `fs_sw_ext.tcl`, their
+  extraction (capacitance only, parallel fingers merged), the netlists every DAC bench simulates; `fs_sw_png.py`,
+  KLayout's picture of one (KLayout's scripting is Python or Ruby).
 - `benches/`: plain ngspice decks, one a bench, each driving the macro through its pins (`common.inc`,
   `enable.inc`, `awake.inc`); `benches/stim/` is generated by `scripts/gen_stim.py`; `swdelay_*.sp` drive one
   switch cell alone.

@@ -188,10 +188,62 @@ once a cell, and the dummies are poly only past the strip's ends.
 Cause: the gp/gn wiring adds 15.6 to 18.9 fF a b0-sized driver, two to three times the gate load the 56 kohm
 driver was sized for, so the driver and switch take 1.1 to 1.3 ns instead of 0.37; and the twelve cells add about
 425 fF of wiring on each output against the 150 fF budget. Moving the output tracks away from xp/xn cut u's outp
-wiring from 54 to 43 fF but raised outn's and slowed u, so it was not kept. Open: the drivers must be re-sized
-against the extraction (pending key extraction); the DAC benches keep the schematic cells until then. settle 5.82
-ns tt, 6.84 slow; glitch 0.071 / 0.069 pV*s (signoff sim signoff/finestep.toml settle|glitch, the cells' layout
-keys applied in a copy).
+wiring from 54 to 43 fF but raised outn's and slowed u, so it was not kept. settle 5.82 ns tt, 6.84 slow; glitch
+0.071 / 0.069 pV*s (signoff sim signoff/finestep.toml settle|glitch, the cells' layout keys applied in a copy).
+Fix: one 0.84/0.15 finger a unit source instead of two 0.42 um fingers (the same width and density), which halves
+the rows and their tracks: u's outp wiring 53.7 to 23 fF, gp's 125 to 75 fF; and in the switch rows xp's and xn's
+tracks below the strip, src's, outp's and outn's above, so that neighbouring columns' risers never run side by
+side (xp 34.8 to 24 fF in u). After a step the off cascode's source node charges through the cascode's
+subthreshold current, a tail of about C nVt / t into the load, so xp's and xn's capacitance sets the last part of
+settle. settle 4.16 ns at tt with the cells extracted (signoff sim signoff/finestep.toml settle --corner tt, before
+the padding below was re-set); the full figures are in the README.
+
+## 2026-12-20 DAC runs on the cells' per-finger extraction took three times as long
+Cause: Magic's flat netlist lists every finger (177 devices in fs_sw_u against 13 lines in its schematic); settle
+took 577 s at tt against 181 s on the schematic, and CI would have run about two hours. Fix: each cell's own
+extraction, layout/fs_sw_ext.tcl (Magic on the GDS, flat, capacitance only, parallel fingers merged, with m and
+mult as the schematics have them), set as the cell's `extracted` netlist, which signoff checks against the
+schematic; net by net it holds the same capacitance and device widths as the unmerged extraction (compared once
+for fs_sw_u). settle at tt took 282 s on it.
+
+## 2026-12-20 a settle figure (5.90 ns at tt) came from another run's netlists
+Cause: two `signoff sim` runs of the sign-off configuration were started minutes apart, one of them in a second
+checkout with the earlier 0.42 um cells; the run in the project printed the other's figure. Its own deck, run
+again by hand with its own cells.spice, gave 4.18 ns. Fix: a separate `--out` a run, runs started apart, and each
+run's cells.spice read before its figure is used (tools.md names the hazard).
+
+## 2026-12-20 glitch 3.4 to 3.8 pV*s and settle 8.56 ns at fast with the cells extracted
+The first full run with the drawn cells (signoff run signoff/finestep.toml on the 0.84 um cells, switch delays
+padded equal in each cell's swdelay bench: 887 to 936 ps at slow) missed two rows. Glitch: -3.40 / -3.85 /
+-3.34 pV*s (tt / slow / fast), the same sign at both carries: the binary segments left before the unary one
+arrived, about 31 ps early in the DAC although the swdelay benches had them equal; an earlier run with u 50 ps
+faster in swdelay gave -1.84 pV*s. The latch drives u's eight driver pairs, whose gate-drain capacitance the gp
+swing multiplies, where a binary cell's latch load is mostly padding to vss, so in the DAC u's q edge is slower
+than in swdelay's 2 kohm drive. Settle at fast: after the main step the error rose again to +0.65 LSB at 6 ns and
+left the band only at 8.56 ns. Node voltages saved in a copy of that run: the off cascode's source (xn) still
+rose 15 mV/ns at 5 ns, a subthreshold tail of about C_x nVt / t into the load, 1.3 fF of C_x a unit, over half of
+it wiring; nVt is largest hot. A vcn kick from the src dips (13 mV, back in about 3 ns) moved vbn by 0.15 mV, a
+smaller part. Fix for the glitch: fingers of 1.68/0.15 (two units a finger) in u, b4, b3 and b2, which halves
+their rows and the xp/xn and gp wiring a unit (u's xp 24 to 12 fF, gp 82 to 46 fF); b1 and b0 keep 0.84 um
+fingers. The switch-gate padding moved to a row of its own (0.42 um fingers, finer steps) and sets each cell's
+switch delay against the extraction, u about 35 ps ahead of the binary cells to answer the latch's slower drive
+of it: glitch 0.83 / 0.87 / 0.51 pV*s (tt / slow / fast), 1.20 / 1.29 / 0.85 with the tighter columns of the
+next entry. Settle at fast stays open (next entry).
+
+## 2026-12-20 settle at fast, extracted: three attempts, none met (pending)
+The off cascode's tail is the whole miss: after a full-scale step the on side is within 0.2 LSB by 3.5 ns, and the
+off side's current then decays as about C_x nVt / t, C_x being the capacitance at the cascode's source, largest
+hot (fast is 125 C). Attempts, each a run of the settle bench at fast with the cells extracted:
+1. One 0.84/0.15 finger a unit instead of two 0.42 um fingers, xp's and xn's tracks apart from the risers of
+   their neighbouring columns: 8.56 ns (error +0.65 LSB at 6 ns).
+2. Fingers of 1.68/0.15 in u, b4, b3 and b2 (xp/xn wiring a unit halved): 6.57 ns (+0.57 LSB at 6 ns).
+3. src's and the outputs' columns 0.09 um from their gates (0.2 before), which shortens the rows and their
+   tracks: 6.40 ns. xp's and xn's own columns can't shrink: the lvt cascode's implant must stay 0.415 um from
+   the switch's gate (Magic's lvtn.3b failed at 0.09 um), so their junctions stay as they are.
+Kept: 3. What would end the tail sooner is more current into the off side's node than its cascode's subthreshold
+current (the off-side share is bounded at 0.1 % by full_switching) or less capacitance there than the two
+devices' own; neither was found within the cell as drawn. With 3 kept and the switch delays set again: 6.41 ns at
+fast, 3.82 at tt and 4.57 at slow (signoff run signoff/finestep.toml).
 
 ## 2026-12-20 powerdown gave no figure on the joined design
 Cause: with the new output stack the current after en falls from awake still fell 10 % a 2 us window at 20 us
@@ -211,3 +263,10 @@ steering its drain current to q/qb or to a dump load equal to q's load, a skewed
 signoff/finestep.toml settle). What is left comes from the steering devices' gate-drain coupling: about 30 mV common
 mode on q/qb at the falling ckl edge, with the two clock kicks 0.2 ns apart. Open (signoff/pending). The second
 tail in each latch raises active power by about 0.5 mW (5.8 mW at tt).
+
+## 2026-12-20 operating points failed on the extracted cells: the dummy gates floated
+Cause: the dummy poly at the ends of each row touched nothing, so each was a node held only by capacitance; the
+operating point was singular (ngspice: "singular matrix: check node xdut.xs_u3.a_5008_5485#"), fell back to a
+transient start after gmin and source stepping, and some linearity samples took 300 to 400 s instead of 100 s.
+Fix: every dummy is tied to vss through a poly contact, top and bottom in turn; no extracted node is left with
+capacitance only (counted in each cell's netlist).
