@@ -238,26 +238,26 @@ house style or cost.
    * - X1
      - ss, 1.62 V, 125 C (slow process, low supply, hot).
      - high
-     - headroom_low_supply carries this crossing in CI (53 mV). settle misses there: 6.61 ns with the latch with one
-       steered tail, 6.08 ns with the latch with a tail a pair.
+     - headroom_low_supply carries this crossing in CI. With the cells extracted every bench meets it (settle
+       5.33 ns).
      - ``make crossings`` (``doc/crossings.md``).
-     - Open for settle (pending key crossing-settle); the other benches met.
+     - Fixed.
    * - X2
      - ff, 1.62 V, 125 C (fast process at low supply, hot).
      - high
-     - settle 6.10 ns with the latch with one steered tail, 5.37 ns with the latch with a tail a pair.
+     - settle 6.34 ns, the off cascode's tail as at the fast corner; off-side share 0.109 %.
      - ``make crossings``.
-     - See ``doc/crossings.md``.
+     - Open (pending keys crossing-settle, crossing-full-switching).
    * - X3
      - ss, 1.62 V, -40 C with resistors and capacitors low.
      - medium
-     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. The off-side share is
-       0.104 % against 0.1 %.
+     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. Off-side share 0.099 %
+       (0.104 % before); hold_feedthrough 0.104 LSB against 0.1.
      - ``make crossings``.
-     - Open for full_switching (pending key crossing-full-switching).
+     - Open for hold_feedthrough (pending key crossing-hold-feedthrough).
    * - X4
      - ff, 1.98 V, 125 C with resistors and capacitors high, and at 1.62 V.
      - medium
-     - As X3. headroom 51.0 mV at 1.98 V but 40.6 mV at 1.62 V, 125 C; settle 6.04 ns (latch with one steered tail).
+     - As X3. headroom 43.1 mV at 1.98 V and 35.0 mV at 1.62 V, 125 C, on the switch cascode; settle 5.14 ns.
      - ``make crossings``.
-     - Open (pending keys crossing-headroom, crossing-settle).
+     - Open (pending key crossing-headroom).

@@ -18,7 +18,7 @@ Toronto, 2016, sections 4.1.1 and 4.1.2.
 Status: the whole macro works on transistors at the three corners, with mismatch where matching matters, and the
 twelve switch cells (six designs) are drawn in Magic and extracted into every DAC bench; the latches, bias, sources,
 logic and loads stay schematic, as the specification has it. The output stack keeps at least 50 mV of V_ds − V_dsat
-on every device at the corners and at 1.62 V and 1.98 V, cold and hot. Settle misses at the fast corner (6.40 ns
+on every device at the corners and at 1.62 V and 1.98 V, cold and hot. Settle misses at the fast corner (6.41 ns
 against 6) through the off cascode's subthreshold tail, after three recorded attempts. The rows still open, with
 their figures and causes, are listed in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is
 signed off; this design is not signed off.
@@ -56,8 +56,10 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Schematic figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit
-541ee52 (verdict SIGNOFF OPEN: every miss is on the pending list; each of the six fs_sw configurations SIGNOFF PASS). tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 2afaaaa
+(verdict SIGNOFF OPEN: every miss is on the pending list; each of the six fs_sw configurations SIGNOFF PASS). Every
+bench simulates the drawn switch cells' extraction and the other blocks' schematics ("extracted switch cells").
+tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
 125 C, res and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is shown. Rows below the
 locked ones are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update
 edge after 200 ns from en), wake_sync (the later of en just before and just after a rising clk edge), vbn_precharge
@@ -69,17 +71,17 @@ toggles every bit).
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 0.5 LSB | 0.1498 | - | - | schematic | met |
-| function | ≤ 0.5 LSB | 0.1498 | 0.1347 | 0.1747 | schematic | met |
-| dnl (20 samples) | ≤ 0.5 LSB | 0.2436 | 0.2973 | 0.1957 | schematic | met |
-| inl (20 samples) | ≤ 1 LSB | 0.2498 | 0.2877 | 0.2272 | schematic | met |
-| glitch | ≤ 3 pV*s | 0.3065 | 0.1966 | 0.215 | schematic | met |
-| glitch_stretch | ≤ 1.5 pV*s | 0.3065 | 0.1966 | 0.215 | schematic | met (stretch) |
-| settle | ≤ 6 ns | 5.035 | 5.4 | 5.287 | schematic | met |
-| wake | ≤ 200 ns | 125.3 | 148.4 | 119 | schematic | met |
-| power | ≤ 10 mW | 5.811 | - | - | schematic | met |
-| powerdown | ≤ 5 uA | - | - | 0.1217 | schematic | met |
-| replica_loop | ≥ 45 deg | 85.18 | 78.88 | 98.61 | schematic | met |
+| function_tt | ≤ 0.5 LSB | 0.2247 | - | - | extracted switch cells | met |
+| function | ≤ 0.5 LSB | 0.2247 | 0.2027 | 0.2608 | extracted switch cells | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.2366 | 0.2862 | 0.2149 | extracted switch cells | met |
+| inl (20 samples) | ≤ 1 LSB | 0.2784 | 0.3234 | 0.2527 | extracted switch cells | met |
+| glitch | ≤ 3 pV*s | 1.204 | 1.291 | 0.8548 | extracted switch cells | met |
+| glitch_stretch | ≤ 1.5 pV*s | 1.204 | 1.291 | 0.8548 | extracted switch cells | met (stretch) |
+| settle | ≤ 6 ns | 3.819 | 4.566 | 6.408 | extracted switch cells | missed (pending) |
+| wake | ≤ 200 ns | 125.5 | 148.4 | 119 | extracted switch cells | met |
+| power | ≤ 10 mW | 5.807 | - | - | extracted switch cells | met |
+| powerdown | ≤ 5 uA | - | - | 0.107 | extracted switch cells | met |
+| replica_loop | ≥ 45 deg | 85.74 | 78.58 | 101.6 | extracted switch cells | met |
 | sfdr | ≥ 52 dBc | - | - | - | - | no bench yet |
 | sfdr_stretch | ≥ 58 dBc | - | - | - | - | not measured (stretch) |
 | model_settle | ≤ 15 % | - | - | - | - | no bench yet |
@@ -88,18 +90,18 @@ toggles every bit).
 | flow_setup | ≥ 0 ns | - | - | - | - | no bench yet |
 | flow_hold | ≥ 0 ns | - | - | - | - | no bench yet |
 | flow_violations | ≤ 0 | - | - | - | - | no bench yet |
-| full_switching | 0.02 to 0.1 % | 0.05133 | 0.04275 | 0.07425 | schematic | met |
-| post_wake | ≤ 0.5 LSB | 0.1597 | 0.1342 | 0.1965 | schematic | met |
-| wake_sync | ≤ 190 ns | 125.3 | 148.4 | 119 | schematic | met |
-| vbn_precharge | ≤ 5 mV | 29.71 | 83.2 | 10.64 | schematic | missed (pending) |
-| rewake | ≤ 200 ns | 125.2 | 148.1 | 120 | schematic | met |
-| fs_swing | 0.76 to 0.84 V | 0.7984 | - | - | schematic | met |
-| fs_current | 0.97 to 1.03 mA | 1 | 0.9892 | 1.013 | schematic | met |
-| headroom | ≥ 50 mV | 70 | 60.04 | 84.22 | schematic | met |
-| headroom_low_supply | ≥ 50 mV | 57 | 53.23 | 53.98 | schematic | met |
-| headroom_high_supply | ≥ 50 mV | 61.29 | 64.9 | 57.98 | schematic | met |
-| replica_gain_margin | ≥ 10 dB | 11.94 | 11.41 | 13.75 | schematic | met |
-| hold_feedthrough | ≤ 0.1 LSB | 0.07897 | 0.143 | 0.1264 | schematic | missed (pending) |
+| full_switching | 0.02 to 0.1 % | 0.05608 | 0.0432 | 0.08581 | extracted switch cells | met |
+| post_wake | ≤ 0.5 LSB | 0.2109 | 0.1808 | 0.2598 | extracted switch cells | met |
+| wake_sync | ≤ 190 ns | 125.5 | 148.4 | 119 | extracted switch cells | met |
+| vbn_precharge | ≤ 5 mV | 29.71 | 83.06 | 10.64 | extracted switch cells | missed (pending) |
+| rewake | ≤ 200 ns | 125.2 | 147.9 | 119.9 | extracted switch cells | met |
+| fs_swing | 0.76 to 0.84 V | 0.7984 | - | - | extracted switch cells | met |
+| fs_current | 0.97 to 1.03 mA | 1 | 0.9895 | 1.013 | extracted switch cells | met |
+| headroom | ≥ 50 mV | 70.18 | 60.74 | 84.1 | extracted switch cells | met |
+| headroom_low_supply | ≥ 50 mV | 57.26 | 60.74 | 54.07 | extracted switch cells | met |
+| headroom_high_supply | ≥ 50 mV | 61.48 | 65.31 | 58.06 | extracted switch cells | met |
+| replica_gain_margin | ≥ 10 dB | 11.63 | 11.07 | 13.13 | extracted switch cells | met |
+| hold_feedthrough | ≤ 0.1 LSB | 0.0428 | 0.06858 | 0.06721 | extracted switch cells | met |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.py` from the run's `spec/values.csv`.
