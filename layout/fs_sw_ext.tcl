@@ -1,5 +1,4 @@
-# fs_sw_ext: extracts a drawn switch cell's GDS in Magic, flat, capacitance only, parallel fingers merged
-# Run with CELL in the environment; writes build/ext/CELL.spice.
+# fs_sw_ext: Magic extraction of drawn cell $CELL into build/ext/CELL.spice (flat, C only, fingers merged)
 set cell $::env(CELL)
 set root [pwd]
 file mkdir build/ext/$cell
