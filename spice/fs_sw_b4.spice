@@ -16,9 +16,8 @@ XMQN vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * tail, l=1 as the replica's copy
 XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
-* switch pair: 0.84 um of width a unit source, as 8 fingers of 1.68/0.15 (two units a finger); twice a
-* 0.42 um finger a unit,
-* so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
+* switch pair: 0.84 um of width a unit source (8 fingers of 1.68/0.15, two units a finger), twice a
+* 0.42 um finger a unit, so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
 * R_G 40.6 ohm (gates contacted at both ends) against the driver's 14 kohm; open-circuit time constant
 * the same in all six cells (scripts/switch_tau.py)
 XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8
