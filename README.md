@@ -56,7 +56,7 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 2afaaaa
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit ebf2deb
 (verdict SIGNOFF OPEN: every miss is on the pending list; each of the six fs_sw configurations SIGNOFF PASS). Every
 bench simulates the drawn switch cells' extraction and the other blocks' schematics ("extracted switch cells").
 tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
