@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom
 CORNER  ?= tt
 
-.PHONY: all build stim layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick noise crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
@@ -73,6 +73,13 @@ linearity-full: build
 bias-kick: build
 	-$(SIGNOFF) sim $(SWEEPS) biaskick --corner $(CORNER) --samples 0
 	@cat build/signoff/finestep_sweeps.sim.biaskick/spec/table.md
+
+# Output noise at code 128 from .noise at each corner (sweeps/finestep_noise.toml), an estimate; figures in the datasheet.
+noise: build
+	@for c in tt slow fast; do \
+	  $(SIGNOFF) sim sweeps/finestep_noise.toml noise --corner $$c --samples 0 || exit 1; \
+	  grep -E "^noise_" build/signoff/finestep_noise.sim.noise/spec/noise/$$c/run.log; \
+	done
 
 segment-sigma: build
 	-$(SIGNOFF) sim $(SWEEPS) segment --corner slow --samples 20
