@@ -40,9 +40,9 @@ build/ext/%.spice: build/gds/%.gds layout/fs_sw_ext.tcl
 	@grep -q "^extracted $*$$" build/ext/$*.log && test -s $@ \
 	  || { cat build/ext/$*.log; echo "magic did not extract $*"; exit 1; }
 
-# The datasheet's picture of a drawn cell (committed): doc/fs_sw_b0.png
-layout-png: build/gds/fs_sw_b0.gds
-	klayout -zz -r layout/fs_sw_png.py -rd cell=fs_sw_b0 -rd out=doc/fs_sw_b0.png
+# The datasheet's picture of a drawn cell (committed): doc/fs_sw_u.png, from Magic's .mag files of the build
+layout-png: build/gds/fs_sw_u.gds
+	tclsh scripts/plot_cell.tcl build/mag fs_sw_u doc/fs_sw_u.png
 
 stim:
 	$(PYTHON) scripts/gen_stim.py
