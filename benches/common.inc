@@ -6,4 +6,6 @@ Vvdda vdda 0 {vdda}
 Vvccd vccd 0 {vdd}
 Cloadp outp 0 1p
 Cloadn outn 0 1p
-Xdut vdda vccd 0 iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn finestep_dac
+Xdut vdda vccd 0 iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn ready finestep_dac
+* ready drives the system's logic: a gate input and its route
+Cready ready 0 10f

@@ -4,3 +4,5 @@ Ren en_s en 50
 * iref: 50 uA pushed into the pin from vdda, with 10 Mohm beside it (a real reference's output resistance)
 Iiref vdda iref 50u
 Riref vdda iref 10Meg
+* The sequencer's ready flip-flop has no reset while en stays high: start it set, the macro awake and ready.
+.nodeset v(ready)=1.6

@@ -1,10 +1,11 @@
 * finestep_dac: top level of the 8-bit current-steering DAC macro, with estimated wire loads
 * Each C under "wire-load estimates" is a plain capacitor standing in for a route (about 0.2 fF/um on metal 2/3),
 * kept out of the leaf cells and removed once its block is drawn and extracted.
-.subckt finestep_dac vdda vccd vss iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn
+.subckt finestep_dac vdda vccd vss iref en clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn ready
 
-* logic: sky130_fd_sc_hd cells on vccd
-xlogic vccd vss clk d7 d6 d5 d4 d3 d2 d1 d0 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 sb_u1 sb_u2 sb_u3 sb_u4 sb_u5 sb_u6 sb_u7 s_b4 s_b3 s_b2 s_b1 s_b0 sb_b4 sb_b3 sb_b2 sb_b1 sb_b0 ckl fs_logic
+* logic: sky130_fd_sc_hd cells on vccd; the wake-up sequencer (synthesised) feeds the register mid-code until ready
+xseq vccd vss clk en d7 d6 d5 d4 d3 d2 d1 d0 c7 c6 c5 c4 c3 c2 c1 c0 ready fs_sequencer
+xlogic vccd vss clk c7 c6 c5 c4 c3 c2 c1 c0 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 sb_u1 sb_u2 sb_u3 sb_u4 sb_u5 sb_u6 sb_u7 s_b4 s_b3 s_b2 s_b1 s_b0 sb_b4 sb_b3 sb_b2 sb_b1 sb_b0 ckl fs_logic
 
 * bias and the unit-source array
 xbias vdda vss iref en vbn vcn vcs vbl vrb fs_bias
@@ -51,6 +52,16 @@ xr_b0 vdda vss en vbn vcn vcs vrb vsw_b0 fs_replica
 xload vdda outp outn fs_load
 
 * --- wire-load estimates ---
+* sequencer: the code bus to the register, 20 um each; ready to its pin, 100 um
+Cw_c7 c7 vss 4f
+Cw_c6 c6 vss 4f
+Cw_c5 c5 vss 4f
+Cw_c4 c4 vss 4f
+Cw_c3 c3 vss 4f
+Cw_c2 c2 vss 4f
+Cw_c1 c1 vss 4f
+Cw_c0 c0 vss 4f
+Cw_ready ready vss 20f
 * clock: ckl to the 12 latches by a balanced tree, equal length to each: 12 x 25 um
 Cw_ckl ckl vss 60f
 * s/sb: 24 equal routes from the decoder's output buffers to the latches, 15 um each
