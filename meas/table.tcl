@@ -11,11 +11,15 @@ proc ::meas::fail {msg} {
 }
 
 proc ::meas::number {tok where} {
-    if {![string is double -strict $tok]} {
+    # decimal only: Tcl's own reading takes 010 as octal and 0x10 as hex
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $tok]} {
+        if {[regexp -nocase {^[+-]?(nan|inf|infinity)$} $tok]} {
+            ::meas::fail "$where: not a finite number: '$tok'"
+        }
         ::meas::fail "$where: not a number: '$tok'"
     }
-    # Tcl reads "nan" and "inf" as doubles; neither is a measurement
-    if {[catch {expr {double($tok)}} x] || abs($x) > 1e300} {
+    set x [scan $tok %e]
+    if {abs($x) > 1e300} {
         ::meas::fail "$where: not a finite number: '$tok'"
     }
     return $x

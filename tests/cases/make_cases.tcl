@@ -1,4 +1,4 @@
-# Writes the Tcl measurements' test inputs; each file's first lines say what it holds and its answer.
+# Writes the measurement test inputs; each file's first lines say what it holds and its answer.
 # Run from anywhere: tclsh tests/cases/make_cases.tcl. The files are committed; rerunning rewrites them unchanged.
 set here [file dirname [file normalize [info script]]]
 
@@ -98,3 +98,338 @@ write precharge_vbn.txt {
 write precharge_end.txt {"precharge case: t_end vbn_end"} [list [format "%.9e %.9e" 75e-9 0.854]]
 write precharge_end_low.txt {"precharge case: vbn 3 mV under its final level at the end: vbn_precharge_mv = 3.000"} \
     [list [format "%.9e %.9e" 75e-9 0.847]]
+
+# ---------------- glitch, INL, wake: the product's levels ----------------
+# v(outp) - v(outn) = R_L * I_LSB * (2 * units_on - units_total), with R_L * I_LSB = 400 ohm * 3.922 uA = 1.5688 mV.
+set U [expr {400 * 3.922e-6}]
+set T 10e-9
+set VCLK 1.8
+
+# Piecewise-linear value at each x of xs through the points (xp, fp): fp's ends outside, or left and right if given.
+proc interp {xs xp fp {left ""} {right ""}} {
+    if {$left eq ""} {
+        set left [lindex $fp 0]
+    }
+    if {$right eq ""} {
+        set right [lindex $fp end]
+    }
+    set n [llength $xp]
+    set out {}
+    foreach x $xs {
+        if {$x < [lindex $xp 0]} {
+            lappend out $left
+            continue
+        }
+        if {$x > [lindex $xp end]} {
+            lappend out $right
+            continue
+        }
+        # j: the last point at or before x
+        set j 0
+        while {$j + 1 < $n && [lindex $xp $j+1] <= $x} {
+            incr j
+        }
+        if {$j == $n - 1 || [lindex $xp $j] == $x} {
+            lappend out [lindex $fp $j]
+            continue
+        }
+        set slope [expr {([lindex $fp $j+1] - [lindex $fp $j]) / ([lindex $xp $j+1] - [lindex $xp $j])}]
+        lappend out [expr {$slope * ($x - [lindex $xp $j]) + [lindex $fp $j]}]
+    }
+    return $out
+}
+
+proc sum {values} {
+    set s 0
+    foreach x $values {
+        set s [expr {$s + $x}]
+    }
+    return $s
+}
+
+# ---------------- glitch: piecewise-linear waveforms, written at their breakpoints only ----------------
+
+# Clock high at t = 0, falling edges (the update edges) at 5, 15, 25, 35, 45 ns; 100 ps edges.
+proc clock_points {tEnd} {
+    set pts [list 0.0 $::VCLK]
+    set t 5e-9
+    while {$t < $tEnd} {
+        lappend pts [expr {$t - 0.05e-9}] $::VCLK [expr {$t + 0.05e-9}] 0.0 \
+            [expr {$t + $::T / 2 - 0.05e-9}] 0.0 [expr {$t + $::T / 2 + 0.05e-9}] $::VCLK
+        set t [expr {$t + $::T}]
+    }
+    return $pts
+}
+
+# Rows `t vd t vclk` at the breakpoints of the vd points (a flat list t v ...), the clock's up to tEnd, and extra.
+proc glitch_rows {vd tEnd {pulse {}}} {
+    set clk [clock_points $tEnd]
+    set grid {}
+    foreach {t v} $vd {
+        lappend grid $t
+    }
+    foreach {t v} $clk {
+        if {$t <= $tEnd} {
+            lappend grid $t
+        }
+    }
+    set extra {}
+    if {[llength $pulse]} {
+        lassign $pulse t0 base peak
+        set extra [list $t0 [expr {$t0 + $base / 2}] [expr {$t0 + $base}]]
+    }
+    lappend grid {*}$extra $tEnd
+    set grid [lsort -real -unique $grid]
+    set tv {}
+    set vv {}
+    foreach {t v} $vd {
+        lappend tv $t
+        lappend vv $v
+    }
+    set v [interp $grid $tv $vv]
+    if {[llength $pulse]} {
+        set add [interp $grid $extra [list 0.0 $peak 0.0] 0.0 0.0]
+        set v [lmap a $v b $add {expr {$a + $b}}]
+    }
+    set tc {}
+    set vc {}
+    foreach {t c} $clk {
+        lappend tc $t
+        lappend vc $c
+    }
+    set c [interp $grid $tc $vc]
+    return [lmap t $grid a $v b $c {format "%.9e %.9e %.9e %.9e" $t $a $t $b}]
+}
+
+# Code 0 until update edge 1 (15 ns): full-scale step to 255; edge 2 (25 ns): to 127; edge 3 (35 ns): to 128.
+# Each transition is a 1 ns ramp starting 0.5 ns after its edge (the carry's after carryDelay more).
+proc glitch_case {name header carryDelay pulse} {
+    set U $::U
+    set tEnd 50.6e-9
+    set vd [list 0.0 [expr {-255 * $U}] 15.5e-9 [expr {-255 * $U}] 16.5e-9 [expr {255 * $U}] \
+        25.5e-9 [expr {255 * $U}] 26.5e-9 [expr {-$U}] \
+        [expr {35.5e-9 + $carryDelay}] [expr {-$U}] [expr {36.5e-9 + $carryDelay}] $U $tEnd $U]
+    write $name $header [glitch_rows $vd $tEnd $pulse]
+}
+
+glitch_case glitch_pulse.txt {
+    "written by tests/cases/make_cases.tcl: wrdata-style columns t vd t vclk"
+    "update (falling) edges at 5, 15, 25, 35, 45 ns; step 0->255 at edge 1, carry 127->128 at edge 3"
+    "the carry is the full-scale step scaled by 1/255 plus a triangle of 20 mV x 0.4 ns at 35.3 ns:"
+    "glitch_net_pvs = +4.000, glitch_pvs = 4.000, period_ns = 10"
+} 0.0 {35.3e-9 0.4e-9 20e-3}
+glitch_case glitch_late_carry.txt {
+    "written by tests/cases/make_cases.tcl: wrdata-style columns t vd t vclk"
+    "as glitch_pulse.txt without the triangle, the carry's ramp 0.2 ns later than the step's:"
+    "glitch_net_pvs = -2 * 1.5688 mV * 0.2 ns = -0.62752"
+} 0.2e-9 {}
+
+# ---------------- INL / DNL: levels from segment weights (in units of I_LSB) ----------------
+
+# Dict code -> volts for segment weights unary u1..u7 and binary b0..b4, in the order of codes.
+proc levels_from_weights {unary binary codes} {
+    set total [expr {[sum $unary] + [sum $binary]}]
+    set out [dict create]
+    foreach c $codes {
+        set bits {}
+        for {set j 0} {$j < 5} {incr j} {
+            if {($c >> $j) & 1} {
+                lappend bits [lindex $binary $j]
+            }
+        }
+        set on [expr {[sum [lrange $unary 0 [expr {($c >> 5) - 1}]]] + [sum $bits]}]
+        dict set out $c [expr {$::U * (2 * $on - $total)}]
+    }
+    return $out
+}
+
+set SEG {0 255 32 64 96 128 160 192 224 16 8 4 2 1}
+
+proc write_levels {name header levels {order {}}} {
+    if {![llength $order]} {
+        set order [dict keys $levels]
+    }
+    set rows [lmap c $order {format "%d %.9e" $c [dict get $levels $c]}]
+    write $name [concat [list "written by tests/cases/make_cases.tcl: `code volts`"] $header] $rows
+}
+
+write_levels levels_carry_step.txt {
+    "14 segment codes; u4 carries 33 units, all others nominal: a 2 LSB step at 127->128"
+    "full scale 256 units, LSB 256/255 units: dnl_max_lsb = 2*255/256 - 1 = 0.9921875 at code 128,"
+    "inl_max_lsb = 127/256 = 0.49609 (code 128), inl_min_lsb = -127/256 (code 127)"
+} [levels_from_weights {32 32 32 33 32 32 32} {1 2 4 8 16} $SEG]
+
+set ramp [dict create]
+for {set c 0} {$c < 256} {incr c} {
+    dict set ramp $c [expr {$U * (2 * ($c + ($c >= 100 ? 1 : 0)) - 256)}]
+}
+write_levels levels_ramp_step_full.txt {
+    "all 256 codes: an ideal ramp with one planted 2 LSB step at 99->100 (full scale 256 units)"
+    "dnl_max_lsb = 2*255/256 - 1 = 0.9921875, dnl_min_lsb = 255/256 - 1 = -0.00390625"
+    "inl_max_lsb = 155/256 = 0.60546875 (code 100), inl_min_lsb = -99/256 = -0.38671875 (code 99)"
+} $ramp
+
+write_levels levels_inl_pos.txt {
+    "14 segment codes; unary errors +0.8, 0, -1.1, 0, 0, 0, +0.3 units (total 255):"
+    "inl_max_lsb = +0.8, inl_min_lsb = -0.3, inl_lsb = 0.8; dnl_max_lsb = +0.8, dnl_min_lsb = -1.1"
+} [levels_from_weights {32.8 32 30.9 32 32 32 32.3} {1 2 4 8 16} $SEG]
+set neg [levels_from_weights {31.2 32 33.1 32 32 32 31.7} {1 2 4 8 16} $SEG]
+write_levels levels_inl_neg.txt {
+    "14 segment codes, lines in reverse code order; the mirror of levels_inl_pos.txt:"
+    "inl_max_lsb = +0.3, inl_min_lsb = -0.8, inl_lsb = 0.8; dnl_max_lsb = +1.1, dnl_min_lsb = -0.8"
+} $neg [lsort -integer -decreasing [dict keys $neg]]
+
+set W_U {32.3 31.6 32.1 31.8 32.4 31.9 32.2}
+set W_B {1.02 1.98 4.05 7.9 16.2}
+set lw [levels_from_weights $W_U $W_B $SEG]
+# +0.1 LSB on the measured full scale only
+dict set lw 255 [expr {[dict get $lw 255] + 0.1 * $U * 2 * ([sum $W_U] + [sum $W_B]) / 255}]
+write_levels levels_weights.txt [list \
+    "14 segment codes from weights u1..u7 = [join $W_U {, }] units," \
+    "b0..b4 = [join $W_B {, }] units; code 255 written 0.1 LSB above its superposed level" \
+    "(sup_residual_lsb = +0.1); the test recomputes INL/DNL from the weights code by code"] $lw
+
+# ---------------- wake: samples once a period just before the update edge ----------------
+
+set T_EN 100e-9
+set V_OFF 1.8
+set DROP 0.2
+
+proc wake_rows {tauP tauN {drift 0.0}} {
+    set rows {}
+    for {set k 0} {$k < 126} {incr k} {
+        set t [expr {3e-9 + $k * $::T}]
+        set x [expr {$t - $::T_EN}]
+        if {$x < 0} {
+            set vp $::V_OFF
+            set vn $::V_OFF
+        } else {
+            set vp [expr {$::V_OFF - $::DROP + $::DROP * exp(-$x / $tauP) + $drift * $x}]
+            set vn [expr {$::V_OFF - $::DROP + $::DROP * exp(-$x / $tauN)}]
+        }
+        lappend rows [format "%.9e %.9e %.9e" $t $vp $vn]
+    }
+    return $rows
+}
+
+proc crossing_ns {tau} {
+    return [expr {$tau * log($::DROP / 1.56e-3) * 1e9}]
+}
+
+write wake_exp.txt [list \
+    "written by tests/cases/make_cases.tcl: `t vp vn`, sampled at 3 ns + k * 10 ns; en at t_en = 100 ns" \
+    "each output 1.8 V until t_en, then 1.6 V + 0.2 V exp(-(t - t_en)/tau); tau = 20 ns (vp), 30 ns (vn)" \
+    [format "exact band crossings: vp %.3f ns, vn %.3f ns (wake_ns)" [crossing_ns 20e-9] [crossing_ns 30e-9]]] \
+    [wake_rows 20e-9 30e-9]
+write wake_drift.txt {
+    "written by tests/cases/make_cases.tcl: as wake_exp.txt with vp drifting +1 mV/us after t_en"
+    "(0.2 mV over the last 200 ns): the measurement must fail"
+} [wake_rows 20e-9 30e-9 [expr {1e-3 / 1e-6}]]
+
+# ---------------- post-wake: mid-code 128 settled, code 255 from the update edge at 220 ns ----------------
+
+proc post_rows {tauP tauN} {
+    set U $::U
+    set rows {}
+    for {set k 1} {$k < 71} {incr k} {
+        set t [expr {$k * $::T - 0.2e-9}]
+        # the outputs start moving 0.5 ns after the edge
+        set x [expr {$t - 220.5e-9}]
+        set vp0 [expr {$::V_OFF - 127 * $U}]
+        set vp1 $::V_OFF
+        set vn0 [expr {$::V_OFF - 128 * $U}]
+        set vn1 [expr {$::V_OFF - 255 * $U}]
+        if {$x < 0} {
+            set vp $vp0
+            set vn $vn0
+        } else {
+            set vp [expr {$vp1 + ($vp0 - $vp1) * exp(-$x / $tauP)}]
+            set vn [expr {$vn1 + ($vn0 - $vn1) * exp(-$x / $tauN)}]
+        }
+        lappend rows [format "%.9e %.9e %.9e" $t $vp $vn]
+    }
+    return $rows
+}
+
+foreach {name tp tn} {wake_post255.txt 1.5e-9 2e-9 wake_post255_pslow.txt 2e-9 1.5e-9} {
+    set ep [expr {127 * exp(-9.3e-9 / $tp)}]
+    set en [expr {127 * exp(-9.3e-9 / $tn)}]
+    set tpNs [format %g [expr {$tp * 1e9}]]
+    set tnNs [format %g [expr {$tn * 1e9}]]
+    write $name [list \
+        "written by tests/cases/make_cases.tcl: `t vp vn`, sampled at k * 10 ns - 0.2 ns; code 255 from the" \
+        "update edge at 220 ns, each output settling exponentially from 0.5 ns after it (tau $tpNs ns vp," \
+        [format "%s ns vn); at the 229.8 ns sample: post_wake_p_lsb = 127 exp(-9.3/%s) = %.4f," $tnNs $tpNs $ep] \
+        [format "post_wake_n_lsb = 127 exp(-9.3/%s) = %.4f" $tnNs $en]] \
+        [post_rows $tp $tn]
+}
+
+# ---------------- glitch: a carry with a slow tail and a static error ----------------
+
+# As glitch_pulse.txt's timing, the carry 127 -> 128 being the scaled step plus a static error (V, reached along the
+# carry's ramp) and a tail that starts at tail V at the ramp's end (36.5 ns) and falls linearly to 0 over tailNs.
+proc glitch_tail_case {name header static tail tailNs} {
+    set U $::U
+    set tEnd 50.6e-9
+    set tTailEnd [expr {36.5e-9 + $tailNs * 1e-9}]
+    set vd [list 0.0 [expr {-255 * $U}] 15.5e-9 [expr {-255 * $U}] 16.5e-9 [expr {255 * $U}] \
+        25.5e-9 [expr {255 * $U}] 26.5e-9 [expr {-$U}] 35.5e-9 [expr {-$U}] \
+        36.5e-9 [expr {$U + $static + $tail}] $tTailEnd [expr {$U + $static}] $tEnd [expr {$U + $static}]]
+    write $name $header [glitch_rows $vd $tEnd]
+}
+
+glitch_tail_case glitch_tail_static.txt {
+    "written by tests/cases/make_cases.tcl: wrdata-style columns t vd t vclk"
+    "update (falling) edges at 5, 15, 25, 35, 45 ns; step 0->255 at edge 1, carry 127->128 at edge 3"
+    "the carry is the scaled step plus a static error of +0.5 mV (reached along its 1 ns ramp) and"
+    "a tail of +2 mV at the ramp's end (36.5 ns) falling linearly to 0 at 43.5 ns:"
+    "glitch_net_pvs = 0.5 mV x (0.5 + 8.5) ns + 2 mV x (1 + 7) ns / 2 = 4.5 + 8.0 = 12.500"
+} 0.5e-3 2e-3 7.0
+
+# ---------------- wake: an output that rings out of the band after first entering it ----------------
+
+# wake_exp.txt's vn, and vp = 1.6 V + 0.2 V exp(-x/20 ns) plus a triangle of +4 mV peaking at x = 150 ns (zero at
+# 130 and 170 ns); as {t vp vn} triples.
+proc ring_points {} {
+    set pts {}
+    for {set k 0} {$k < 126} {incr k} {
+        set t [expr {3e-9 + $k * $::T}]
+        set x [expr {$t - $::T_EN}]
+        set ring [expr {4e-3 * max(0.0, 1.0 - abs($x - 150e-9) / 20e-9)}]
+        if {$x < 0} {
+            set vp $::V_OFF
+            set vn $::V_OFF
+        } else {
+            set vp [expr {$::V_OFF - $::DROP + $::DROP * exp(-$x / 20e-9) + $ring}]
+            set vn [expr {$::V_OFF - $::DROP + $::DROP * exp(-$x / 30e-9)}]
+        }
+        lappend pts [list $t $vp $vn]
+    }
+    return $pts
+}
+
+# The band's last exit by the wake rule (linear between the last sample outside and the next).
+proc last_exit_ns {pts col} {
+    set final [expr {[sum [lmap p [lrange $pts end-9 end] {lindex $p $col}]] / 10.0}]
+    set dev [lmap p $pts {expr {[lindex $p $col] - $final}}]
+    set k -1
+    for {set i 0} {$i < [llength $dev]} {incr i} {
+        if {abs([lindex $dev $i]) > 1.56e-3} {
+            set k $i
+        }
+    }
+    set dk [lindex $dev $k]
+    set edge [expr {$dk < 0 ? -1.56e-3 : 1.56e-3}]
+    set f [expr {($dk - $edge) / ($dk - [lindex $dev $k+1])}]
+    set t0 [lindex $pts $k 0]
+    return [expr {($t0 + $f * ([lindex $pts $k+1 0] - $t0) - $::T_EN) * 1e9}]
+}
+
+set ring [ring_points]
+set exit [format %.3f [last_exit_ns $ring 1]]
+write wake_ring.txt [list \
+    "written by tests/cases/make_cases.tcl: `t vp vn`, sampled at 3 ns + k * 10 ns; en at t_en = 100 ns" \
+    "vn as wake_exp.txt; vp as wake_exp.txt's plus a +4 mV triangle peaking 150 ns after en (zero at 130, 170):" \
+    [format "vp first enters the band at %.3f ns, rings out of it, and leaves it for the last time" [crossing_ns 20e-9]] \
+    "at $exit ns: wake_p_ns = $exit, wake_ns = wake_p_ns"] \
+    [lmap p $ring {format "%.9e %.9e %.9e" {*}$p}]

@@ -43,6 +43,57 @@ proc run_meas {name args} {
     return [list $code $out]
 }
 
+# Runs meas/NAME.tcl as run_meas does, keeping the streams apart; returns {exit-code stdout stderr}.
+proc run_split {name args} {
+    set env_dir ""
+    if {[lindex $args 0] eq "-dir"} {
+        set env_dir [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$env_dir ne ""} {
+        set ::env(SIGNOFF_DIR) $env_dir
+    }
+    set errFile [file join [::tcltest::temporaryDirectory] stderr-[pid].txt]
+    set code 0
+    if {[catch {exec tclsh [file join $::root meas $name.tcl] {*}$args 2> $errFile} out]} {
+        set code 1
+        # exec's message ends with "child process exited abnormally"; the script's own stdout comes first
+        set out [regsub {\n?child process exited abnormally$} $out ""]
+    }
+    set f [open $errFile r]
+    set err [read $f]
+    close $f
+    file delete $errFile
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {[llength $saved]} {
+        array set ::env $saved
+    }
+    return [list $code $out $err]
+}
+
+# The data lines of a file (neither blank nor a # comment), as a list.
+proc data_lines {path} {
+    set f [open $path r]
+    set out {}
+    foreach l [split [read $f] \n] {
+        if {[string trim $l] ne "" && [string index $l 0] ne "#"} {
+            lappend out $l
+        }
+    }
+    close $f
+    return $out
+}
+
+# "ok" when |got - want| <= tol, else what was got.
+proc within {got want tol} {
+    if {abs($got - $want) <= $tol} {
+        return ok
+    }
+    return "$got, expected $want +- $tol"
+}
+
 # "name = number" lines -> dict; any other line is an error.
 proc figures {text} {
     set d [dict create]
