@@ -56,38 +56,15 @@ meas ac ugf1 when m1=1 fall=1
 meas ac ugf2 when m2=1 fall=1
 meas ac ph1 find p1 when m1=1 fall=1
 meas ac ph2 find p2 when m2=1 fall=1
-let pm1 = 180 + ph1
-let pm2 = 180 + ph2
-let pm = pm1
-if pm2 lt pm1
-  let pm = pm2
-end
-* gain margin: |T| where the phase crosses -180 deg; a loop whose phase never gets there fails the run
 meas ac f180u when p1=-180 fall=1
 meas ac f180b when p2=-180 fall=1
-if length(f180u) = 0
-  echo "replica_loop: no -180 deg crossing (unary load)"
-  quit 1
-end
 meas ac g180u find m1 at=f180u
 meas ac g180b find m2 at=f180b
-let gm1 = -db(g180u)
-let gm2 = -db(g180b)
-let gm = gm1
-if gm2 lt gm1
-  let gm = gm2
+* the picks for meas/replica_loop.tcl; print leaves out a pick that meas could not make
+set numdgt=15
+echo "# loop-gain picks, written by benches/replica_loop.sp: name = value" > replica_loop.txt
+foreach pick dc1 dc2 ugf1 ugf2 ph1 ph2 f180u f180b g180u g180b
+  print $pick >> replica_loop.txt
 end
-echo "dc_gain_unary = $&dc1"
-echo "dc_gain_b0 = $&dc2"
-echo "ugf_unary_hz = $&ugf1"
-echo "ugf_b0_hz = $&ugf2"
-echo "pm_unary_deg = $&pm1"
-echo "pm_b0_deg = $&pm2"
-echo "pm_deg = $&pm"
-echo "f180_unary_hz = $&f180u"
-echo "f180_b0_hz = $&f180b"
-echo "gm_unary_db = $&gm1"
-echo "gm_b0_db = $&gm2"
-echo "gm_db = $&gm"
 .endc
 .end

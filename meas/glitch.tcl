@@ -24,37 +24,6 @@ namespace eval ::glitch {
     variable FILE glitch_wave.txt
     variable PRE_FRACTION 0.1
     variable PERIOD_TOL 0.01
-    variable ARM_FRACTION 0.7
-}
-
-# Update edges: falling crossings at half the swing, re-armed above 70% of it.
-proc ::glitch::falling_edges {t v} {
-    variable ARM_FRACTION
-    set vmin [tcl::mathfunc::min {*}$v]
-    set vmax [tcl::mathfunc::max {*}$v]
-    set swing [expr {$vmax - $vmin}]
-    if {$swing <= 0.1} {
-        ::meas::fail [format "the clock column does not switch (swing %.3g V)" $swing]
-    }
-    set mid [expr {$vmin + 0.5 * $swing}]
-    set arm [expr {$vmin + $ARM_FRACTION * $swing}]
-    set edges {}
-    set armed 0
-    set n [llength $v]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set a [lindex $v $i]
-        set b [lindex $v $i+1]
-        if {$a >= $arm} {
-            set armed 1
-        }
-        if {$armed && $a >= $mid && $b < $mid} {
-            set ta [lindex $t $i]
-            set tb [lindex $t $i+1]
-            lappend edges [expr {$ta + ($mid - $a) * ($tb - $ta) / ($b - $a)}]
-            set armed 0
-        }
-    }
-    return $edges
 }
 
 # Running integral of the piecewise-linear v(t) at each sample.
@@ -95,16 +64,6 @@ proc ::glitch::integral {t v cum a b} {
     return [expr {[primitive $t $v $cum $b] - [primitive $t $v $cum $a]}]
 }
 
-proc ::glitch::median {values} {
-    set s [lsort -real $values]
-    set n [llength $s]
-    set k [expr {$n / 2}]
-    if {$n % 2} {
-        return [lindex $s $k]
-    }
-    return [expr {([lindex $s $k-1] + [lindex $s $k]) / 2.0}]
-}
-
 # Figures as a dict (in print order); an error when the input can't decide them.
 proc ::glitch::measure {path stepEdge carries} {
     variable PRE_FRACTION
@@ -131,19 +90,14 @@ proc ::glitch::measure {path stepEdge carries} {
             ::meas::fail "$path: the two time columns differ at data line $n (not `wrdata vd v(clk)` output)"
         }
     }
-    for {set i 1} {$i < [llength $t]} {incr i} {
-        if {[lindex $t $i] <= [lindex $t $i-1]} {
-            ::meas::fail [format "%s: time does not rise at row %d (%.6e then %.6e)" \
-                $path [expr {$i + 1}] [lindex $t $i-1] [lindex $t $i]]
-        }
-    }
+    ::meas::check_rising $t $path
     if {$stepEdge < 0 || [tcl::mathfunc::min {*}$carries] < 0} {
         ::meas::fail "edge indices are 0-based and must not be negative"
     }
     if {$stepEdge in $carries} {
         ::meas::fail "the step edge and a carry edge are the same edge"
     }
-    set edges [falling_edges $t $vclk]
+    set edges [::meas::falling_edges $t $vclk]
     set need [expr {max($stepEdge, [tcl::mathfunc::max {*}$carries]) + 1}]
     if {[llength $edges] < $need} {
         ::meas::fail "$path: [llength $edges] update (falling) clock edges, edge [expr {$need - 1}] is missing"
@@ -155,7 +109,7 @@ proc ::glitch::measure {path stepEdge carries} {
     for {set i 1} {$i < [llength $edges]} {incr i} {
         lappend gaps [expr {[lindex $edges $i] - [lindex $edges $i-1]}]
     }
-    set period [median $gaps]
+    set period [::meas::median $gaps]
     set k 0
     foreach g $gaps {
         if {abs($g - $period) > $PERIOD_TOL * $period} {

@@ -108,3 +108,76 @@ proc ::meas::options {argv defaults} {
     }
     return [list $opts $words]
 }
+
+# Update edges: the falling crossings of a clock column at half its swing, linearly interpolated; a crossing
+# counts once the clock has been above 70% of its swing since the last one.
+proc ::meas::falling_edges {t v} {
+    set vmin [tcl::mathfunc::min {*}$v]
+    set vmax [tcl::mathfunc::max {*}$v]
+    set swing [expr {$vmax - $vmin}]
+    if {$swing <= 0.1} {
+        ::meas::fail [format "the clock column does not switch (swing %.3g V)" $swing]
+    }
+    set mid [expr {$vmin + 0.5 * $swing}]
+    set arm [expr {$vmin + 0.7 * $swing}]
+    set edges {}
+    set armed 0
+    set n [llength $v]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set a [lindex $v $i]
+        set b [lindex $v $i+1]
+        if {$a >= $arm} {
+            set armed 1
+        }
+        if {$armed && $a >= $mid && $b < $mid} {
+            set ta [lindex $t $i]
+            set tb [lindex $t $i+1]
+            lappend edges [expr {$ta + ($mid - $a) * ($tb - $ta) / ($b - $a)}]
+            set armed 0
+        }
+    }
+    return $edges
+}
+
+# Median; the mean of the middle two of an even count.
+proc ::meas::median {values} {
+    set s [lsort -real $values]
+    set n [llength $s]
+    set k [expr {$n / 2}]
+    if {$n % 2} {
+        return [lindex $s $k]
+    }
+    return [expr {([lindex $s $k-1] + [lindex $s $k]) / 2.0}]
+}
+
+# A time column must rise strictly (a repeated or falling time means a garbled or spliced file).
+proc ::meas::check_rising {t path} {
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        if {[lindex $t $i] <= [lindex $t $i-1]} {
+            ::meas::fail [format "%s: time does not rise at row %d (%.6e then %.6e)" \
+                $path [expr {$i + 1}] [lindex $t $i-1] [lindex $t $i]]
+        }
+    }
+}
+
+# v at time x, linear between the samples of a rising time column; an error outside it.
+proc ::meas::at {t v x} {
+    set n [llength $t]
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} {
+        ::meas::fail [format "no sample around %.6g s (the data runs from %.6g to %.6g s)" $x [lindex $t 0] [lindex $t end]]
+    }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $t $m] <= $x} {
+            set lo $m
+        } else {
+            set hi $m
+        }
+    }
+    set ta [lindex $t $lo]
+    set tb [lindex $t $hi]
+    set a [lindex $v $lo]
+    return [expr {$a + ([lindex $v $hi] - $a) * ($x - $ta) / ($tb - $ta)}]
+}

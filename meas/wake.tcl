@@ -52,27 +52,12 @@ proc ::wake::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-proc ::wake::median {values} {
-    set s [lsort -real $values]
-    set n [llength $s]
-    set k [expr {$n / 2}]
-    if {$n % 2} {
-        return [lindex $s $k]
-    }
-    return [expr {([lindex $s $k-1] + [lindex $s $k]) / 2.0}]
-}
-
 # Rows of `t vp vn` with time rising strictly.
 proc ::wake::read_samples {path} {
     variable N_FINAL
     set rows [::meas::read_table $path 3 [expr {2 * $N_FINAL}]]
     set t [::meas::column $rows 0]
-    for {set i 1} {$i < [llength $t]} {incr i} {
-        if {[lindex $t $i] <= [lindex $t $i-1]} {
-            ::meas::fail [format "%s: time does not rise at row %d (%.6e then %.6e)" \
-                $path [expr {$i + 1}] [lindex $t $i-1] [lindex $t $i]]
-        }
-    }
+    ::meas::check_rising $t $path
     return [list $t [::meas::column $rows 1] [::meas::column $rows 2]]
 }
 
@@ -88,7 +73,7 @@ proc ::wake::final_level {t v name path} {
     for {set i 1} {$i < [llength $t]} {incr i} {
         lappend gaps [expr {[lindex $t $i] - [lindex $t $i-1]}]
     }
-    set tRef [expr {[lindex $t end] - $DRIFT_SPAN + 0.01 * [median $gaps]}]
+    set tRef [expr {[lindex $t end] - $DRIFT_SPAN + 0.01 * [::meas::median $gaps]}]
     set j -1
     foreach ti $t {
         if {$ti > $tRef} {

@@ -433,3 +433,154 @@ write wake_ring.txt [list \
     [format "vp first enters the band at %.3f ns, rings out of it, and leaves it for the last time" [crossing_ns 20e-9]] \
     "at $exit ns: wake_p_ns = $exit, wake_ns = wake_p_ns"] \
     [lmap p $ring {format "%.9e %.9e %.9e" {*}$p}]
+
+# ---------------- function: codes with planted errors, off-side shares at the holds ----------------
+# The clock starts low, rises at 5 ns and falls (update edge i) at (i + 1) * 10 ns. Code i reaches the outputs along
+# a 1 ns ramp that starts 0.1 ns after update edge i, so a sample taken after the edge instead of 0.2 ns before it
+# reads part of the next step.
+set FUNCTION_CODES [concat {128 128 128} [lrepeat 21 0] [lrepeat 21 255] \
+    {0 127 128 127 63 64 63 191 192 191 31 32 223 224 15 16 255 128 127 0 1 254 85 170 0}]
+set fIndex -1
+write function_codes.txt {"function case: the function bench's codes: index code"} \
+    [lmap c $FUNCTION_CODES {format "%d %d" [incr fIndex] $c}]
+
+proc update_clock {tEnd} {
+    set pts [list 0.0 0.0]
+    for {set k 0} {5e-9 + $k * $::T < $tEnd} {incr k} {
+        set rise [expr {5e-9 + $k * $::T}]
+        set fall [expr {$rise + $::T / 2}]
+        lappend pts [expr {$rise - 0.05e-9}] 0.0 [expr {$rise + 0.05e-9}] $::VCLK
+        if {$fall < $tEnd} {
+            lappend pts [expr {$fall - 0.05e-9}] $::VCLK [expr {$fall + 0.05e-9}] 0.0
+        }
+    }
+    return $pts
+}
+
+# off0, off255: the off side's share (%) at codes 0 and 255; errors: index -> planted error (LSB)
+proc function_case {name header off0 off255 errors} {
+    set codes $::FUNCTION_CODES
+    set n [llength $codes]
+    set vt 1.8
+    set p0 1.4
+    set n0 [expr {$vt - 0.4 * $off0 / 100}]
+    set p255 [expr {$vt - 0.4 * $off255 / 100}]
+    set n255 1.4
+    set v0 [expr {$p0 - $n0}]
+    set lsb [expr {(($p255 - $n255) - $v0) / 255.0}]
+    set levels {}
+    for {set i 0} {$i < $n} {incr i} {
+        set c [lindex $codes $i]
+        # the holds at indices 3..23 and 24..44 creep to their last level: 0.01 LSB a period before it
+        if {$c == 0} {
+            set creep [expr {$i <= 23 ? (23 - $i) * 0.01 * $lsb : 0.0}]
+            lappend levels [list [expr {$p0 - $creep}] $n0]
+        } elseif {$c == 255} {
+            set creep [expr {$i <= 44 ? (44 - $i) * 0.01 * $lsb : 0.0}]
+            lappend levels [list [expr {$p255 + $creep}] $n255]
+        } else {
+            set e [expr {[dict exists $errors $i] ? [dict get $errors $i] : 0.0}]
+            set vd [expr {$v0 + $c * $lsb + $e * $lsb}]
+            lappend levels [list [expr {1.6 + $vd / 2}] [expr {1.6 - $vd / 2}]]
+        }
+    }
+    set tEnd [expr {($n + 1) * $::T + 0.5e-9}]
+    # vp and vn breakpoints
+    set tv [list 0.0]
+    set pv [list [lindex $levels 0 0]]
+    set nv [list [lindex $levels 0 1]]
+    for {set i 1} {$i < $n} {incr i} {
+        set te [expr {($i + 1) * $::T}]
+        lappend tv [expr {$te + 0.1e-9}] [expr {$te + 1.1e-9}]
+        lappend pv [lindex $levels $i-1 0] [lindex $levels $i 0]
+        lappend nv [lindex $levels $i-1 1] [lindex $levels $i 1]
+    }
+    lappend tv $tEnd
+    lappend pv [lindex $levels end 0]
+    lappend nv [lindex $levels end 1]
+    set clk [update_clock $tEnd]
+    set tc {}
+    set vc {}
+    foreach {t c} $clk {
+        lappend tc $t
+        lappend vc $c
+    }
+    set grid [lsort -real -unique [concat $tv $tc]]
+    set vp [interp $grid $tv $pv]
+    set vn [interp $grid $tv $nv]
+    set c [interp $grid $tc $vc]
+    set rows {}
+    foreach t $grid a $vp b $vn k $c {
+        # load currents: into outp's load negative, outn's positive
+        lappend rows [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.9e" $t [expr {$a - $b}] $a $b \
+            [expr {-($vt - $a) / 400.0}] [expr {($vt - $b) / 400.0}] $vt $k]
+    }
+    write $name $header $rows
+}
+
+function_case function_a_wave.txt {
+    "function case a: wrdata columns t vd vp vn ip in vdda vclk, codes as function_codes.txt"
+    "codes 0 and 255 held from index 3 (21 periods each), each creeping 0.01 LSB a period to its last level;"
+    "at the holds' ends vp 1.4 V at 0, vn 1.4 V at 255, off sides 0.05 % and 0.08 %"
+    "planted errors +0.30 LSB at index 47 (code 128), -0.25 LSB at index 60 (code 16): code_error_lsb = 0.30"
+    "off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08, fs_swing_v = 0.79948, i_fs_ma = 1.0008"
+} 0.05 0.08 {47 0.30 60 -0.25}
+function_case function_b_wave.txt {
+    "function case b: as case a with the extremes the other way round"
+    "planted errors +0.25 LSB at index 47 (code 128), -0.30 LSB at index 60 (code 16): code_error_lsb = 0.30"
+    "off_side_pct = 0.08, off_side_pct_code0 = 0.08, off_side_pct_code255 = 0.05, fs_swing_v = 0.79948, i_fs_ma = 1.0005"
+} 0.08 0.05 {47 0.25 60 -0.30}
+
+# ---------------- power: supply currents with a known mean over the window ----------------
+# 12 codes; the window runs from update edge 2 (30 ns) to update edge 11 (120 ns). Inside it vdda's source carries
+# -3 mA plus a triangle of -2 mA x 0.4 ns 0.1 ns after each update edge (+40 uA on average), vccd's -0.5 mA; outside
+# it -1 mA and -0.1 mA before, -5 mA and -2 mA after, so a window off by a period moves the answer.
+set fIndex -1
+write power_codes.txt {"power case: 12 codes: index code"} \
+    [lmap c {128 128 3 200 17 90 255 0 64 128 7 99} {format "%d %d" [incr fIndex] $c}]
+proc power_rows {} {
+    set tEnd [expr {13 * $::T + 0.5e-9}]
+    set ta {0.0 29.5e-9 29.6e-9}
+    set ia {-1e-3 -1e-3 -3e-3}
+    for {set k 2} {$k <= 10} {incr k} {
+        set te [expr {($k + 1) * $::T}]
+        lappend ta [expr {$te + 0.1e-9}] [expr {$te + 0.3e-9}] [expr {$te + 0.5e-9}]
+        lappend ia -3e-3 -5e-3 -3e-3
+    }
+    lappend ta 120.6e-9 120.7e-9 $tEnd
+    lappend ia -3e-3 -5e-3 -5e-3
+    set tl {0.0 29.5e-9 29.6e-9 120.6e-9 120.7e-9}
+    lappend tl $tEnd
+    set il {-0.1e-3 -0.1e-3 -0.5e-3 -0.5e-3 -2e-3 -2e-3}
+    set clk [update_clock $tEnd]
+    set tc {}
+    set vc {}
+    foreach {t c} $clk {
+        lappend tc $t
+        lappend vc $c
+    }
+    set grid [lsort -real -unique [concat $ta $tl $tc]]
+    set rows {}
+    foreach t $grid a [interp $grid $ta $ia] l [interp $grid $tl $il] c [interp $grid $tc $vc] {
+        lappend rows [format "%.12e 1.8 %.12e 1.8 %.12e %.9e" $t $a $l $c]
+    }
+    return $rows
+}
+write power_wave.txt {
+    "power case: wrdata columns t vdda i_vdda vccd i_vccd vclk, codes as power_codes.txt; supplies at 1.8 V"
+    "p_vdda_mw = 1.8 x 3.04 = 5.472, p_vccd_mw = 1.8 x 0.5 = 0.9, p_ref_mw = 1.8 x 0.05 = 0.09, power_mw = 6.462"
+} [power_rows]
+
+# ---------------- replica_loop: the bench's picks ----------------
+proc picks {ph1 ph2 g180u g180b} {
+    return [list "dc1 = 3.24105" "dc2 = 3.24105" "ugf1 = 4.82031e+06" "ugf2 = 4.83682e+06" "ph1 = $ph1" \
+        "ph2 = $ph2" "f180u = 2.44552e+07" "f180b = 3.11723e+07" "g180u = $g180u" "g180b = $g180b"]
+}
+write replica_loop_a.txt {
+    "replica_loop case a: the unary load has the worse phase, b0 the worse gain margin"
+    "pm_unary_deg = 85.74, pm_b0_deg = 88.785, pm_deg = 85.74; gm_unary_db = 20 log10 4 = 12.0412,"
+    "gm_b0_db = 20 log10 2 = 6.0206, gm_db = 6.0206"
+} [picks -94.26 -91.215 0.25 0.5]
+write replica_loop_b.txt {
+    "replica_loop case b: as case a with the loads the other way round: pm_deg = 85.74, gm_db = 6.0206"
+} [picks -91.215 -94.26 0.5 0.25]

@@ -40,7 +40,7 @@ test glitch-3 {the scaled step is subtracted: a carry equal to it but 0.2 ns lat
 
 test glitch-4 {the update edges are the falling ones} -body {
     set rows [::meas::read_table $PULSE 4]
-    lmap e [::glitch::falling_edges [::meas::column $rows 0] [::meas::column $rows 3]] {
+    lmap e [::meas::falling_edges [::meas::column $rows 0] [::meas::column $rows 3]] {
         format %.6f [expr {$e * 1e9}]
     }
 } -result {5.000000 15.000000 25.000000 35.000000 45.000000}
