@@ -1,7 +1,6 @@
 # finestep-dac: make targets. `make sim` runs the main job (the whole DAC at typical, with its table);
 # `make test` runs the measurement code's tests and then `signoff run` on each configuration in signoff/.
 SIGNOFF ?= signoff
-PYTHON  ?= python3
 CONFIG  := signoff/finestep.toml
 # every configuration in signoff/ (the locked limits file is included by them, not a configuration itself)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -45,8 +44,8 @@ layout-png: build/gds/fs_sw_b0.gds
 	klayout -zz -r layout/fs_sw_png.py -rd cell=fs_sw_b0 -rd out=doc/fs_sw_b0.png
 
 stim:
-	$(PYTHON) scripts/gen_stim.py
-	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
+	tclsh scripts/gen_stim.tcl
+	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.tcl's output: commit both"; exit 1; }
 
 # The main job: the whole DAC on transistors at typical, through the function bench, then its table.
 # signoff sim exits non-zero when any row of the bench misses (rows still open stand in signoff/pending); the
@@ -91,7 +90,6 @@ crossings: build
 	done; done
 
 unit:
-	$(PYTHON) -m pytest -q tests
 	tclsh tests/tcl/all.tcl
 
 pending:

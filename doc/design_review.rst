@@ -40,8 +40,8 @@ house style or cost.
      - Wake at slow with a slow tail: a final level read after 5 tau makes the wake look early.
      - medium
      - The final level is the mean of the last 10 samples of a run at least 1 us after en; the measurement fails
-       on more than 0.1 mV of drift over its last 200 ns (``meas/wake.py``).
-     - ``tests/test_wake.py`` (known crossings, a drifting case that must fail), ``tests/test_wake_ring.py``.
+       on more than 0.1 mV of drift over its last 200 ns (``meas/wake.tcl``).
+     - ``tests/tcl/wake.test`` (known crossings, a drifting case that must fail), ``tests/tcl/wake_ring.test``.
      - Fixed.
    * - DR4
      - Slow, full-scale steps: a sample 5 ns after the update edge lies inside the settling that the row allows.
@@ -78,7 +78,7 @@ house style or cost.
    * - DR9
      - 20 x 3 samples of a 256-code transient take too long for CI.
      - medium
-     - 14 isolating codes a sample, the 256 levels by superposition in ``meas/inl.py``; a CI time table.
+     - 14 isolating codes a sample, the 256 levels by superposition in ``meas/inl.tcl``; a CI time table.
      - ``make linearity-full`` against superposition; ``doc/ci-times.md``.
      - Fixed: the superposed levels lie within 0.035 LSB of the full 256-code transfer (two samples at slow,
        ``doc/sweeps.md``).
@@ -86,7 +86,7 @@ house style or cost.
      - 127 to 128 at slow: source-node capacitance that does not scale with weight adds 0.8 to 1.6 pV*s.
      - high
      - Each src node's capacitance, its wire included, in proportion to the segment's weight (MIM pads, a table
-       in each switch cell); the switch cells' open-circuit time constants equal (``scripts/switch_tau.py``).
+       in each switch cell); the switch cells' open-circuit time constants equal (``scripts/switch_tau.tcl``).
      - glitch at every corner.
      - Fixed, extracted: each src node within 0.1 % of its weight's share (b1 +2.4 %), wiring from each cell's
        extraction, and the switch delays set against the extraction (``signoff/fs_sw_*.toml``); glitch
@@ -180,8 +180,8 @@ house style or cost.
      - Mutated measurement code passed its tests: glitch with a halved or shifted window or the carry's own
        scale; wake taking the first entry into the band; settle's band doubled in the deck.
      - medium
-     - Cases with a slow tail and a static carry error (``tests/test_glitch_tail.py``), a ringing wake
-       (``tests/test_wake_ring.py``); settle decided in ``meas/settle.tcl`` with tests.
+     - Cases with a slow tail and a static carry error (``tests/tcl/glitch_tail.test``), a ringing wake
+       (``tests/tcl/wake_ring.test``); settle decided in ``meas/settle.tcl`` with tests.
      - The mutants computed against the new cases give 8.25, 2.46, 12.0 and 8.0 pV*s against 12.5; the first
        entry gives 97 ns against 162.5 ns; settle's doubled band, a short window and swapped edges fail.
      - Fixed.

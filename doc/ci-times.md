@@ -8,7 +8,7 @@ which runs about as fast as their schematics did. The aim is 30 minutes and the 
 the re-wake bursts and the 60 linearity samples are the largest parts.
 
 Seconds a bench and corner (one ngspice run on one core while the others share the machine), written by
-`scripts/ci_times.py build/signoff/finestep` from that run's folders (headroom: the corner itself; its four
+`scripts/ci_times.tcl build/signoff/finestep` from that run's folders (headroom: the corner itself; its four
 supply and temperature crossings a corner take about as long each):
 
 | bench | tt | slow | fast |

@@ -46,7 +46,7 @@ The other corners were not run.
 ## linearity-full: does the superposition of 14 codes stand for the whole transfer?
 
 `make linearity-full` clocks all 256 codes of two mismatch samples at slow, each read after the same 40 ns pause as
-the linearity bench, and `meas/inl.py --full` compares the measured transfer with the one built from the same run's
+the linearity bench, and `meas/inl.tcl --full` compares the measured transfer with the one built from the same run's
 14 isolating codes (commit 43805c5, latch with a tail a pair).
 
 | sample | INL measured / superposed (LSB) | DNL measured / superposed (LSB) | worst difference (LSB) |
