@@ -37,19 +37,15 @@ while k < 111
   let k = k + 1
 end
 * end of the precharge pulse (its 50% fall) and vbn there
-* replica_<seg>_ns: each replica's time from en to within 2% of its final vsw
 let half = v(vdda)[0]/2
 meas tran tpe when v(xdut.xbias.p)=$&half fall=1
 meas tran vpe find v(xdut.vbn) at=$&tpe
 echo "# wake run 1, written by benches/wake.sp: t_end vbn_end" > wake_precharge.txt
 echo "$&tpe $&vpe" >> wake_precharge.txt
-let ten = 14.8n
-foreach seg u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0
-  meas tran fin avg v(xdut.vsw_$seg) from=1005n to=1105n
-  let out = (time gt ten)*(abs(v(xdut.vsw_$seg) - fin) gt 0.02*abs(fin))
-  let tr = (vecmax(out*time) - ten)*1e9
-  echo "replica_{$seg}_ns = $&tr"
-end
+* each replica's vsw, for meas/replica_wake.tcl (full precision: wrdata writes numdgt + 1 digits)
+set wr_singlescale
+set numdgt=15
+wrdata wake_vsw.txt v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
 * run 2: the same with en at 15.2 ns, just after that edge
 alterparam ten=15.2n
 reset

@@ -584,3 +584,23 @@ write replica_loop_a.txt {
 write replica_loop_b.txt {
     "replica_loop case b: as case a with the loads the other way round: pm_deg = 85.74, gm_db = 6.0206"
 } [picks -91.215 -94.26 0.5 0.25]
+
+# ---------------- replica wake: each vsw rising exponentially from en ----------------
+# en at 100 ns; points at 3 ns + k * 10 ns to 1.303 us; vsw_k = 0.6 V (1 - exp(-(t - t_en)/tau_k)), tau_k = 8 + 3k ns
+# for u1 .. u7, b4 .. b0 (k = 0 .. 11)
+set rows {}
+for {set j 0} {$j < 131} {incr j} {
+    set t [expr {3e-9 + $j * $T}]
+    set x [expr {$t - $T_EN}]
+    set row [format %.12e $t]
+    for {set k 0} {$k < 12} {incr k} {
+        set tau [expr {(8 + 3 * $k) * 1e-9}]
+        append row [format " %.12e" [expr {$x < 0 ? 0.0 : 0.6 * (1 - exp(-$x / $tau))}]]
+    }
+    lappend rows $row
+}
+write replica_wake.txt {
+    "replica wake case: wrdata columns t vsw_u1 .. vsw_u7 vsw_b4 .. vsw_b0; en at t_en = 100 ns"
+    "vsw_k = 0.6 V (1 - exp(-(t - t_en)/tau_k)), tau_k = 8 + 3k ns: the last point outside 2% lies before"
+    "tau_k ln 50 = 3.912 tau_k after en, on the 10 ns grid at 3 ns + 10 ns j: replica_u1_ns = 23, replica_b0_ns = 153"
+} $rows
