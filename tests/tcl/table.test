@@ -36,4 +36,10 @@ test table-8 {an unknown option or a missing value fails} -body {
     list [catch {::meas::options {--fnal 3} {final 5}}] [catch {::meas::options {--final} {final 5}}]
 } -result {1 1}
 
+test table-9 {numbers are read as decimals: a leading zero is not octal, hex and inf are refused} -body {
+    list [::meas::read_table [scratch t9.txt {{010 1} {2 0.5e1}}] 2] \
+        [catch {::meas::read_table [scratch t9b.txt {{1 2} {0x10 1}}] 2}] \
+        [catch {::meas::read_table [scratch t9c.txt {{1 2} {3 -Inf}}] 2} msg] $msg
+} -match glob -result {{{10.0 1.0} {2.0 5.0}} 1 1 {*not a finite number*}}
+
 finish
