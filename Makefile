@@ -1,7 +1,6 @@
 # finestep-dac: make targets. `make sim` runs the main job (the whole DAC at typical, with its table);
 # `make test` runs the measurement code's tests and then `signoff run` on each configuration in signoff/.
 SIGNOFF ?= signoff
-PYTHON  ?= python3
 CONFIG  := signoff/finestep.toml
 # every configuration in signoff/ (the locked limits file is included by them, not a configuration itself)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -46,8 +45,8 @@ layout-png: build/gds/fs_sw_u.gds
 	tclsh scripts/plot_cell.tcl build/mag fs_sw_u doc/fs_sw_u.png
 
 stim:
-	$(PYTHON) scripts/gen_stim.py
-	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
+	tclsh scripts/gen_stim.tcl
+	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.tcl's output: commit both"; exit 1; }
 
 # The sequencer synthesised to kit cells (Yosys), rebuilt into build/ and held to the committed spice/fs_sequencer.spice.
 # After an RTL change: tclsh scripts/gen_sequencer.tcl spice/fs_sequencer.spice, and commit both.
@@ -106,7 +105,6 @@ crossings: build
 	done; done
 
 unit:
-	$(PYTHON) -m pytest -q tests
 	tclsh tests/tcl/all.tcl
 
 pending:
