@@ -1,5 +1,5 @@
 * wake: from power-down at mid-code, en at two phases against clk, then a full-scale step
-.param post=0 ten=14.8n
+.param post=0 ten=19.8n
 .include benches/common.inc
 Vclk clk_s 0 PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 Rclk clk_s clk 50
@@ -19,12 +19,12 @@ Rd3 dlow_s d3 50
 Rd2 dlow_s d2 50
 Rd1 dlow_s d1 50
 Rd0 dlow_s d0 50
-.save v(outp) v(outn) v(vdda) v(xdut.vbn) v(xdut.xbias.p) v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
+.save v(outp) v(outn) v(en) v(ready) v(vdda) v(xdut.vbn) v(xdut.xbias.p) v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
 .control
-* run 1: en at 14.8 ns, just before the rising clk edge of 15 ns; mid-code to 1.105 us, each output and vbn
+* run 1: en at 19.8 ns, just before the update edge of 20 ns, which the sequencer samples; mid-code to 1.105 us, each output and vbn
 * sampled 0.2 ns before every update edge
 tran 100p 1105n 0 300p
-echo "# wake run 1 (mid-code, en at 14.8 ns), written by benches/wake.sp: t vp vn" > wake_samples.txt
+echo "# wake run 1 (mid-code, en at 19.8 ns), written by benches/wake.sp: t vp vn" > wake_samples.txt
 echo "# wake run 1, written by benches/wake.sp: t vbn" > wake_vbn.txt
 let k = 1
 while k < 111
@@ -46,11 +46,13 @@ echo "$&tpe $&vpe" >> wake_precharge.txt
 set wr_singlescale
 set numdgt=15
 wrdata wake_vsw.txt v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
-* run 2: the same with en at 15.2 ns, just after that edge
-alterparam ten=15.2n
+* ready, for meas/ready.tcl
+wrdata wake_ready.txt v(ready)
+* run 2: the same with en at 20.2 ns, just after that edge
+alterparam ten=20.2n
 reset
 tran 100p 1105n 0 300p
-echo "# wake run 2 (mid-code, en at 15.2 ns), written by benches/wake.sp: t vp vn" > wake_late_samples.txt
+echo "# wake run 2 (mid-code, en at 20.2 ns), written by benches/wake.sp: t vp vn" > wake_late_samples.txt
 let k = 1
 while k < 111
   let ts = k*10n - 0.2n
@@ -59,9 +61,10 @@ while k < 111
   echo "$&ts $&sp $&sn" >> wake_late_samples.txt
   let k = k + 1
 end
-* run 3: en at 14.8 ns; code 255 on the pins from the falling edge at 210 ns reaches the outputs at the update
+wrdata wake_late_ready.txt v(ready)
+* run 3: en at 19.8 ns; code 255 on the pins from the falling edge at 210 ns reaches the outputs at the update
 * edge of 220 ns, the first after 200 ns from en
-alterparam ten=14.8n
+alterparam ten=19.8n
 alterparam post=1
 reset
 tran 100p 705n 0 300p
@@ -74,5 +77,7 @@ while k < 71
   echo "$&ts $&sp $&sn" >> wake2_samples.txt
   let k = k + 1
 end
+* the datasheet's wake plot
+wrdata wake_plot.txt v(en) v(ready) v(outp) v(outn)
 .endc
 .end

@@ -604,3 +604,29 @@ write replica_wake.txt {
     "vsw_k = 0.6 V (1 - exp(-(t - t_en)/tau_k)), tau_k = 8 + 3k ns: the last point outside 2% lies before"
     "tau_k ln 50 = 3.912 tau_k after en, on the 10 ns grid at 3 ns + 10 ns j: replica_u1_ns = 23, replica_b0_ns = 153"
 } $rows
+
+# ---------------- ready: the sequencer's ready after en ----------------
+# en at t_en = 100 ns; points every 1 ns to 400 ns; ready 0 V, then a 2 ns ramp to 1.8 V from t_en + x0
+proc ready_rows {x0 {fallAt ""}} {
+    set rows {}
+    for {set j 0} {$j <= 400} {incr j} {
+        set t [expr {$j * 1e-9}]
+        set x [expr {$t - $::T_EN - $x0}]
+        set v [expr {$x <= 0 ? 0.0 : ($x >= 2e-9 ? 1.8 : 1.8 * $x / 2e-9)}]
+        if {$fallAt ne "" && $t >= $fallAt} {
+            set v 0.0
+        }
+        lappend rows [format "%.12e %.12e" $t $v]
+    }
+    return $rows
+}
+write ready_early.txt {
+    "ready case: wrdata `t v(ready)`; en at t_en = 100 ns; ready ramps 0 to 1.8 V over 2 ns from 180 ns after t_en:"
+    "its half-swing crossing is 181 ns after en"
+} [ready_rows 180e-9]
+write ready_late.txt {
+    "ready case: as ready_early.txt, the ramp from 189 ns after t_en: crossing 190 ns after en"
+} [ready_rows 189e-9]
+write ready_pulse.txt {
+    "ready case: as ready_early.txt, falling again at 350 ns: ready must stay high, so the measurement fails"
+} [ready_rows 180e-9 350e-9]
