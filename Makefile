@@ -8,12 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom
 CORNER  ?= tt
 
-.PHONY: all build stim layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim sequencer layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
-# Everything the runs use that is built from source: the benches' data-pin stimulus and the switch cells' GDS.
-build: stim layout
+# Everything the runs use that is built from source: the benches' data-pin stimulus, the sequencer's netlist and the
+# switch cells' GDS.
+build: stim sequencer layout
 
 # The six switch cells, drawn by layout/fs_sw.tcl in Magic, one run a cell.
 # Each run draws its own resistor cells: Magic left the resistor layers out of later cells written in one run.
@@ -47,6 +48,13 @@ layout-png: build/gds/fs_sw_b0.gds
 stim:
 	$(PYTHON) scripts/gen_stim.py
 	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
+
+# The sequencer synthesised to kit cells (Yosys), rebuilt into build/ and held to the committed spice/fs_sequencer.spice.
+# After an RTL change: tclsh scripts/gen_sequencer.tcl spice/fs_sequencer.spice, and commit both.
+sequencer:
+	tclsh scripts/gen_sequencer.tcl build/sequencer/fs_sequencer.spice
+	@cmp -s build/sequencer/fs_sequencer.spice spice/fs_sequencer.spice \
+	  || { echo "spice/fs_sequencer.spice differs from scripts/gen_sequencer.tcl's output: commit both"; exit 1; }
 
 # The main job: the whole DAC on transistors at typical, through the function bench, then its table.
 # signoff sim exits non-zero when any row of the bench misses (rows still open stand in signoff/pending); the
