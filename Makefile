@@ -50,9 +50,9 @@ stim:
 	@git diff --quiet -- benches/stim 2>/dev/null || { echo "benches/stim differs from scripts/gen_stim.py's output: commit both"; exit 1; }
 
 # The sequencer synthesised to kit cells (Yosys), rebuilt into build/ and held to the committed spice/fs_sequencer.spice.
-# After an RTL change: tclsh scripts/gen_sequencer.tcl spice/fs_sequencer.spice, and commit both.
+# After an RTL change, copy build/sequencer/fs_sequencer.spice to spice/ and commit both.
 sequencer:
-	tclsh scripts/gen_sequencer.tcl build/sequencer/fs_sequencer.spice
+	tclsh scripts/gen_sequencer.tcl build/sequencer
 	@cmp -s build/sequencer/fs_sequencer.spice spice/fs_sequencer.spice \
 	  || { echo "spice/fs_sequencer.spice differs from scripts/gen_sequencer.tcl's output: commit both"; exit 1; }
 

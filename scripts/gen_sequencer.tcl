@@ -1,6 +1,6 @@
 # Synthesises rtl/fs_sequencer.sv with Yosys on the kit's Liberty and writes it as a SPICE subcircuit of kit cells.
 #
-# Usage: tclsh scripts/gen_sequencer.tcl OUT.spice (Yosys's log and JSON netlist are left beside OUT.spice)
+# Usage: tclsh scripts/gen_sequencer.tcl DIR; writes DIR/fs_sequencer.spice, and the gate-level Verilog, JSON and log
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,17 +14,19 @@ proc fail {msg} {
 }
 
 if {[llength $argv] != 1} {
-    fail "usage: tclsh scripts/gen_sequencer.tcl OUT.spice"
+    fail "usage: tclsh scripts/gen_sequencer.tcl DIR"
 }
-set out [file normalize [lindex $argv 0]]
-set work [file dirname $out]
+set work [file normalize [lindex $argv 0]]
 file mkdir $work
+set out [file join $work fs_sequencer.spice]
 set json [file join $work fs_sequencer.json]
+set verilog [file join $work fs_sequencer.v]
 set log [file join $work fs_sequencer.yosys.log]
 
 # synthesis
 # Leave out the probe and lpflow cells, as the stock flow's sky130hd platform does.
 set dontUse "-dont_use *probe* -dont_use *lpflow*"
+cd $root
 set script [join [list \
     "read_liberty -lib $liberty" \
     "read_verilog -sv rtl/fs_sequencer.sv" \
@@ -35,8 +37,9 @@ set script [join [list \
     "opt_clean -purge" \
     "check -assert" \
     "stat -liberty $liberty" \
-    "write_json $json"] "; "]
-file delete -force $json
+    "write_json $json" \
+    "write_verilog -noattr $verilog"] "; "]
+file delete -force $json $verilog $out
 if {[catch {exec yosys -q -l $log -p $script 2>@1} msg]} {
     fail "yosys failed ($msg); see $log"
 }
