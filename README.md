@@ -121,7 +121,8 @@ the locked corners in `doc/crossings.md`.
 
 Required tools (on PATH): `signoff` (the project's sign-off command; `signoff help`), ngspice 45 with the SKY130
 kit under `$PDK_ROOT` (sky130A), Magic (the switch cells' drawing), KLayout (signoff's DRC; the layout picture),
-tclsh 8.6 with tcllib, Python 3 with numpy and pytest, GNU make. Only `SIGNOFF PASS` is signed off.
+tclsh 8.6 with tcllib, Python 3 with numpy and pytest, GNU make; for the logic, Icarus Verilog 13, Yosys and OpenROAD
+with its flow scripts under `$FLOW_HOME`. Only `SIGNOFF PASS` is signed off.
 
 ```
 make sim     # the main job: the whole DAC on transistors at typical (function bench) and its table
