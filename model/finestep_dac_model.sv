@@ -1,6 +1,6 @@
 // Real-number model of the finestep-dac macro. The register takes d on clk's rising edge; on the next falling
 // (update) edge each of the twelve segments steers its current to the other output after its own switch delay.
-// The summed current moves as a fast first-order step plus a slow tail, and the loads turn it into
+// The summed current moves as three first-order parts (fast, middle, tail), and the loads turn it into
 // vout = v(outp) - v(outn) through R_L and C_L. Parameters come from a file named by +params=FILE, written by the
 // model bench from this corner's block runs; without it the model takes the design values.
 `timescale 1ps/1fs
@@ -20,12 +20,14 @@ module finestep_dac_model (
     real i_seg   [NSEG];        // A, segment current
     real t_delay [NSEG];        // ps, update edge to the start of the segment's move
     real tau_sw;                // ps, fast part of a transition
+    real a_mid;                 // share of a step in the middle part (negative: an overshoot)
+    real tau_mid;               // ps, middle part
     real a_tail;                // share of a step that follows the slow tail
     real tau_tail;              // ps, slow tail
     real t_step;                // ps, output update interval between events
 
-    // state: the differential current in two parts, each with the target its segments set, and the output
-    real i_fast, i_slow, i_fast_target, i_slow_target;   // A
+    // state: the differential current in three parts, each with the target its segments set, and the output
+    real i_fast, i_mid, i_slow, i_fast_target, i_mid_target, i_slow_target;   // A
     real i_target[NSEG];                                 // A, each segment's share of the targets
     real v_out;                        // V
     real t_last;                       // ps
@@ -44,9 +46,12 @@ module finestep_dac_model (
             i_target[k] = 0.0;
         end
         tau_sw   = 50.0;
+        a_mid    = 0.0;
+        tau_mid  = 500.0;
         a_tail   = 0.0;
         tau_tail = 1000.0;
-        i_fast = 0.0; i_slow = 0.0; i_fast_target = 0.0; i_slow_target = 0.0;
+        i_fast = 0.0; i_mid = 0.0; i_slow = 0.0;
+        i_fast_target = 0.0; i_mid_target = 0.0; i_slow_target = 0.0;
         t_step = 50.0;
         v_out  = 0.0;
         t_last = 0.0;
@@ -60,8 +65,9 @@ module finestep_dac_model (
     task automatic start_settled;
         for (int s = 0; s < NSEG; s++) switch_segment(s, 1'b0, en);
         i_fast = i_fast_target;
+        i_mid  = i_mid_target;
         i_slow = i_slow_target;
-        v_out  = r_load * (i_fast + i_slow);
+        v_out  = r_load * (i_fast + i_mid + i_slow);
         vout   = v_out;
     endtask
 
@@ -76,9 +82,9 @@ module finestep_dac_model (
         return c[11 - seg];
     endfunction
 
-    // "name value" lines: r_load c_load t_step tau_sw a_tail tau_tail, and i_seg_K t_delay_K (K 0..11)
+    // "name value" lines: r_load c_load t_step tau_sw a_mid tau_mid a_tail tau_tail, and i_seg_K t_delay_K (K 0..11)
     task automatic read_params;
-        string path, name;
+        string path, name, line;
         int fd, n;
         real value;
         if (!$value$plusargs("params=%s", path)) return;
@@ -87,17 +93,20 @@ module finestep_dac_model (
             $display("model: cannot read %s", path);
             $fatal(1);
         end
-        while (!$feof(fd)) begin
-            n = $fscanf(fd, "%s %f\n", name, value);
+        // lines starting with # are comments
+        while ($fgets(line, fd)) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            n = $sscanf(line, "%s %f", name, value);
             if (n != 2) begin
-                if ($feof(fd)) break;
-                $display("model: unreadable line in %s", path);
+                $display("model: unreadable line in %s: %s", path, line);
                 $fatal(1);
             end
             if (name == "r_load") r_load = value;
             else if (name == "c_load") c_load = value;
             else if (name == "t_step") t_step = value * 1.0e12;
             else if (name == "tau_sw") tau_sw = value * 1.0e12;
+            else if (name == "a_mid") a_mid = value;
+            else if (name == "tau_mid") tau_mid = value * 1.0e12;
             else if (name == "a_tail") a_tail = value;
             else if (name == "tau_tail") tau_tail = value * 1.0e12;
             else if (!set_segment(name, value)) begin
@@ -119,11 +128,10 @@ module finestep_dac_model (
         index = name.substr(cut + 1, name.len() - 1);
         idx = index.atoi();
         if (idx < 0 || idx >= NSEG) return 0;
-        case (stem)
-            "i_seg":    i_seg[idx]    = value;
-            "t_delay":  t_delay[idx]  = value * 1.0e12;
-            default:    return 0;
-        endcase
+        // Icarus compares a string case item by width: plain ifs instead
+        if (stem == "i_seg") i_seg[idx] = value;
+        else if (stem == "t_delay") t_delay[idx] = value * 1.0e12;
+        else return 0;
         return 1;
     endfunction
 
@@ -149,8 +157,10 @@ module finestep_dac_model (
         if (h <= 0.0) return;
         v_out = v_out * $exp(-h / tau_out)
               + drive(i_fast, i_fast_target, tau_sw, h)
+              + drive(i_mid, i_mid_target, tau_mid, h)
               + drive(i_slow, i_slow_target, tau_tail, h);
         i_fast = relax(i_fast, i_fast_target, tau_sw, h);
+        i_mid  = relax(i_mid, i_mid_target, tau_mid, h);
         i_slow = relax(i_slow, i_slow_target, tau_tail, h);
         t_last = t_now;
         vout   = v_out;
@@ -161,7 +171,8 @@ module finestep_dac_model (
         real target;
         advance($realtime);
         target = awake ? (on ? i_seg[s] : -i_seg[s]) : 0.0;
-        i_fast_target += (1.0 - a_tail) * (target - i_target[s]);
+        i_fast_target += (1.0 - a_mid - a_tail) * (target - i_target[s]);
+        i_mid_target  += a_mid * (target - i_target[s]);
         i_slow_target += a_tail * (target - i_target[s]);
         i_target[s] = target;
     endtask
