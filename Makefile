@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/finestep.toml
 # every configuration in signoff/ (the locked limits file is included by them, not a configuration itself)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom
+BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom model model_settle
 CORNER  ?= tt
 
 .PHONY: all build stim layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick crossings $(addprefix bench-,$(BENCHES)) clean

@@ -135,7 +135,9 @@ proc spiceinit {dir} {
         "set numdgt=10" "set ngbehavior=hsa" "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
 }
 
-# Block runs and parameters: writes model.params in dir and prints the parameter figures.
+# Block runs and parameters: writes model.params in dir and prints the parameter figures. R_L and the segment
+# currents come from the staircase's settled levels and load currents, C_L from the .ac run of the outputs, and the
+# delays and the step's three current parts from each segment's own step in the staircase (meas/model_params.tcl).
 proc block_runs {dir} {
     global root
     staircase_stimulus [file join $dir model_stim.inc]
