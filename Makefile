@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/finestep.toml
 # every configuration in signoff/ (the locked limits file is included by them, not a configuration itself)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom
+BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom model model_settle
 CORNER  ?= tt
 
 .PHONY: all build stim sequencer layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick noise crossings $(addprefix bench-,$(BENCHES)) clean
