@@ -34,8 +34,9 @@ house style or cost.
      - high
      - The register is clocked from a clock leaf after ckl (``spice/fs_logic.spice``).
      - The function bench samples before each update edge, so a race shows as a code error; hold_feedthrough.
-       flow_hold comes with the logic's flow.
-     - Fixed on transistors (no code error at any corner); flow_hold pending with the flow.
+       The register stays hand-written in fs_logic, so flow_hold covers the sequencer only (whose flip-flops take
+       the update edge, half a period away from the register's); the register's margin is shown on transistors.
+     - Fixed on transistors (no code error at any corner); flow_hold met on the sequencer.
    * - DR3
      - Wake at slow with a slow tail: a final level read after 5 tau makes the wake look early.
      - medium
@@ -214,15 +215,19 @@ house style or cost.
    * - RP2
      - The sequencer's synchroniser spreads ready over one period, so a 179 ns wake leaves no count.
      - high
-     - The wake bench runs en just before and just after a rising clk edge.
-     - Project row wake_sync (at most 190 ns).
-     - Fixed on transistors: 125 / 148 / 119 ns; the sequencer itself comes with the logic.
+     - The sequencer samples en on the update edge and raises ready 180 to 190 ns after en (N = 17 counted
+       edges), after the slowest wake and the worst crossing's (174.5 ns). The wake bench runs en just before and
+       just after an update edge.
+     - Project rows wake_sync (at most 190 ns), ready (at most 200 ns) and ready_after_wake (ready no sooner than
+       the wake of the same run); the logic bench checks the count at five phases of en.
+     - Fixed.
    * - RP3
      - Power-down: the sequencer's flip-flops take the logic share to 1.4 to 1.9 uA.
      - medium
      - Logic share 2 uA, margin 0.5 uA.
-     - powerdown at fast, once the sequencer is in the netlist.
-     - Open until the sequencer is written.
+     - powerdown at fast with the sequencer's kit cells in the netlist.
+     - Fixed: 0.144 uA in all at fast (0.107 before the sequencer; signoff sim signoff/finestep.toml powerdown
+       --corner fast). The kit's models leak far less than the Liberty figures the budget took.
    * - RP4
      - Wake: a 50 uA vbn diode against about 10 pF settles only 8 to 10 times in 70 ns.
      - medium

@@ -1,8 +1,10 @@
-# Writes the README's results table from a sign-off run's spec/values.csv.
+# Writes the README's results table and the datasheet's characteristics from a sign-off run's spec/values.csv.
 # Usage: tclsh scripts/results_table.tcl ?build/signoff/finestep/spec/values.csv? ?--readme README.md?
+#        ?--datasheet doc/datasheet.md?
 #
-# With --readme, the lines between '<!-- results: begin -->' and '<!-- results: end -->' are replaced; otherwise the
-# table is printed. Limits and units come from signoff/finestep.limits.toml and signoff/finestep.toml. For rows with
+# With --readme, the lines between '<!-- results: begin -->' and '<!-- results: end -->' are replaced, and with
+# --datasheet those between '<!-- characteristics: begin -->' and '<!-- characteristics: end -->' (min, typ at tt,
+# max over the corners); otherwise the table is printed. Limits and units come from signoff/finestep.limits.toml and signoff/finestep.toml. For rows with
 # mismatch samples the worst sample of each corner is shown (the largest for an upper limit, the smallest for a lower
 # one). A row that the run did not measure shows '-'. signoff calls a bench's netlist 'schematic' while any of its
 # blocks is; where the configuration gives the drawn switch cells their extracted netlists (every bench of it
@@ -290,16 +292,41 @@ proc limit_text {s} {
     return [string trim $t]
 }
 
-set args $argv
-set readme ""
-set k [lsearch -exact $args --readme]
-if {$k >= 0} {
-    if {$k + 1 >= [llength $args]} {
-        fail "--readme needs a path"
+# Where a row's figure comes from, by its bench: the model benches run the model on parameters from block runs, the
+# logic and flow benches run the sequencer's RTL, kit cells and routed layout, the rest simulate the macro.
+proc source_of {s name nets drawn} {
+    set bench [lindex [split [dict get $s figure] .] 0]
+    switch -- $bench {
+        model { return "model (block runs: extracted switch cells)" }
+        model_settle { return "model against extracted switch cells" }
+        logic { return "RTL and synthesised kit cells" }
+        flow { return "routed logic" }
     }
-    set readme [lindex $args $k+1]
-    set args [lreplace $args $k $k+1]
+    set kinds [expr {[dict exists $nets $name] ? [lsort [dict keys [dict get $nets $name]]] : {}}]
+    if {[llength $drawn] && $kinds eq "schematic"} {
+        set kinds [list "extracted switch cells"]
+    }
+    return [expr {[llength $kinds] ? [join $kinds /] : "-"}]
 }
+
+# Takes "--name PATH" out of the list named by argsVar; the path, or "" when the option is absent.
+proc take_option {argsVar name} {
+    upvar 1 $argsVar args
+    set k [lsearch -exact $args $name]
+    if {$k < 0} {
+        return ""
+    }
+    if {$k + 1 >= [llength $args]} {
+        fail "$name needs a path"
+    }
+    set value [lindex $args $k+1]
+    set args [lreplace $args $k $k+1]
+    return $value
+}
+
+set args $argv
+set readme [take_option args --readme]
+set datasheet [take_option args --datasheet]
 set path [expr {[llength $args] ? [lindex $args 0] : [file join $ROOT build/signoff/finestep/spec/values.csv]}]
 if {![file exists $path]} {
     fail "$path: missing (run signoff run signoff/finestep.toml first)"
@@ -342,6 +369,7 @@ foreach line [split [read_file [file join $ROOT signoff/pending]] \n] {
 set drawn [drawn_cells]
 
 set out [list "| row | limit | tt | slow | fast | from | status |" "|---|---|---|---|---|---|---|"]
+set sheet [list "| row | characteristic | min | typ | max | limit | from | status |" "|---|---|---|---|---|---|---|---|"]
 foreach s [rows_in_order] {
     set name [dict get $s name]
     set pick [expr {[dict exists $s min] && ![dict exists $s max] ? "min" : "max"}]
@@ -376,27 +404,46 @@ foreach s [rows_in_order] {
             append status " (pending)"
         }
     }
-    set kinds [expr {[dict exists $nets $name] ? [lsort [dict keys [dict get $nets $name]]] : {}}]
-    if {[llength $drawn] && $kinds eq "schematic"} {
-        set kinds [list "extracted switch cells"]
-    }
-    set src [expr {[llength $kinds] ? [join $kinds /] : "-"}]
+    set src [source_of $s $name $nets $drawn]
     set label [expr {[dict exists $s samples] ? "$name ([dict get $s samples] samples)" : $name}]
+    if {$measured && !$stretch} {
+        set picks {}
+        foreach c $CORNERS {
+            if {[dict exists $vals $name $c]} {
+                lappend picks [tcl::mathfunc::$pick {*}[dict get $vals $name $c]]
+            }
+        }
+        set typ [expr {[dict exists $vals $name tt] ? [format %.4g [tcl::mathfunc::$pick {*}[dict get $vals $name tt]]] : "-"}]
+        set about [expr {[dict exists $s about] ? [dict get $s about] : ""}]
+        lappend sheet "| $label | $about | [format %.4g [tcl::mathfunc::min {*}$picks]] | $typ |\
+            [format %.4g [tcl::mathfunc::max {*}$picks]] | [limit_text $s] | $src | $status |"
+    }
     lappend out "| $label | [limit_text $s] | [join $cells { | }] | $src | $status |"
 }
+# Replaces the lines between a file's markers with table.
+proc write_between {path begin end table} {
+    set text [read_file $path]
+    set b [string first $begin $text]
+    set e [string first $end $text $b]
+    if {$b < 0 || $e < 0} {
+        fail "$path has no '$begin' ... '$end' markers"
+    }
+    set f [open $path w]
+    fconfigure $f -encoding utf-8
+    puts -nonewline $f "[string range $text 0 $b-1]$begin\n$table\n[string range $text $e end]"
+    close $f
+}
+
 set table [join $out \n]
-if {$readme eq ""} {
+if {$readme eq "" && $datasheet eq ""} {
     fconfigure stdout -encoding utf-8
     puts $table
     exit 0
 }
-set text [read_file $readme]
-set b [string first $BEGIN $text]
-set e [string first $END $text $b]
-if {$b < 0 || $e < 0} {
-    fail "$readme has no '$BEGIN' ... '$END' markers"
+if {$readme ne ""} {
+    write_between $readme $BEGIN $END $table
 }
-set f [open $readme w]
-fconfigure $f -encoding utf-8
-puts -nonewline $f "[string range $text 0 $b-1]$BEGIN\n$table\n[string range $text $e end]"
-close $f
+# the datasheet: min, typ (tt) and max over the corners, each corner's worst sample where a row has samples
+if {$datasheet ne ""} {
+    write_between $datasheet "<!-- characteristics: begin -->" "<!-- characteristics: end -->" [join $sheet \n]
+}

@@ -15,19 +15,23 @@ current the clocks steer to the outputs or to a dump load, where the reference's
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
-Status: the whole macro works on transistors at the three corners, with mismatch where matching matters, and the
-twelve switch cells (six designs) are drawn in Magic and extracted into every DAC bench; the latches, bias, sources,
-logic and loads stay schematic, as the specification has it. The output stack keeps at least 50 mV of V_ds − V_dsat
-on every device at the corners and at 1.62 V and 1.98 V, cold and hot. Settle misses at the fast corner (6.41 ns
-against 6) through the off cascode's subthreshold tail, after three recorded attempts. The rows still open, with
-their figures and causes, are listed in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is
-signed off; this design is not signed off.
+Status: the whole macro works on transistors at the three corners, with mismatch where matching matters; the
+twelve switch cells (six designs) are drawn in Magic and extracted into every DAC bench, while the latches, bias,
+sources, logic and loads stay schematic, as the specification has it. A wake-up sequencer (SystemVerilog,
+synthesised to sky130_fd_sc_hd cells and run through the stock OpenROAD flow) holds mid-code after en and raises
+ready once the bias has settled. A real-number SystemVerilog model takes its parameters from block runs that its
+bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Settle misses at the fast
+corner (6.41 ns against 6) through the off cascode's subthreshold tail, after three recorded attempts, and the
+model's full-scale settling misses the transistors' there by more than 15 %. The rows still open, with their
+figures and causes, are listed in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
+off; this design is not signed off.
 
 ## Block diagram
 
 ```
+ en, d7..d0 ─► fs_sequencer (vccd; synthesised from rtl/fs_sequencer.sv): mid-code 128 until ready, then d ─► ready
  clk ──► fs_logic (vccd; sky130_fd_sc_hd): clock buffer ──► ckl ──► 12 latches
- d7..d0 ─►   8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
+ code ─►     8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
     fs_latch (reduced swing, transparent while ckl is low; bias vbl; a tail a pair, drain-steered) ─► q/qb
       ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (one 0.84/0.15 nfet_01v8
@@ -53,6 +57,7 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 | clk | 100 MHz clock; falling edge = update edge |
 | d7..d0 | code, taken on clk's rising edge; change them on the falling edge |
 | outp, outn | current outputs into the on-chip loads; 1 pF external load each |
+| ready | high 180 to 190 ns after en rises (17 update edges after a two-flop synchroniser); until then the register gets mid-code 128 whatever d carries |
 
 ## Results
 
@@ -106,14 +111,14 @@ toggles every bit).
 
 The table between the markers is written by `scripts/results_table.tcl` from the run's `spec/values.csv`.
 
-The switch cells (`layout/fs_sw.tcl`, picture `doc/fs_sw_b0.png`) are extracted by `layout/fs_sw_ext.tcl`
+The switch cells (`layout/fs_sw.tcl`, picture `doc/fs_sw_u.png`) are extracted by `layout/fs_sw_ext.tcl`
 (capacitance only, parallel fingers merged); each cell's configuration (`signoff/fs_sw_*.toml`) passes DRC, LVS
 against its schematic, the extraction check and a switch-delay row, and every bench of the sign-off configuration
 simulates those extractions, so the DAC's figures are marked extracted above. settle misses at fast: after a
 full-scale step the off side's cascode keeps charging its source node in subthreshold, a tail of about
 C_x nVt / t that is largest hot. vbn_precharge misses because the vcn copy is far from its level during the
-precharge, though the wake itself is met. Noise is not simulated (ngspice's devices are silent in transient; no
-estimate is made yet). CI time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in
+precharge, though the wake itself is met. The output noise is an estimate from `.noise` at a static code (ngspice's
+devices are silent in transient), given in the datasheet. CI time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in
 `doc/sweeps.md` (run on the schematic cells) and the crossings of process, supply, temperature and passives outside
 the locked corners in `doc/crossings.md`.
 
@@ -130,35 +135,46 @@ make test    # the measurement code's tests, then signoff run on each configurat
 ```
 
 Other targets: `make bench-NAME CORNER=slow` runs one bench at one corner (function, linearity, glitch, settle,
-wake, rewake, power, powerdown, replica_loop, headroom); `make stim` rewrites the benches' stimulus from
-`scripts/gen_stim.tcl`; `make layout` draws the six switch cells into `build/gds/` and extracts them into
-`build/ext/`; `make pending` prints the open rows. The sweeps outside CI, each recorded in `doc/`:
-`make linearity-full` (two samples' full 256-code transfer against superposition, at slow), `make segment-sigma`
-(20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the bias lines before every
-update edge against their settled levels) and `make crossings` (each block's shortest bench at the four
-crossings).
+wake, rewake, power, powerdown, replica_loop, headroom, model, model_settle); `make stim` rewrites the benches'
+stimulus from `scripts/gen_stim.tcl`; `make sequencer` synthesises the sequencer and checks it against the committed
+`spice/fs_sequencer.spice`; `make layout` draws the six switch cells into `build/gds/` and extracts them into
+`build/ext/`; `make layout-png` draws `doc/fs_sw_u.png`; `make pending` prints the open rows. The sweeps outside CI,
+each recorded in `doc/`: `make linearity-full` (two samples' full 256-code transfer against superposition, at
+slow), `make segment-sigma` (20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the
+bias lines before every update edge against their settled levels), `make crossings` (each block's shortest bench
+at the four crossings), `make sfdr-mc` (the model's SFDR over 100 mismatch draws, `doc/sfdr-mc.md`) and
+`make noise` (the output-noise estimate in the datasheet). `tclsh scripts/plots.tcl RUN doc` redraws the
+datasheet's plots from a run's folder.
 
 ## Files
 
 - `spice/`: one leaf block a file (fs_logic, fs_bias, fs_src, fs_latch, fs_sw_u, fs_sw_b4..b0, fs_replica,
-  fs_load) and the top level `finestep_dac.spice` with the estimated wire loads of its routes between blocks.
+  fs_load), `fs_sequencer.spice` (generated from the RTL by `scripts/gen_sequencer.tcl`) and the top level
+  `finestep_dac.spice` with the estimated wire loads of its routes between blocks.
+- `rtl/`: `fs_sequencer.sv`, the wake-up sequencer. `flow/`: its stock OpenROAD flow (`config.mk`, the SDC, the
+  runner `run.tcl` and `slack.tcl`).
+- `model/`: `finestep_dac_model.sv`, the real-number model of the macro.
 - `layout/`: `fs_sw.tcl`, the Magic script that draws the six switch-cell designs; `fs_sw_ext.tcl`, their
-  extraction (capacitance only, parallel fingers merged), the netlists every DAC bench simulates; `fs_sw_png.py`,
-  KLayout's picture of one (KLayout's scripting is Python or Ruby).
+  extraction (capacitance only, parallel fingers merged), the netlists every DAC bench simulates.
 - `benches/`: plain ngspice decks, one a bench, each driving the macro through its pins (`common.inc`,
   `enable.inc`, `awake.inc`); `benches/stim/` is generated by `scripts/gen_stim.tcl`; `swdelay_*.sp` drive one
-  switch cell alone.
+  switch cell alone; `noise.sp` is the noise estimate. Command benches: `model.tcl` (the model's block runs
+  `model_blocks.sp`, its parameters, and the model in Icarus through `model_tb.sv`) and `logic.tcl` (the logic
+  bench `logic_tb.sv` around the model, and the reset test `logic_reset_tb.sv`).
 - `meas/`: product measurement code in Tcl, on the reader `table.tcl`: the function bench's code error, off-side
   share, swing and current, glitch area, INL/DNL by superposition, settle and hold feedthrough, wake, re-wake, power,
-  power-down, the replica loops' margins, headroom, vbn's precharge error, switch delay, segment shares and bias
-  kicks. Each deck writes raw values and its post script decides the figures. Tests in `tests/tcl/` (tcltest,
+  power-down, the replica loops' margins, headroom, vbn's precharge error, ready's time, switch delay, segment shares
+  and bias kicks; the model's parameters, SFDR and settling agreement; the logic bench's counts and the flow's
+  slacks. Each deck writes raw values and its post script decides the figures. Tests in `tests/tcl/` (tcltest,
   `tclsh tests/tcl/all.tcl`), inputs in `tests/cases/` (written by `tests/cases/make_cases.tcl`).
 - `scripts/`: `switch_tau.tcl` (the switch cells' open-circuit time constants and finger gate resistance from the
   specification's two equations), `gen_stim.tcl` (the benches' stimulus), `results_table.tcl` and `ci_times.tcl`
-  (this page's table and `doc/ci-times.md` from a run's folders).
+  (this page's table, the datasheet's characteristics and `doc/ci-times.md` from a run's folders), `plots.tcl` and
+  `plot_cell.tcl` (the datasheet's plots, with gnuplot), `gen_sequencer.tcl` (the sequencer's kit-cell netlist).
 - `signoff/`: `finestep.toml` (the configuration), `finestep.limits.toml` (the locked limits, an unchanged copy),
   `fs_sw_*.toml` (each drawn switch cell), `pending` (every unmet row, and every part not built yet).
 - `sweeps/`: the configurations of the sweeps and crossings outside CI.
-- `doc/`: `design_review.rst` (every review finding, its fix, test and status), `failures.md` (design failures,
-  cause and fix), `ci-times.md`, `sweeps.md`, `crossings.md`, `fs_sw_b0.png`.
+- `doc/`: `datasheet.md` with its plots (PNG), `design_review.rst` (every review finding, its fix, test and
+  status), `failures.md` (design failures, cause and fix), `ci-times.md`, `sweeps.md`, `crossings.md`,
+  `sfdr-mc.md`.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy (`[[fault]]` in a configuration).

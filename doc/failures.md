@@ -270,3 +270,53 @@ operating point was singular (ngspice: "singular matrix: check node xdut.xs_u3.a
 transient start after gmin and source stepping, and some linearity samples took 300 to 400 s instead of 100 s.
 Fix: every dummy is tied to vss through a poly contact, top and bottom in turn; no extracted node is left with
 capacitance only (counted in each cell's netlist).
+
+## 2026-12-20 off_side_pct read to three digits
+Cause: ngspice's meas keeps 7 significant digits of the outputs' voltages, so the off side's 0.22 mV drop under
+1.8 V kept about 3, and the deck read 0.056083 % at both codes against 0.056197 %. Fix: the function deck writes
+the waveform at 16 digits (`set numdgt=15`, wrdata) and meas/function.tcl interpolates it (signoff sim
+signoff/finestep.toml function --corner tt, the old deck against the new).
+
+## 2026-12-20 ngspice's meas avg divides by the span of its samples, not the window's
+Cause: over an exact window it averaged the points inside it and divided by their span (0.8608 against 0.8624 on a
+scratch RC deck). Fix: meas/power.tcl integrates the exact window; at tt only the logic supply's power moved, in
+its sixth digit.
+
+## 2026-12-20 Tcl read 010 as octal
+Cause: Tcl's own number reading takes a leading zero as octal and accepts hex. Fix: meas/table.tcl reads decimals
+only (test table-9).
+
+## 2026-12-20 the sequencer synthesised to an isolation cell
+Cause: Yosys's mapping on the kit's Liberty chose sky130_fd_sc_hd__lpflow_isobufsrc_1, a power-domain isolation
+cell, for a counter gate. Fix: scripts/gen_sequencer.tcl keeps the probe and lpflow cells out of the mapping, as
+the stock flow's sky130hd platform does.
+
+## 2026-12-20 the reset test read every output unknown
+Cause: en was declared low from time zero, so the flip-flops never saw the falling edge that fires their reset in
+simulation; on the synthesised cells, samples 1 ns after en fell also fell inside the cells' unit delays. Fix: the
+test starts en unknown and drives it low, as at power-up, and samples 5 ns after the last change.
+
+## 2026-12-20 the flow's timing report stopped
+Cause: this OpenROAD's timer names its corners scenes, and `report_worst_slack -corner` stopped the report
+(STA-0562). Fix: flow/slack.tcl reads `sta::worst_slack -scene`.
+
+## 2026-12-20 the model's segment delays were ignored
+Cause: Icarus never matched a `case` on a string, so every segment delay stayed zero and the model settled in
+2.58 ns at tt against the transistors' 3.82 ns. Fix: plain `if`s on the parameter's name.
+
+## 2026-12-20 one fast part did not follow the switch current's rise
+Cause: a single first-order part with the measured C_L gave a full-scale settle of 4.45 ns against 3.85 ns at tt
+and 3.75 against 7.4 ns at fast: the switch current rises in an S and overshoots by about 2 %. Fix: a third,
+middle part in the model, fitted with the others to the sum of the block run's single-segment steps. Its share
+(about -2.5) is a fitted shape, not a physical charge.
+
+## 2026-12-20 the switch cell alone shows too little tail for the model
+Cause: driven alone as in benches/swdelay.inc at fast, the unit cell's tail is 1.0e-3 of its step at 5 ns
+against 2.2e-3 in the macro's staircase, so runs of the cell alone could not give the model its tail. The model's
+block run is the macro's staircase (benches/model_blocks.sp).
+
+## 2026-12-20 model_settle 17.7 % at fast (first attempt)
+The model settled in 7.54 ns against the transistors' 6.41 ns at fast (tt 0.88 %, slow 1.69 %). Cause: the model's
+step is the sum of the staircase's single-segment steps, and in the staircase each step's off output sits lower
+than after a full-scale step, so the off cascode's subthreshold tail is larger and slower there (7.4 ns in the raw
+sum, before any model).
