@@ -166,7 +166,7 @@ set title [format {'Model output at %s, %.3f MHz tone, %d periods (period means)
 set xlabel 'frequency (MHz)'
 set ylabel 'dBc'
 set yrange \[-120:5\]
-plot '$tmp' using 1:2 with impulses lw 1 notitle"
+plot '$tmp' using 1:(-120):(0):(\$2 + 120) with vectors nohead lw 1 notitle"
 }
 
 # wake from power-down with ready, then code 255 from the first update edge after 200 ns (wake bench, run 3)
