@@ -48,11 +48,12 @@ set numdgt=15
 wrdata wake_vsw.txt v(xdut.vsw_u1) v(xdut.vsw_u2) v(xdut.vsw_u3) v(xdut.vsw_u4) v(xdut.vsw_u5) v(xdut.vsw_u6) v(xdut.vsw_u7) v(xdut.vsw_b4) v(xdut.vsw_b3) v(xdut.vsw_b2) v(xdut.vsw_b1) v(xdut.vsw_b0)
 * ready, for meas/ready.tcl
 wrdata wake_ready.txt v(ready)
-* run 2: the same with en at 20.2 ns, just after that edge
-alterparam ten=20.2n
+* run 2: the same with en at 20.6 ns, after that edge: the sequencer's first flip-flop still takes en up to about
+* 0.4 ns after the clk pin's edge at slow, so this run waits one period more for ready
+alterparam ten=20.6n
 reset
 tran 100p 1105n 0 300p
-echo "# wake run 2 (mid-code, en at 20.2 ns), written by benches/wake.sp: t vp vn" > wake_late_samples.txt
+echo "# wake run 2 (mid-code, en at 20.6 ns), written by benches/wake.sp: t vp vn" > wake_late_samples.txt
 let k = 1
 while k < 111
   let ts = k*10n - 0.2n
