@@ -92,6 +92,13 @@ segment-sigma: build
 	-$(SIGNOFF) sim $(SWEEPS) segment --corner slow --samples 20
 	@cat build/signoff/finestep_sweeps.sim.segment/spec/table.md
 
+# The model's SFDR over 100 fixed-seed mismatch draws of the segment currents at each corner (scripts/sfdr_mc.tcl);
+# results in doc/sfdr-mc.md, each corner's draws and figures in build/sfdr-mc/CORNER/.
+.PHONY: sfdr-mc
+SFDR_MC_CORNERS ?= tt slow fast
+sfdr-mc: build
+	@for c in $(SFDR_MC_CORNERS); do tclsh scripts/sfdr_mc.tcl $$c || exit 1; done
+
 # The crossings of process, supply, temperature and passives outside the locked corners (sweeps/finestep_crossings.toml),
 # each block's shortest bench once at each; results in doc/crossings.md. Logs in build/crossings/.
 CROSSINGS := ss_hot ff_lowv_hot ss_passives_low ff_passives_high
