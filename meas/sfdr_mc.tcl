@@ -3,7 +3,7 @@
 # scale: each segment's model current i_seg_K (model.params from the nominal block runs) times the draw's segment
 #        current over the nominal one (segments.txt of the fs_src bench, lines `units amperes`, u1..u7 b4..b0);
 #        every other parameter is kept. Writes the draw's parameter file.
-# spread: lines `seed sfdr_dbc`, one a draw. Prints the median, the worst (lowest), the 5th percentile (nearest
+# spread: lines `seed sfdr_dbc spur_bin`, one a draw. Prints the median, the worst (lowest), the 5th percentile (nearest
 #        rank: the ceil(0.05 N)-th lowest) and the standard deviation (N - 1) of the SFDR, and the draw count.
 #
 # Usage: tclsh meas/sfdr_mc.tcl scale --params model.params --nominal segments.txt --draw segments.txt --out FILE
@@ -105,9 +105,9 @@ proc ::sfdr_mc::spread {values} {
         sfdr_p5_dbc [lindex $sorted [expr {$rank - 1}]] sfdr_sigma_db [expr {sqrt($ss / ($n - 1))}] draws $n]
 }
 
-# A record of `seed sfdr_dbc` lines: exactly count draws, each seed once.
+# A record of `seed sfdr_dbc spur_bin` lines: exactly count draws, each seed once.
 proc ::sfdr_mc::read_record {path count} {
-    set rows [::meas::read_table $path 2 1]
+    set rows [::meas::read_table $path 3 1]
     if {[llength $rows] != $count} {
         ::meas::fail "$path: [llength $rows] draws, expected $count"
     }

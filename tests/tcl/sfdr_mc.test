@@ -22,12 +22,12 @@ proc params_lines {} {
     return $lines
 }
 
-# `seed sfdr` lines for a list of values, seeds from 1
+# `seed sfdr spur_bin` lines for a list of values, seeds from 1, the third harmonic's bin
 proc record_lines {values} {
-    set lines {"# seed sfdr_dbc"}
+    set lines {"# seed sfdr_dbc spur_bin"}
     set seed 0
     foreach v $values {
-        lappend lines "[incr seed] $v"
+        lappend lines "[incr seed] $v 309"
     }
     return $lines
 }
@@ -116,8 +116,8 @@ test sfdr_mc-8 {spread through the script prints the figures} -body {
 test sfdr_mc-9 {spread: a truncated record, a garbled line and a repeated seed fail with no figure printed} -body {
     set lines [record_lines [hundred]]
     set short [scratch r9a.txt [lrange $lines 0 end-1]]
-    set garbled [scratch r9b.txt [lreplace $lines 40 40 "40 5a.1"]]
-    set twice [scratch r9c.txt [lreplace $lines 40 40 "39 55.0"]]
+    set garbled [scratch r9b.txt [lreplace $lines 40 40 "40 5a.1 309"]]
+    set twice [scratch r9c.txt [lreplace $lines 40 40 "39 55.0 309"]]
     set out {}
     foreach path [list $short $garbled $twice [file join [temporaryDirectory] scratch none.txt]] {
         lassign [run_split sfdr_mc spread $path --count 100] code stdout
