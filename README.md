@@ -135,8 +135,8 @@ wake, rewake, power, powerdown, replica_loop, headroom); `make stim` rewrites th
 `build/ext/`; `make pending` prints the open rows. The sweeps outside CI, each recorded in `doc/`:
 `make linearity-full` (two samples' full 256-code transfer against superposition, at slow), `make segment-sigma`
 (20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the bias lines before every
-update edge against their settled levels) and `make crossings` (each block's shortest bench at the four
-crossings).
+update edge against their settled levels), `make crossings` (each block's shortest bench at the four
+crossings) and `make sfdr-mc` (the model's SFDR over 100 mismatch draws of the segment currents, `doc/sfdr-mc.md`).
 
 ## Files
 
