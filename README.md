@@ -142,7 +142,7 @@ stimulus from `scripts/gen_stim.tcl`; `make sequencer` synthesises the sequencer
 each recorded in `doc/`: `make linearity-full` (two samples' full 256-code transfer against superposition, at
 slow), `make segment-sigma` (20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the
 bias lines before every update edge against their settled levels), `make crossings` (each block's shortest bench
-at the four crossings), `make sfdr-mc` (the model's SFDR over 100 mismatch draws, `doc/sfdr-mc.md`) and
+at the four crossings), `make sfdr-mc` (the model's SFDR over 100 mismatch draws of the segment currents, `doc/sfdr-mc.md`) and
 `make noise` (the output-noise estimate in the datasheet). `tclsh scripts/plots.tcl RUN doc` redraws the
 datasheet's plots from a run's folder.
 
