@@ -18,8 +18,8 @@ set SETTLE_EDGES {--up 5 --down 14 --lo 4 --hi 13}
 set SETTLE_SAMPLES 400
 set PERIOD 10e-9
 
-# block runs' staircase: a flush code, then each code turns one more segment on (u1..u7, b4..b0)
-set STAIRCASE {128 0 32 64 96 128 160 192 224 240 248 252 254 255}
+# block runs' staircase (meas/model_params.tcl): a flush code, u4..u1 off one a step, then u5..u7 and b4..b0 on
+set STAIRCASE {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
 set PAUSE_NS 40.0
 
 proc fail {msg} {

@@ -1,4 +1,4 @@
-* model block runs: the staircase that turns on one segment a step, each code read settled, and the outputs' admittance
+* model block runs: the staircase that switches one segment a step, each code read settled, and the outputs' admittance
 .include benches/common.inc
 .include benches/enable.inc
 .include model_stim.inc
@@ -27,7 +27,7 @@ let inn = abs(@r.xdut.xload.xrn.rbody[i])
 wrdata model_wave.txt vd v(clk)
 echo "# settled levels: code vd_v ip_a in_a" > model_levels.txt
 let n = length(codes)
-let i = 1
+let i = 0
 while i < n
   let c = codes[i]
   let ts = tread[i]

@@ -1,16 +1,19 @@
 # The real-number model's parameters from the model bench's block runs at one corner.
 #
 # Inputs, in the run's folder (or --dir):
-#   model_levels.txt  `code vd ip in`: the staircase 0 32 64 96 128 160 192 224 240 248 252 254 255, each code
+#   model_levels.txt  `code vd ip in`: the staircase 128 96 64 32 0 128 160 192 224 240 248 252 254 255, each code
 #                     read settled; vd = v(outp) - v(outn), ip and in the load resistors' currents
 #   model_ac.txt      `hz re im`: the differential output impedance
-#   model_wave.txt    `t vd t vclk`: the whole staircase run, a flush code first; its falling clock crossings are
-#                     the update edges (meas/settle.tcl's rule), the staircase's codes reaching the outputs at
-#                     edges 1 to 13
+#   model_wave.txt    `t vd t vclk`: the whole staircase run; its falling clock crossings are the update edges
+#                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
+# Each segment is timed at the one step that switches it alone: u4..u1 off on the way down to 0, u5..u7 and
+# b4..b0 on on the way up to 255. The output that the segment leaves then carries at most 96 units, so it ends near
+# vdda, as after a full-scale step, and the segment's off cascode charges its source node as it does there.
 # Rules:
 #   r_load            (vd(255) - vd(0)) / ((in - ip)(255) - (in - ip)(0))
 #   c_load            Im(Y) / (2 pi f) for each output, Y = 2 / Z_d
-#   i_seg_K           half the step of (in - ip) at the staircase step that turns segment K on, with its sign
+#   i_seg_K           half the step of (in - ip) at segment K's step, with its sign, negated for a step that
+#                     turns it off
 #   shape             each segment's step s_K(x) = (vd(t_E + x) - vd(t_E)) / (level after - vd(t_E)) on a 50 ps
 #                     grid over 30 ns; their sum weighted by |step| is fitted (least squares of the residual
 #                     1 - s, relative to |1 - s| + 0.002) by the model's own step: three first-order current
@@ -24,7 +27,8 @@ source [file join [file dirname [file normalize [info script]]] table.tcl]
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval ::model_params {
-    variable STAIRCASE {0 32 64 96 128 160 192 224 240 248 252 254 255}
+    # a flush code first; 0 -> 128 switches four segments and times none
+    variable STAIRCASE {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
     variable SEGMENTS {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
     variable DX 50e-12
     variable NX 600
@@ -132,6 +136,35 @@ proc ::model_params::minimise {p0 steps r tau_out iterations} {
     return [list [lindex $simplex $i] [lindex $f $i]]
 }
 
+# 1 when segment k (0..11: u1..u7, b4..b0) steers its current to the side that raises vd at this code
+proc ::model_params::on {code k} {
+    if {$k < 7} {
+        return [expr {($code >> 5) >= $k + 1}]
+    }
+    return [expr {($code >> (11 - $k)) & 1}]
+}
+
+# The staircase's one step {i direction} that switches segment k alone: edge i, direction 1 on, -1 off.
+proc ::model_params::step_of {k} {
+    variable STAIRCASE
+    set found {}
+    for {set i 1} {$i < [llength $STAIRCASE]} {incr i} {
+        set moved {}
+        for {set m 0} {$m < 12} {incr m} {
+            if {[on [lindex $STAIRCASE $i] $m] != [on [lindex $STAIRCASE [expr {$i - 1}]] $m]} {
+                lappend moved $m
+            }
+        }
+        if {$moved eq [list $k]} {
+            lappend found [list $i [expr {[on [lindex $STAIRCASE $i] $k] ? 1 : -1}]]
+        }
+    }
+    if {[llength $found] != 1} {
+        ::meas::fail "the staircase switches segment $k alone [llength $found] times, expected once"
+    }
+    return [lindex $found 0]
+}
+
 # First x on the grid (interpolated) at which the list s reaches level; an error if it never does.
 proc ::model_params::crossing {s level what} {
     variable DX
@@ -183,9 +216,12 @@ proc ::model_params::measure {dir} {
     foreach row $levels {
         lassign $row code vd ip in
         lappend diff [expr {$in - $ip}]
+        set at_code([expr {int($code)}]) [list $vd [expr {$in - $ip}]]
     }
-    set span [expr {[lindex $diff end] - [lindex $diff 0]}]
-    set vspan [expr {[lindex $levels end 1] - [lindex $levels 0 1]}]
+    lassign $at_code(0) v_zero d_zero
+    lassign $at_code(255) v_full d_full
+    set span [expr {$d_full - $d_zero}]
+    set vspan [expr {$v_full - $v_zero}]
     if {$span <= 0 || $vspan <= 0} {
         ::meas::fail "[file join $dir model_levels.txt]: code 255 is not above code 0 (outputs swapped)"
     }
@@ -200,8 +236,8 @@ proc ::model_params::measure {dir} {
     set t [::meas::column $rows 0]
     set v [::meas::column $rows 1]
     set edges [::settle::falling_edges $t [::meas::column $rows 3]]
-    if {[llength $edges] != [llength $STAIRCASE] + 1} {
-        ::meas::fail "$path: [llength $edges] update edges, expected [expr {[llength $STAIRCASE] + 1}] (a flush code and the staircase)"
+    if {[llength $edges] != [llength $STAIRCASE]} {
+        ::meas::fail "$path: [llength $edges] update edges, expected [llength $STAIRCASE] (a flush code and the staircase)"
     }
     if {[lindex $edges end] + $NX * $DX > [lindex $t end]} {
         ::meas::fail "$path: the file ends before the last step's 30 ns"
@@ -210,9 +246,10 @@ proc ::model_params::measure {dir} {
     set total 0.0
     set k 0
     foreach name $SEGMENTS {
-        set te [lindex $edges [expr {$k + 2}]]
+        lassign [step_of $k] i direction
+        set te [lindex $edges $i]
         set v0 [::settle::at $t $v $te]
-        set dv [expr {[lindex $levels [expr {$k + 1}] 1] - $v0}]
+        set dv [expr {[lindex $levels $i 1] - $v0}]
         if {abs($dv) < $LEAST_STEP} {
             ::meas::fail [format "%s: segment %s's step is %.3g V: too small to time" $path $name $dv]
         }
@@ -224,7 +261,7 @@ proc ::model_params::measure {dir} {
         }
         set total [expr {$total + abs($dv)}]
         set t50($k) [crossing $s 0.5 "segment $name"]
-        dict set params i_seg_$k [expr {0.5 * ([lindex $diff [expr {$k + 1}]] - [lindex $diff $k])}]
+        dict set params i_seg_$k [expr {0.5 * $direction * ([lindex $diff $i] - [lindex $diff [expr {$i - 1}]])}]
         incr k
     }
     set r {}

@@ -4,11 +4,11 @@
 # The outputs are those of the model's own equations with known parameters: R_L 400 ohm, C_L 1.25 pF, segment
 # currents of 1 mA / 255 a unit, tau_sw 150 ps, a_mid -0.02 with tau_mid 1 ns, a_tail 0.004 with tau_tail 5 ns,
 # every segment's delay 1.2 ns but b3's, 1.3 ns. In model_b3_negative, b3's current has the other sign.
-# The staircase follows the model bench: a flush code (128), then 0 32 64 96 128 160 192 224 240 248 252 254 255,
-# update edges at 45 + 45 i ns, the clock high for the 5 ns before each, each code read 39.8 ns after its edge.
+# The staircase follows the model bench: 128 96 64 32 0 128 160 192 224 240 248 252 254 255, update edges at
+# 45 + 45 i ns, the clock high for the 5 ns before each, each code (the first too) read 39.8 ns after its edge.
 # Usage: tclsh tests/cases/make_model_cases.tcl (from the project's root)
 
-set staircase {128 0 32 64 96 128 160 192 224 240 248 252 254 255}
+set staircase {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
 set r_load 400.0
 set c_load 1.25e-12
 set tau_out [expr {$r_load * $c_load}]
@@ -118,7 +118,7 @@ proc write {dir sign_b3} {
     }
     set fd [open [file join $dir model_levels.txt] w]
     puts $fd "# written by tests/cases/make_model_cases.tcl (do not edit by hand); code vd_v ip_a in_a"
-    for {set i 1} {$i < [llength $staircase]} {incr i} {
+    for {set i 0} {$i < [llength $staircase]} {incr i} {
         set v [{*}$vd [expr {[lindex $falls $i] + 39.8e-9}]]
         puts $fd [format "%d %.12e %.12e %.12e" [lindex $staircase $i] $v [expr {0.5 * ($i_fs - $v / $r_load)}] \
             [expr {0.5 * ($i_fs + $v / $r_load)}]]

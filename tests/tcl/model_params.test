@@ -41,7 +41,7 @@ proc changed_case {case file cmd} {
     return $dir
 }
 
-test model-params-1 {known block runs: R_L and C_L exact (a lost factor of 2 in the admittance halves C_L), the currents, b3's 100 ps later delay, the fitted step near the true one} -body {
+test model-params-1 {known block runs: R_L and C_L exact (a lost factor of 2 in the admittance halves C_L), the currents (u1's from a step down: a lost sign turns it negative), b3's 100 ps later delay, the fitted step near the true one} -body {
     set out [file join [temporaryDirectory] known.params]
     lassign [run_meas model_params --dir [case model_known] --out $out] code text
     set p [params $out]
@@ -88,7 +88,7 @@ test model-params-5 {levels of another code list (249 for 248) fail} -body {
         return [regsub -line {^248 } $text {249 }]
     }}}]
     lassign [run_meas model_params --dir $dir --out [file join $dir model.params]] code text
-    list $code [string match {*expected 0 32 64*} $text]
+    list $code [string match {*expected 128 96 64*} $text]
 } -result {1 1}
 
 test model-params-6 {a garbled level fails} -body {
