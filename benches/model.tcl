@@ -18,9 +18,10 @@ set SETTLE_EDGES {--up 5 --down 14 --lo 4 --hi 13}
 set SETTLE_SAMPLES 400
 set PERIOD 10e-9
 
-# block runs' staircase (meas/model_params.tcl): a flush code, u4..u1 off one a step, then u5..u7 and b4..b0 on
-set STAIRCASE {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
-set PAUSE_NS 40.0
+# block runs' staircase (meas/model_params.tcl): a flush code, u4..u1 off one a step, each binary segment on and off
+# again, then u5..u7 on
+set STAIRCASE {128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255}
+set PAUSE_NS 25.0
 
 proc fail {msg} {
     puts stderr "model.tcl: $msg"

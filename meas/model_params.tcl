@@ -1,24 +1,27 @@
 # The real-number model's parameters from the model bench's block runs at one corner.
 #
 # Inputs, in the run's folder (or --dir):
-#   model_levels.txt  `code vd ip in`: the staircase 128 96 64 32 0 128 160 192 224 240 248 252 254 255, each code
-#                     read settled; vd = v(outp) - v(outn), ip and in the load resistors' currents
+#   model_levels.txt  `code vd ip in`: the staircase's codes (STAIRCASE below), each read settled; vd = v(outp) -
+#                     v(outn), ip and in the load resistors' currents
 #   model_ac.txt      `hz re im`: the differential output impedance
 #   model_wave.txt    `t vd t vclk`: the whole staircase run; its falling clock crossings are the update edges
 #                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
-# Each segment is timed at the one step that switches it alone: u4..u1 off on the way down to 0, u5..u7 and
-# b4..b0 on on the way up to 255. The output that the segment leaves then carries at most 96 units, so it ends near
-# vdda, as after a full-scale step, and the segment's off cascode charges its source node as it does there.
+# A segment's step takes the shape of a full-scale step's only where it ends at code 0 or 255: there every cascode
+# on the output that it joins is on and the output that it leaves ends at vdda, as after a full-scale step.
+# The staircase has such a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for
+# u2..u6, the same cell as u1 and u7, away from the ends.
 # Rules:
 #   r_load            (vd(255) - vd(0)) / ((in - ip)(255) - (in - ip)(0))
 #   c_load            Im(Y) / (2 pi f) for each output, Y = 2 / Z_d
-#   i_seg_K           half the step of (in - ip) at segment K's step, with its sign, negated for a step that
-#                     turns it off
-#   shape             each segment's step s_K(x) = (vd(t_E + x) - vd(t_E)) / (level after - vd(t_E)) on a 50 ps
-#                     grid over 30 ns; their sum weighted by |step| is fitted (least squares of the residual
+#   i_seg_K           half the step of (in - ip) at a step that switches segment K alone, with its sign, negated
+#                     for a step that turns it off
+#   shape             a segment's step s_K(x) = (vd(t_E + x) - vd(t_E)) / (level after - vd(t_E)) on a 50 ps grid
+#                     over 20 ns, at its step that ends at code 0 or 255; u2..u6 take the mean of u1's and u7's.
+#                     The sum of the twelve weighted by 2 R_L |i_seg_K| is fitted (least squares of the residual
 #                     1 - s, relative to |1 - s| + 0.002) by the model's own step: three first-order current
 #                     parts (tau_sw; a_mid, tau_mid; a_tail, tau_tail) from a common delay, through R_L C_L
-#   t_delay_K         the fitted delay plus the segment's own 50% crossing less the sum's
+#   t_delay_K         the fitted delay plus the 50% crossing of the segment's own step (the one ending at 0 or 255
+#                     where there is one) less the sum's
 # Writes the parameters ("name value", SI units) to --out and prints the main ones as figures.
 #
 # Usage: tclsh meas/model_params.tcl ?--dir DIR? ?--out FILE?
@@ -27,11 +30,11 @@ source [file join [file dirname [file normalize [info script]]] table.tcl]
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval ::model_params {
-    # a flush code first; 0 -> 128 switches four segments and times none
-    variable STAIRCASE {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
+    # a flush code first; the steps 0 -> w and 0 -> 159 are there to reach the next step
+    variable STAIRCASE {128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255}
     variable SEGMENTS {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
     variable DX 50e-12
-    variable NX 600
+    variable NX 400
     variable FLOOR 0.002
     # a step smaller than this cannot be timed
     variable LEAST_STEP 1e-4
@@ -144,8 +147,8 @@ proc ::model_params::on {code k} {
     return [expr {($code >> (11 - $k)) & 1}]
 }
 
-# The staircase's one step {i direction} that switches segment k alone: edge i, direction 1 on, -1 off.
-proc ::model_params::step_of {k} {
+# The staircase's steps {i direction} that switch segment k alone: edge i, direction 1 on, -1 off.
+proc ::model_params::steps_of {k} {
     variable STAIRCASE
     set found {}
     for {set i 1} {$i < [llength $STAIRCASE]} {incr i} {
@@ -159,10 +162,22 @@ proc ::model_params::step_of {k} {
             lappend found [list $i [expr {[on [lindex $STAIRCASE $i] $k] ? 1 : -1}]]
         }
     }
-    if {[llength $found] != 1} {
-        ::meas::fail "the staircase switches segment $k alone [llength $found] times, expected once"
+    if {![llength $found]} {
+        ::meas::fail "the staircase never switches segment $k alone"
     }
-    return [lindex $found 0]
+    return $found
+}
+
+# Segment k's timed step {i direction shaped}: its step that ends at code 0 or 255 (shaped 1), else its first one.
+proc ::model_params::timed_step {k} {
+    variable STAIRCASE
+    set steps [steps_of $k]
+    foreach step $steps {
+        if {[lindex $STAIRCASE [lindex $step 0]] in {0 255}} {
+            return [list {*}$step 1]
+        }
+    }
+    return [list {*}[lindex $steps 0] 0]
 }
 
 # First x on the grid (interpolated) at which the list s reaches level; an error if it never does.
@@ -240,13 +255,12 @@ proc ::model_params::measure {dir} {
         ::meas::fail "$path: [llength $edges] update edges, expected [llength $STAIRCASE] (a flush code and the staircase)"
     }
     if {[lindex $edges end] + $NX * $DX > [lindex $t end]} {
-        ::meas::fail "$path: the file ends before the last step's 30 ns"
+        ::meas::fail "$path: the file ends before the last step's 20 ns"
     }
-    set sum [lrepeat [expr {$NX + 1}] 0.0]
-    set total 0.0
+    set shapes [dict create]
     set k 0
     foreach name $SEGMENTS {
-        lassign [step_of $k] i direction
+        lassign [timed_step $k] i direction shaped
         set te [lindex $edges $i]
         set v0 [::settle::at $t $v $te]
         set dv [expr {[lindex $levels $i 1] - $v0}]
@@ -255,14 +269,36 @@ proc ::model_params::measure {dir} {
         }
         set s {}
         for {set j 0} {$j <= $NX} {incr j} {
-            set y [expr {([::settle::at $t $v [expr {$te + $j * $DX}]] - $v0) / $dv}]
-            lappend s $y
-            lset sum $j [expr {[lindex $sum $j] + abs($dv) * $y}]
+            lappend s [expr {([::settle::at $t $v [expr {$te + $j * $DX}]] - $v0) / $dv}]
         }
-        set total [expr {$total + abs($dv)}]
         set t50($k) [crossing $s 0.5 "segment $name"]
+        if {$shaped} {
+            dict set shapes $k $s
+        }
         dict set params i_seg_$k [expr {0.5 * $direction * ([lindex $diff $i] - [lindex $diff [expr {$i - 1}]])}]
         incr k
+    }
+
+    # the unary cell's shape: the mean of u1's and u7's
+    foreach k {0 6} {
+        if {![dict exists $shapes $k]} {
+            ::meas::fail "segment [lindex $SEGMENTS $k] has no step that ends at code 0 or 255"
+        }
+    }
+    set unary [lmap a [dict get $shapes 0] b [dict get $shapes 6] {expr {0.5 * ($a + $b)}}]
+    set sum [lrepeat [expr {$NX + 1}] 0.0]
+    set total 0.0
+    for {set k 0} {$k < [llength $SEGMENTS]} {incr k} {
+        if {[dict exists $shapes $k]} {
+            set s [dict get $shapes $k]
+        } elseif {$k < 7} {
+            set s $unary
+        } else {
+            ::meas::fail "segment [lindex $SEGMENTS $k] has no step that ends at code 0 or 255"
+        }
+        set w [expr {2.0 * $r_load * abs([dict get $params i_seg_$k])}]
+        set sum [lmap y $sum y_k $s {expr {$y + $w * $y_k}}]
+        set total [expr {$total + $w}]
     }
     set r {}
     set s {}

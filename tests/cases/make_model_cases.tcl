@@ -4,11 +4,11 @@
 # The outputs are those of the model's own equations with known parameters: R_L 400 ohm, C_L 1.25 pF, segment
 # currents of 1 mA / 255 a unit, tau_sw 150 ps, a_mid -0.02 with tau_mid 1 ns, a_tail 0.004 with tau_tail 5 ns,
 # every segment's delay 1.2 ns but b3's, 1.3 ns. In model_b3_negative, b3's current has the other sign.
-# The staircase follows the model bench: 128 96 64 32 0 128 160 192 224 240 248 252 254 255, update edges at
-# 45 + 45 i ns, the clock high for the 5 ns before each, each code (the first too) read 39.8 ns after its edge.
+# The staircase follows the model bench: 128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255, update edges at
+# 30 + 30 i ns, the clock high for the 5 ns before each, each code (the first too) read 24.8 ns after its edge.
 # Usage: tclsh tests/cases/make_model_cases.tcl (from the project's root)
 
-set staircase {128 96 64 32 0 128 160 192 224 240 248 252 254 255}
+set staircase {128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255}
 set r_load 400.0
 set c_load 1.25e-12
 set tau_out [expr {$r_load * $c_load}]
@@ -48,7 +48,7 @@ proc write {dir sign_b3} {
     }
     set falls {}
     for {set i 0} {$i < [llength $staircase]} {incr i} {
-        lappend falls [expr {(45.0 + 45.0 * $i) * 1e-9}]
+        lappend falls [expr {(30.0 + 30.0 * $i) * 1e-9}]
     }
     # vd at t: the first code's level plus each segment's moves
     set level0 0.0
@@ -78,7 +78,7 @@ proc write {dir sign_b3} {
 
     # wave: 50 ps for 8 ns after each edge, 500 ps elsewhere, and the clock's corners
     set times {}
-    set tend [expr {[lindex $falls end] + 40e-9}]
+    set tend [expr {[lindex $falls end] + 25e-9}]
     for {set t 0.0} {$t <= $tend + 1e-15} {set t [expr {$t + 500e-12}]} {
         lappend times [format %.6e $t]
     }
@@ -111,7 +111,7 @@ proc write {dir sign_b3} {
     }
     close $fd
 
-    # levels: each staircase code read 39.8 ns after its edge; the resistors share the full-scale current
+    # levels: each staircase code read 24.8 ns after its edge; the resistors share the full-scale current
     set i_fs 0.0
     foreach i $current {
         set i_fs [expr {$i_fs + abs($i)}]
@@ -119,7 +119,7 @@ proc write {dir sign_b3} {
     set fd [open [file join $dir model_levels.txt] w]
     puts $fd "# written by tests/cases/make_model_cases.tcl (do not edit by hand); code vd_v ip_a in_a"
     for {set i 0} {$i < [llength $staircase]} {incr i} {
-        set v [{*}$vd [expr {[lindex $falls $i] + 39.8e-9}]]
+        set v [{*}$vd [expr {[lindex $falls $i] + 24.8e-9}]]
         puts $fd [format "%d %.12e %.12e %.12e" [lindex $staircase $i] $v [expr {0.5 * ($i_fs - $v / $r_load)}] \
             [expr {0.5 * ($i_fs + $v / $r_load)}]]
     }

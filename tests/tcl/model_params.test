@@ -73,7 +73,7 @@ test model-params-4 {a waveform cut before the last step's 30 ns fails} -body {
     set dir [changed_case model_known model_wave.txt {apply {{text} {
         set keep {}
         foreach line [split $text \n] {
-            if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] < 640e-9} {
+            if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] < 580e-9} {
                 lappend keep $line
             }
         }
@@ -83,9 +83,9 @@ test model-params-4 {a waveform cut before the last step's 30 ns fails} -body {
     list $code [string match {*ends before the last step*} $text]
 } -result {1 1}
 
-test model-params-5 {levels of another code list (249 for 248) fail} -body {
+test model-params-5 {levels of another code list (160 for 159) fail} -body {
     set dir [changed_case model_known model_levels.txt {apply {{text} {
-        return [regsub -line {^248 } $text {249 }]
+        return [regsub -line {^159 } $text {160 }]
     }}}]
     lassign [run_meas model_params --dir $dir --out [file join $dir model.params]] code text
     list $code [string match {*expected 128 96 64*} $text]
@@ -93,7 +93,7 @@ test model-params-5 {levels of another code list (249 for 248) fail} -body {
 
 test model-params-6 {a garbled level fails} -body {
     set dir [changed_case model_known model_levels.txt {apply {{text} {
-        return [regsub -line {^(160) \S+} $text {\1 0.1O2}]
+        return [regsub -line {^(191) \S+} $text {\1 0.1O2}]
     }}}]
     lassign [run_meas model_params --dir $dir --out [file join $dir model.params]] code text
     list $code [string match {*not a number*} $text]
