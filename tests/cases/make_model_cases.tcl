@@ -1,9 +1,10 @@
-# Writes the model parameters' test cases: the folders model_known/ and model_b3_negative/, each with the three
-# files of the model bench's block runs (model_levels.txt, model_ac.txt, model_wave.txt).
+# Writes the model parameters' test cases: the folders model_known/, model_b3_negative/ and model_away_tail/, each
+# with the three files of the model bench's block runs (model_levels.txt, model_ac.txt, model_wave.txt).
 #
 # The outputs are those of the model's own equations with known parameters: R_L 400 ohm, C_L 1.25 pF, segment
 # currents of 1 mA / 255 a unit, tau_sw 150 ps, a_mid -0.02 with tau_mid 1 ns, a_tail 0.004 with tau_tail 5 ns,
-# every segment's delay 1.2 ns but b3's, 1.3 ns. In model_b3_negative, b3's current has the other sign.
+# every segment's delay 1.2 ns but b3's, 1.3 ns. In model_b3_negative, b3's current has the other sign. In
+# model_away_tail, every step that ends at a code other than 0 or 255 has a tail five times as large (a_tail 0.02).
 # The staircase follows the model bench: 128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255, update edges at
 # 30 + 30 i ns, the clock high for the 5 ns before each, each code (the first too) read 24.8 ns after its edge.
 # Usage: tclsh tests/cases/make_model_cases.tcl (from the project's root)
@@ -13,6 +14,7 @@ set r_load 400.0
 set c_load 1.25e-12
 set tau_out [expr {$r_load * $c_load}]
 set parts {{0.984 150e-12} {-0.02 1e-9} {0.004 5e-9}}
+set parts_away {{0.968 150e-12} {-0.02 1e-9} {0.02 5e-9}}
 set weights {32 32 32 32 32 32 32 16 8 4 2 1}
 set vdd 1.8
 
@@ -23,9 +25,9 @@ proc on {code k} {
     return [expr {($code >> (11 - $k)) & 1}]
 }
 
-# residual of a unit step, y after its start
-proc residual {y} {
-    global parts tau_out
+# residual of a unit step, y after its start, with the parts given
+proc residual {y parts} {
+    global tau_out
     if {$y <= 0} {
         return 1.0
     }
@@ -37,8 +39,8 @@ proc residual {y} {
     return $r
 }
 
-proc write {dir sign_b3} {
-    global staircase r_load c_load tau_out weights vdd
+proc write {dir sign_b3 away_tail} {
+    global staircase r_load c_load tau_out weights vdd parts parts_away
     file mkdir $dir
     set current {}
     set delay {}
@@ -60,17 +62,21 @@ proc write {dir sign_b3} {
         for {set k 0} {$k < 12} {incr k} {
             set a [on [lindex $staircase [expr {$i - 1}]] $k]
             set b [on [lindex $staircase $i] $k]
+            set shape $parts
+            if {$away_tail && [lindex $staircase $i] ni {0 255}} {
+                set shape $parts_away
+            }
             if {$a != $b} {
                 lappend moves [expr {[lindex $falls $i] + [lindex $delay $k]}] \
-                    [expr {2.0 * $r_load * [lindex $current $k] * ($b - $a)}]
+                    [expr {2.0 * $r_load * [lindex $current $k] * ($b - $a)}] $shape
             }
         }
     }
     set vd [list apply {{level0 moves t} {
         set v $level0
-        foreach {t0 dv} $moves {
+        foreach {t0 dv shape} $moves {
             if {$t > $t0} {
-                set v [expr {$v + $dv * (1.0 - [residual [expr {$t - $t0}]])}]
+                set v [expr {$v + $dv * (1.0 - [residual [expr {$t - $t0}] $shape])}]
             }
         }
         return $v
@@ -134,5 +140,6 @@ proc write {dir sign_b3} {
     close $fd
 }
 
-write [file join tests cases model_known] 1.0
-write [file join tests cases model_b3_negative] -1.0
+write [file join tests cases model_known] 1.0 0
+write [file join tests cases model_b3_negative] -1.0 0
+write [file join tests cases model_away_tail] 1.0 1

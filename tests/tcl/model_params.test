@@ -61,6 +61,17 @@ test model-params-2 {b3 of the other sign: its current comes out negative, its d
         [within [dict create d [expr {[dict get $p t_delay_8] - [dict get $p t_delay_0]}]] d 100e-12 0.02]
 } -result {0 ok ok ok}
 
+test model-params-8 {steps that end away from codes 0 and 255 with a five times larger tail: the fitted tail is the one of model_known, whose steps all have the smaller tail} -body {
+    set known [file join [temporaryDirectory] known8.params]
+    set out [file join [temporaryDirectory] away.params]
+    run_meas model_params --dir [case model_known] --out $known
+    lassign [run_meas model_params --dir [case model_away_tail] --out $out] code text
+    set k [params $known]
+    set p [params $out]
+    list $code [within $p a_tail [dict get $k a_tail] 0.02] [within $p tau_tail [dict get $k tau_tail] 0.02] \
+        [within $p i_seg_3 [expr {32e-3 / 255}] 1e-3]
+} -result {0 ok ok ok}
+
 test model-params-3 {a missing admittance file fails and writes no parameters} -body {
     set dir [changed_case model_known model_ac.txt {apply {{text} {return $text}}}]
     file delete [file join $dir model_ac.txt]
