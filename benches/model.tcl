@@ -138,7 +138,8 @@ proc spiceinit {dir} {
 
 # Block runs and parameters: writes model.params in dir and prints the parameter figures. R_L and the segment
 # currents come from the staircase's settled levels and load currents, C_L from the .ac run of the outputs, and the
-# delays and the step's three current parts from each segment's own step in the staircase (meas/model_params.tcl).
+# delays and the step's three current parts from the segments' own steps, the shape from those that end at code 0
+# or 255 (meas/model_params.tcl).
 proc block_runs {dir} {
     global root
     staircase_stimulus [file join $dir model_stim.inc]
