@@ -6,10 +6,11 @@
 #   model_ac.txt      `hz re im`: the differential output impedance
 #   model_wave.txt    `t vd t vclk`: the whole staircase run; its falling clock crossings are the update edges
 #                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
-# A segment's step takes the shape of a full-scale step's only where it ends at code 0 or 255: there every cascode
-# on the output that it joins is on and the output that it leaves ends at vdda, as after a full-scale step.
-# The staircase has such a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for
-# u2..u6, the same cell as u1 and u7, away from the ends.
+# The step's shape comes only from single-segment steps that end at code 0 or 255, the state a full-scale step ends
+# in: every cascode on the output that the segment joins is on, and the output that it leaves carries no current.
+# Steps that end elsewhere have a larger tail than the full-scale step's (doc/failures.md). The staircase has such
+# a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for u2..u6, the same cell as
+# u1 and u7, away from the ends.
 # Rules:
 #   r_load            (vd(255) - vd(0)) / ((in - ip)(255) - (in - ip)(0))
 #   c_load            Im(Y) / (2 pi f) for each output, Y = 2 / Z_d
