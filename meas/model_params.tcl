@@ -8,7 +8,7 @@
 #                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
 # The step's shape comes only from single-segment steps that end at code 0 or 255, the state a full-scale step ends
 # in: every cascode on the output that the segment joins is on, and the output that it leaves carries no current.
-# Steps that end elsewhere have a larger tail than the full-scale step's (doc/failures.md). The staircase has such
+# At fast, steps that end elsewhere had another tail than the full-scale step's (doc/failures.md). The staircase has such
 # a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for u2..u6, the same cell as
 # u1 and u7, away from the ends.
 # Rules:
