@@ -8,9 +8,9 @@
 #                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
 # The step's shape comes only from single-segment steps that end at code 0 or 255, the state a full-scale step ends
 # in: every cascode on the output that the segment joins is on, and the output that it leaves carries no current.
-# At fast, steps that end elsewhere had another tail than the full-scale step's (doc/failures.md). The staircase has such
-# a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for u2..u6, the same cell as
-# u1 and u7, away from the ends.
+# At fast, steps that end elsewhere had another tail than the full-scale step's (doc/failures.md). The staircase
+# has such a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for u2..u6, the
+# same cell as u1 and u7, away from the ends.
 # Rules:
 #   r_load            (vd(255) - vd(0)) / ((in - ip)(255) - (in - ip)(0))
 #   c_load            Im(Y) / (2 pi f) for each output, Y = 2 / Z_d
