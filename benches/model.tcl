@@ -18,9 +18,10 @@ set SETTLE_EDGES {--up 5 --down 14 --lo 4 --hi 13}
 set SETTLE_SAMPLES 400
 set PERIOD 10e-9
 
-# block runs' staircase: a flush code, then each code turns one more segment on (u1..u7, b4..b0)
-set STAIRCASE {128 0 32 64 96 128 160 192 224 240 248 252 254 255}
-set PAUSE_NS 40.0
+# block runs' staircase (meas/model_params.tcl): a flush code, u4..u1 off one a step, each binary segment on and off
+# again, then u5..u7 on
+set STAIRCASE {128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255}
+set PAUSE_NS 25.0
 
 proc fail {msg} {
     puts stderr "model.tcl: $msg"
@@ -137,7 +138,8 @@ proc spiceinit {dir} {
 
 # Block runs and parameters: writes model.params in dir and prints the parameter figures. R_L and the segment
 # currents come from the staircase's settled levels and load currents, C_L from the .ac run of the outputs, and the
-# delays and the step's three current parts from each segment's own step in the staircase (meas/model_params.tcl).
+# delays and the step's three current parts from the segments' own steps, the shape from those that end at code 0
+# or 255 (meas/model_params.tcl).
 proc block_runs {dir} {
     global root
     staircase_stimulus [file join $dir model_stim.inc]

@@ -1,21 +1,28 @@
 # The real-number model's parameters from the model bench's block runs at one corner.
 #
 # Inputs, in the run's folder (or --dir):
-#   model_levels.txt  `code vd ip in`: the staircase 0 32 64 96 128 160 192 224 240 248 252 254 255, each code
-#                     read settled; vd = v(outp) - v(outn), ip and in the load resistors' currents
+#   model_levels.txt  `code vd ip in`: the staircase's codes (STAIRCASE below), each read settled; vd = v(outp) -
+#                     v(outn), ip and in the load resistors' currents
 #   model_ac.txt      `hz re im`: the differential output impedance
-#   model_wave.txt    `t vd t vclk`: the whole staircase run, a flush code first; its falling clock crossings are
-#                     the update edges (meas/settle.tcl's rule), the staircase's codes reaching the outputs at
-#                     edges 1 to 13
+#   model_wave.txt    `t vd t vclk`: the whole staircase run; its falling clock crossings are the update edges
+#                     (meas/settle.tcl's rule), edge i bringing the staircase's code i
+# The step's shape comes only from single-segment steps that end at code 0 or 255, the state a full-scale step ends
+# in: every cascode on the output that the segment joins is on, and the output that it leaves carries no current.
+# At fast, steps that end elsewhere had another tail than the full-scale step's (doc/failures.md). The staircase
+# has such a step for u1, u7 and each binary segment (w -> 0 or 223 -> 255), and one step each for u2..u6, the
+# same cell as u1 and u7, away from the ends.
 # Rules:
 #   r_load            (vd(255) - vd(0)) / ((in - ip)(255) - (in - ip)(0))
 #   c_load            Im(Y) / (2 pi f) for each output, Y = 2 / Z_d
-#   i_seg_K           half the step of (in - ip) at the staircase step that turns segment K on, with its sign
-#   shape             each segment's step s_K(x) = (vd(t_E + x) - vd(t_E)) / (level after - vd(t_E)) on a 50 ps
-#                     grid over 30 ns; their sum weighted by |step| is fitted (least squares of the residual
+#   i_seg_K           half the step of (in - ip) at a step that switches segment K alone, with its sign, negated
+#                     for a step that turns it off
+#   shape             a segment's step s_K(x) = (vd(t_E + x) - vd(t_E)) / (level after - vd(t_E)) on a 50 ps grid
+#                     over 20 ns, at its step that ends at code 0 or 255; u2..u6 take the mean of u1's and u7's.
+#                     The sum of the twelve weighted by 2 R_L |i_seg_K| is fitted (least squares of the residual
 #                     1 - s, relative to |1 - s| + 0.002) by the model's own step: three first-order current
 #                     parts (tau_sw; a_mid, tau_mid; a_tail, tau_tail) from a common delay, through R_L C_L
-#   t_delay_K         the fitted delay plus the segment's own 50% crossing less the sum's
+#   t_delay_K         the fitted delay plus the 50% crossing of the segment's own step (the one ending at 0 or 255
+#                     where there is one) less the sum's
 # Writes the parameters ("name value", SI units) to --out and prints the main ones as figures.
 #
 # Usage: tclsh meas/model_params.tcl ?--dir DIR? ?--out FILE?
@@ -24,10 +31,11 @@ source [file join [file dirname [file normalize [info script]]] table.tcl]
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval ::model_params {
-    variable STAIRCASE {0 32 64 96 128 160 192 224 240 248 252 254 255}
+    # a flush code first; the steps 0 -> w and 0 -> 159 are there to reach the next step
+    variable STAIRCASE {128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255}
     variable SEGMENTS {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
     variable DX 50e-12
-    variable NX 600
+    variable NX 400
     variable FLOOR 0.002
     # a step smaller than this cannot be timed
     variable LEAST_STEP 1e-4
@@ -132,6 +140,47 @@ proc ::model_params::minimise {p0 steps r tau_out iterations} {
     return [list [lindex $simplex $i] [lindex $f $i]]
 }
 
+# 1 when segment k (0..11: u1..u7, b4..b0) steers its current to the side that raises vd at this code
+proc ::model_params::on {code k} {
+    if {$k < 7} {
+        return [expr {($code >> 5) >= $k + 1}]
+    }
+    return [expr {($code >> (11 - $k)) & 1}]
+}
+
+# The staircase's steps {i direction} that switch segment k alone: edge i, direction 1 on, -1 off.
+proc ::model_params::steps_of {k} {
+    variable STAIRCASE
+    set found {}
+    for {set i 1} {$i < [llength $STAIRCASE]} {incr i} {
+        set moved {}
+        for {set m 0} {$m < 12} {incr m} {
+            if {[on [lindex $STAIRCASE $i] $m] != [on [lindex $STAIRCASE [expr {$i - 1}]] $m]} {
+                lappend moved $m
+            }
+        }
+        if {$moved eq [list $k]} {
+            lappend found [list $i [expr {[on [lindex $STAIRCASE $i] $k] ? 1 : -1}]]
+        }
+    }
+    if {![llength $found]} {
+        ::meas::fail "the staircase never switches segment $k alone"
+    }
+    return $found
+}
+
+# Segment k's timed step {i direction shaped}: its step that ends at code 0 or 255 (shaped 1), else its first one.
+proc ::model_params::timed_step {k} {
+    variable STAIRCASE
+    set steps [steps_of $k]
+    foreach step $steps {
+        if {[lindex $STAIRCASE [lindex $step 0]] in {0 255}} {
+            return [list {*}$step 1]
+        }
+    }
+    return [list {*}[lindex $steps 0] 0]
+}
+
 # First x on the grid (interpolated) at which the list s reaches level; an error if it never does.
 proc ::model_params::crossing {s level what} {
     variable DX
@@ -183,9 +232,12 @@ proc ::model_params::measure {dir} {
     foreach row $levels {
         lassign $row code vd ip in
         lappend diff [expr {$in - $ip}]
+        set at_code([expr {int($code)}]) [list $vd [expr {$in - $ip}]]
     }
-    set span [expr {[lindex $diff end] - [lindex $diff 0]}]
-    set vspan [expr {[lindex $levels end 1] - [lindex $levels 0 1]}]
+    lassign $at_code(0) v_zero d_zero
+    lassign $at_code(255) v_full d_full
+    set span [expr {$d_full - $d_zero}]
+    set vspan [expr {$v_full - $v_zero}]
     if {$span <= 0 || $vspan <= 0} {
         ::meas::fail "[file join $dir model_levels.txt]: code 255 is not above code 0 (outputs swapped)"
     }
@@ -200,32 +252,54 @@ proc ::model_params::measure {dir} {
     set t [::meas::column $rows 0]
     set v [::meas::column $rows 1]
     set edges [::settle::falling_edges $t [::meas::column $rows 3]]
-    if {[llength $edges] != [llength $STAIRCASE] + 1} {
-        ::meas::fail "$path: [llength $edges] update edges, expected [expr {[llength $STAIRCASE] + 1}] (a flush code and the staircase)"
+    if {[llength $edges] != [llength $STAIRCASE]} {
+        ::meas::fail "$path: [llength $edges] update edges, expected [llength $STAIRCASE] (a flush code and the staircase)"
     }
     if {[lindex $edges end] + $NX * $DX > [lindex $t end]} {
-        ::meas::fail "$path: the file ends before the last step's 30 ns"
+        ::meas::fail "$path: the file ends before the last step's 20 ns"
     }
-    set sum [lrepeat [expr {$NX + 1}] 0.0]
-    set total 0.0
+    set shapes [dict create]
     set k 0
     foreach name $SEGMENTS {
-        set te [lindex $edges [expr {$k + 2}]]
+        lassign [timed_step $k] i direction shaped
+        set te [lindex $edges $i]
         set v0 [::settle::at $t $v $te]
-        set dv [expr {[lindex $levels [expr {$k + 1}] 1] - $v0}]
+        set dv [expr {[lindex $levels $i 1] - $v0}]
         if {abs($dv) < $LEAST_STEP} {
             ::meas::fail [format "%s: segment %s's step is %.3g V: too small to time" $path $name $dv]
         }
         set s {}
         for {set j 0} {$j <= $NX} {incr j} {
-            set y [expr {([::settle::at $t $v [expr {$te + $j * $DX}]] - $v0) / $dv}]
-            lappend s $y
-            lset sum $j [expr {[lindex $sum $j] + abs($dv) * $y}]
+            lappend s [expr {([::settle::at $t $v [expr {$te + $j * $DX}]] - $v0) / $dv}]
         }
-        set total [expr {$total + abs($dv)}]
         set t50($k) [crossing $s 0.5 "segment $name"]
-        dict set params i_seg_$k [expr {0.5 * ([lindex $diff [expr {$k + 1}]] - [lindex $diff $k])}]
+        if {$shaped} {
+            dict set shapes $k $s
+        }
+        dict set params i_seg_$k [expr {0.5 * $direction * ([lindex $diff $i] - [lindex $diff [expr {$i - 1}]])}]
         incr k
+    }
+
+    # the unary cell's shape: the mean of u1's and u7's
+    foreach k {0 6} {
+        if {![dict exists $shapes $k]} {
+            ::meas::fail "segment [lindex $SEGMENTS $k] has no step that ends at code 0 or 255"
+        }
+    }
+    set unary [lmap a [dict get $shapes 0] b [dict get $shapes 6] {expr {0.5 * ($a + $b)}}]
+    set sum [lrepeat [expr {$NX + 1}] 0.0]
+    set total 0.0
+    for {set k 0} {$k < [llength $SEGMENTS]} {incr k} {
+        if {[dict exists $shapes $k]} {
+            set s [dict get $shapes $k]
+        } elseif {$k < 7} {
+            set s $unary
+        } else {
+            ::meas::fail "segment [lindex $SEGMENTS $k] has no step that ends at code 0 or 255"
+        }
+        set w [expr {2.0 * $r_load * abs([dict get $params i_seg_$k])}]
+        set sum [lmap y $sum y_k $s {expr {$y + $w * $y_k}}]
+        set total [expr {$total + $w}]
     }
     set r {}
     set s {}

@@ -41,7 +41,7 @@ proc changed_case {case file cmd} {
     return $dir
 }
 
-test model-params-1 {known block runs: R_L and C_L exact (a lost factor of 2 in the admittance halves C_L), the currents, b3's 100 ps later delay, the fitted step near the true one} -body {
+test model-params-1 {known block runs: R_L and C_L exact (a lost factor of 2 in the admittance halves C_L), the currents (u1's from a step down: a lost sign turns it negative), b3's 100 ps later delay, the fitted step near the true one} -body {
     set out [file join [temporaryDirectory] known.params]
     lassign [run_meas model_params --dir [case model_known] --out $out] code text
     set p [params $out]
@@ -61,6 +61,17 @@ test model-params-2 {b3 of the other sign: its current comes out negative, its d
         [within [dict create d [expr {[dict get $p t_delay_8] - [dict get $p t_delay_0]}]] d 100e-12 0.02]
 } -result {0 ok ok ok}
 
+test model-params-8 {steps that end away from codes 0 and 255 with a five times larger tail: the fitted tail is the one of model_known, whose steps all have the smaller tail} -body {
+    set known [file join [temporaryDirectory] known8.params]
+    set out [file join [temporaryDirectory] away.params]
+    run_meas model_params --dir [case model_known] --out $known
+    lassign [run_meas model_params --dir [case model_away_tail] --out $out] code text
+    set k [params $known]
+    set p [params $out]
+    list $code [within $p a_tail [dict get $k a_tail] 0.02] [within $p tau_tail [dict get $k tau_tail] 0.02] \
+        [within $p i_seg_3 [expr {32e-3 / 255}] 1e-3]
+} -result {0 ok ok ok}
+
 test model-params-3 {a missing admittance file fails and writes no parameters} -body {
     set dir [changed_case model_known model_ac.txt {apply {{text} {return $text}}}]
     file delete [file join $dir model_ac.txt]
@@ -73,7 +84,7 @@ test model-params-4 {a waveform cut before the last step's 30 ns fails} -body {
     set dir [changed_case model_known model_wave.txt {apply {{text} {
         set keep {}
         foreach line [split $text \n] {
-            if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] < 640e-9} {
+            if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] < 580e-9} {
                 lappend keep $line
             }
         }
@@ -83,17 +94,17 @@ test model-params-4 {a waveform cut before the last step's 30 ns fails} -body {
     list $code [string match {*ends before the last step*} $text]
 } -result {1 1}
 
-test model-params-5 {levels of another code list (249 for 248) fail} -body {
+test model-params-5 {levels of another code list (160 for 159) fail} -body {
     set dir [changed_case model_known model_levels.txt {apply {{text} {
-        return [regsub -line {^248 } $text {249 }]
+        return [regsub -line {^159 } $text {160 }]
     }}}]
     lassign [run_meas model_params --dir $dir --out [file join $dir model.params]] code text
-    list $code [string match {*expected 0 32 64*} $text]
+    list $code [string match {*expected 128 96 64*} $text]
 } -result {1 1}
 
 test model-params-6 {a garbled level fails} -body {
     set dir [changed_case model_known model_levels.txt {apply {{text} {
-        return [regsub -line {^(160) \S+} $text {\1 0.1O2}]
+        return [regsub -line {^(191) \S+} $text {\1 0.1O2}]
     }}}]
     lassign [run_meas model_params --dir $dir --out [file join $dir model.params]] code text
     list $code [string match {*not a number*} $text]
