@@ -21,8 +21,7 @@ sources, logic and loads stay schematic, as the specification has it. A wake-up 
 synthesised to sky130_fd_sc_hd cells and run through the stock OpenROAD flow) holds mid-code after en and raises
 ready once the bias has settled. A real-number SystemVerilog model takes its parameters from block runs that its
 bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Settle misses at the fast
-corner (6.41 ns against 6) through the off cascode's subthreshold tail, after three recorded attempts, and the
-model's full-scale settling misses the transistors' there by more than 15 %. The rows still open, with their
+corner (6.41 ns against 6) through the off cascode's subthreshold tail, after three recorded attempts. The rows still open, with their
 figures and causes, are listed in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off; this design is not signed off.
 

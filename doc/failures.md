@@ -316,7 +316,24 @@ against 2.2e-3 in the macro's staircase, so runs of the cell alone could not giv
 block run is the macro's staircase (benches/model_blocks.sp).
 
 ## 2026-12-20 model_settle 17.7 % at fast (first attempt)
-The model settled in 7.54 ns against the transistors' 6.41 ns at fast (tt 0.88 %, slow 1.69 %). Cause: the model's
-step is the sum of the staircase's single-segment steps, and in the staircase each step's off output sits lower
-than after a full-scale step, so the off cascode's subthreshold tail is larger and slower there (7.4 ns in the raw
-sum, before any model).
+The model settled in 7.54 ns against the transistors' 6.41 ns at fast (tt 0.88 %, slow 1.69 %), its step being the
+sum of a staircase's single-segment steps (codes 0, 32, ..., 224, 240, ..., 255). Read then as the off output sitting
+lower in the staircase than after a full-scale step, so that the off cascode's tail was larger there (7.4 ns in the
+raw sum, before any model); the second attempt showed that reading wrong.
+
+## 2026-12-20 model_settle 20.9 % at fast with the segments timed near the ends of the code range
+We timed u4..u1 on their way down to 0 and u5..b0 on their way up to 255, so that the output each leaves carries at
+most 96 units: 7.75 ns, 20.9 %. In that block run the residual at 6 ns of the steps of u2..u7 stayed at 0.26 to
+0.29 % whether the output left carried 31 or 223 units; only the steps that end at code 0 or 255 came near the
+full-scale step's (u1 32 -> 0: 0.22 %; the full-scale step 0.22 % down, 0.20 % up). So the output's level was not
+the cause (signoff sim signoff/finestep.toml model_settle --corner fast).
+
+## 2026-12-20 model_settle at fast met: the step's shape from the steps that end at code 0 or 255
+Cause: single-segment steps that end away from codes 0 and 255 had a larger tail at fast than the full-scale step
+(0.27 to 0.29 % at 6 ns against 0.21 %); why was not traced, as no node voltages were saved. Fix (third attempt):
+the block run's staircase 128 96 64 32 0 16 0 8 0 4 0 2 0 1 0 159 191 223 255 with 25 ns pauses (as long as before);
+the shape from u1 (32 -> 0), u7 (223 -> 255) and each binary segment's w -> 0, the end states of a full-scale step,
+with u2..u6 taking the mean of u1's and u7's. The full-scale step itself is not used. model_settle 2.25 % tt,
+1.79 % slow, 3.21 % fast; sfdr 69.5 / 68.4 / 69.5 dBc (signoff sim signoff/finestep.toml model_settle|model
+--corner tt|slow|fast). With the shorter fit window the model_params test recovers its planted tail less closely
+(0.459 % against 0.4 %, within its 15 %).
