@@ -3,8 +3,9 @@ Review table
 
 This is the project's one review table. It holds every finding of every review of finestep-dac: the review of
 the plan (DR1 to DR10), the three cases of the second reading of the plan (C1 to C3), the review of the first cut
-on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), and the crossings of process, supply,
-temperature and passives outside the locked corners (X1 to X4). Each row gives the failing case, its severity, the
+on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), the crossings of process, supply,
+temperature and passives outside the locked corners (X1 to X4), and the review of the model, the sequencer and
+the logic (S1 to S8). Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and its status.
 
 Figures are schematic figures unless marked extracted. "CI" means ``signoff run signoff/finestep.toml`` in the run
@@ -266,3 +267,60 @@ house style or cost.
      - As X3. headroom 43.1 mV at 1.98 V and 35.0 mV at 1.62 V, 125 C, on the switch cascode; settle 5.14 ns.
      - ``make crossings``.
      - Open (pending key crossing-headroom).
+   * - S1
+     - Wake bench, en 0.2 ns after the update edge: the sequencer's first flip-flop still takes en up to about
+       0.4 ns after the clk pin's edge at slow, so both phases gave the same count (ready 181 ns in each).
+     - medium
+     - The late run's en at 20.6 ns, after that window at every corner; the early run's at 19.8 ns.
+     - Project rows ready and ready_after_wake at every corner; the logic bench's five phases of en on the RTL.
+     - Fixed.
+   * - S2
+     - The sequencer's generated netlist carries no wire capacitance, and the kit cells no junction areas.
+     - medium
+     - Estimates at the top level: 4 fF on each code line, 20 fF on ready, 10 fF of the system's load on the
+       pin. The kit cells' junctions stay with the 'tool:' row logic-parasitics (FC10).
+     - wake (ready's time) and function at every corner.
+     - Fixed with estimates.
+   * - S3
+     - Awake benches start with en high, so the sequencer's ready flip-flop never sees a reset.
+     - medium
+     - The awake benches start ready set (a nodeset on the ready pin), the macro awake and ready; the wake and
+       re-wake benches start from power-down and run the count.
+     - function at tt gave the same code error with the sequencer in (0.2245 LSB against 0.2247).
+     - Fixed.
+   * - S4
+     - The flow times its own netlist, with the port buffers it inserts; the transistor runs use Yosys's netlist.
+     - low
+     - None: the buffered netlist is the slower on d to code, and the transistor runs show the unbuffered one's
+       timing through the function and wake benches.
+     - flow_setup, flow_hold; function, wake.
+     - Accepted.
+   * - S5
+     - model_settle at fast: the model's step shape from every staircase step gave 17.7 %.
+     - high
+     - The shape from the single-segment steps that end at code 0 or 255, the end states of a full-scale step,
+       never from the full-scale step itself (third attempt, ``doc/failures.md``).
+     - model_settle at every corner; ``tests/tcl/model_params.test`` (a case whose other steps carry a larger tail).
+     - Fixed: 2.25 / 1.79 / 3.21 % at tt / slow / fast in the runs of that attempt.
+   * - S6
+     - The model's middle current part is a fitted shape (share about -2), not a physical charge.
+     - low
+     - None: with it one first-order fast part can follow the switch current's S-shaped rise and overshoot;
+       ``meas/model_params.tcl`` fits it with the other parts, and ``doc/failures.md`` says what it is.
+     - model_settle.
+     - Accepted.
+   * - S7
+     - make segment-sigma holds the source nodes at 0.55 V, where the macro puts them at 0.86, 0.63 and 1.10 V
+       (tt, slow, fast), so its sigmas were taken off the operating point.
+     - low
+     - The sfdr-mc source bench holds the macro's levels (u1's sigma 0.166 % against 0.152 % expected at tt).
+       segment-sigma was not run again.
+     - ``make sfdr-mc`` (``doc/sfdr-mc.md``).
+     - Open for segment-sigma.
+   * - S8
+     - make sfdr-mc varies the source currents only: no mismatch in switches, drivers, latches, replicas or loads,
+       and no timing mismatch.
+     - low
+     - Said in ``doc/sfdr-mc.md``; the linearity rows carry the full mismatch on transistors.
+     - ``make sfdr-mc``.
+     - Accepted.

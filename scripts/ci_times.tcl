@@ -1,7 +1,8 @@
 # Seconds a bench and corner from a sign-off run's folders, for doc/ci-times.md.
 # Usage: tclsh scripts/ci_times.tcl ?build/signoff/finestep?
 #
-# Each run folder's time is from its deck (run.sp, written when the run starts) to the last file written in it. For
+# Each run folder's time is from its deck (run.sp, written when the run starts; command.log.cmd for a command bench)
+# to the last file written in it. For
 # benches with mismatch samples the table gives the number of samples, their mean and the sum. The times are wall
 # seconds of one ngspice run on one core while the other runs share the machine, so they read longer than a run alone.
 
@@ -15,8 +16,8 @@ proc mtimes {paths} {
     return [lmap line [split [exec stat -c %.9Y {*}$paths] \n] {string trim $line}]
 }
 
-proc run_seconds {dir} {
-    set t0 [lindex [mtimes [list [file join $dir run.sp]]] 0]
+proc run_seconds {dir start} {
+    set t0 [lindex [mtimes [list [file join $dir $start]]] 0]
     set t1 [tcl::mathfunc::max {*}[mtimes [glob -directory $dir *]]]
     return [expr {$t1 - $t0}]
 }
@@ -28,12 +29,19 @@ if {![file isdirectory $top]} {
 set single [dict create]
 set sampled [dict create]
 foreach dir [lsort [glob -nocomplain -types d -directory $top */*]] {
-    if {![file exists [file join $dir run.sp]]} {
-        fail "$dir: no run.sp"
+    set start ""
+    foreach f {run.sp command.log.cmd} {
+        if {[file exists [file join $dir $f]]} {
+            set start $f
+            break
+        }
+    }
+    if {$start eq ""} {
+        fail "$dir: no run.sp or command.log.cmd"
     }
     set bench [file tail [file dirname $dir]]
     set where [file tail $dir]
-    set secs [run_seconds $dir]
+    set secs [run_seconds $dir $start]
     set k [string first _sample_ $where]
     if {$k >= 0} {
         dict lappend sampled $bench [string range $where 0 $k-1] $secs

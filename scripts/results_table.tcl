@@ -356,7 +356,8 @@ foreach line [lrange $lines 1 end] {
     if {![string is double -strict $value]} {
         fail "$path:$n: not a number: '$value'"
     }
-    dict lappend vals $row $corner [expr {double($value)}]
+    set seen [expr {[dict exists $vals $row $corner] ? [dict get $vals $row $corner] : {}}]
+    dict set vals $row $corner [linsert $seen end [expr {double($value)}]]
     dict set nets $row [lindex $r $at(netlist)] 1
 }
 set pending {}

@@ -60,52 +60,57 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit ebf2deb
-(verdict SIGNOFF OPEN: every miss is on the pending list; each of the six fs_sw configurations SIGNOFF PASS). Every
-bench simulates the drawn switch cells' extraction and the other blocks' schematics ("extracted switch cells").
-tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V,
-125 C, res and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is shown. Rows below the
-locked ones are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update
-edge after 200 ns from en), wake_sync (the later of en just before and just after a rising clk edge), vbn_precharge
-(vbn's error when the precharge ends), rewake (the worst re-wake after sleeps of 10 ns to 1 us), fs_swing and
-fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and 125 C),
-replica_gain_margin, and hold_feedthrough (a held output's largest move while the register launches a code that
-toggles every bit).
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051
+(verdict SIGNOFF OPEN: every miss is on the pending list, and the three planted faults are caught; each of the six fs_sw configurations SIGNOFF PASS, its planted layout fault caught). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
+its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
+transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its
+routed layout. tt = tt, 1.80 V, 27 C; slow = ss, 1.62 V, −40 C, res and cap high; fast = ff, 1.98 V, 125 C, res
+and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is shown. Rows below the locked ones
+are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update edge after
+200 ns from en), wake_sync (the later of en just before and just after the update edge that the sequencer
+samples), ready (en to ready, the later of those two) and ready_after_wake (ready less the wake in the same run),
+vbn_precharge (vbn's error when the precharge ends), rewake (the worst re-wake after sleeps of 10 ns to 1 us),
+fs_swing and fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and
+125 C), replica_gain_margin, and hold_feedthrough (a held output's largest move while the register launches a code
+that toggles every bit).
 
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 0.5 LSB | 0.2247 | - | - | extracted switch cells | met |
-| function | ≤ 0.5 LSB | 0.2247 | 0.2027 | 0.2608 | extracted switch cells | met |
-| dnl (20 samples) | ≤ 0.5 LSB | 0.2366 | 0.2862 | 0.2149 | extracted switch cells | met |
-| inl (20 samples) | ≤ 1 LSB | 0.2784 | 0.3234 | 0.2527 | extracted switch cells | met |
-| glitch | ≤ 3 pV*s | 1.204 | 1.291 | 0.8548 | extracted switch cells | met |
-| glitch_stretch | ≤ 1.5 pV*s | 1.204 | 1.291 | 0.8548 | extracted switch cells | met (stretch) |
-| settle | ≤ 6 ns | 3.819 | 4.566 | 6.408 | extracted switch cells | missed (pending) |
-| wake | ≤ 200 ns | 125.5 | 148.4 | 119 | extracted switch cells | met |
-| power | ≤ 10 mW | 5.807 | - | - | extracted switch cells | met |
-| powerdown | ≤ 5 uA | - | - | 0.107 | extracted switch cells | met |
+| function_tt | ≤ 0.5 LSB | 0.2244 | - | - | extracted switch cells | met |
+| function | ≤ 0.5 LSB | 0.2244 | 0.2028 | 0.2611 | extracted switch cells | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.186 | 0.2226 | 0.1699 | extracted switch cells | met |
+| inl (20 samples) | ≤ 1 LSB | 0.2153 | 0.2593 | 0.1854 | extracted switch cells | met |
+| glitch | ≤ 3 pV*s | 1.204 | 1.291 | 0.8549 | extracted switch cells | met |
+| glitch_stretch | ≤ 1.5 pV*s | 1.204 | 1.291 | 0.8549 | extracted switch cells | met (stretch) |
+| settle | ≤ 6 ns | 3.819 | 4.566 | 6.409 | extracted switch cells | missed (pending) |
+| wake | ≤ 200 ns | 126 | 148.2 | 118.7 | extracted switch cells | met |
+| power | ≤ 10 mW | 5.823 | - | - | extracted switch cells | met |
+| powerdown | ≤ 5 uA | - | - | 0.1439 | extracted switch cells | met |
 | replica_loop | ≥ 45 deg | 85.74 | 78.58 | 101.6 | extracted switch cells | met |
-| sfdr | ≥ 52 dBc | - | - | - | - | no bench yet |
-| sfdr_stretch | ≥ 58 dBc | - | - | - | - | not measured (stretch) |
-| model_settle | ≤ 15 % | - | - | - | - | no bench yet |
-| logic_bench | ≤ 0 | - | - | - | - | no bench yet |
-| logic_reset | ≤ 0 | - | - | - | - | no bench yet |
-| flow_setup | ≥ 0 ns | - | - | - | - | no bench yet |
-| flow_hold | ≥ 0 ns | - | - | - | - | no bench yet |
-| flow_violations | ≤ 0 | - | - | - | - | no bench yet |
-| full_switching | 0.02 to 0.1 % | 0.05608 | 0.0432 | 0.08581 | extracted switch cells | met |
-| post_wake | ≤ 0.5 LSB | 0.2109 | 0.1808 | 0.2598 | extracted switch cells | met |
-| wake_sync | ≤ 190 ns | 125.5 | 148.4 | 119 | extracted switch cells | met |
-| vbn_precharge | ≤ 5 mV | 29.71 | 83.06 | 10.64 | extracted switch cells | missed (pending) |
-| rewake | ≤ 200 ns | 125.2 | 147.9 | 119.9 | extracted switch cells | met |
+| sfdr | ≥ 52 dBc | 69.53 | 68.36 | 69.47 | model (block runs: extracted switch cells) | met |
+| sfdr_stretch | ≥ 58 dBc | 69.53 | 68.36 | 69.47 | model (block runs: extracted switch cells) | met (stretch) |
+| model_settle | ≤ 15 % | 2.249 | 1.795 | 3.213 | model against extracted switch cells | met |
+| logic_bench | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
+| logic_reset | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
+| flow_setup | ≥ 0 ns | 1.68 | - | - | routed logic | met |
+| flow_hold | ≥ 0 ns | 0.1581 | - | - | routed logic | met |
+| flow_violations | ≤ 0 | 0 | - | - | routed logic | met |
+| full_switching | 0.02 to 0.1 % | 0.0562 | 0.04316 | 0.08589 | extracted switch cells | met |
+| post_wake | ≤ 0.5 LSB | 0.2045 | 0.175 | 0.2598 | extracted switch cells | met |
+| wake_sync | ≤ 190 ns | 126 | 148.2 | 118.7 | extracted switch cells | met |
+| ready | ≤ 200 ns | 189.9 | 190.3 | 189.8 | extracted switch cells | met |
+| ready_after_wake | ≥ 0 ns | 54.79 | 32.95 | 62 | extracted switch cells | met |
+| vbn_precharge | ≤ 5 mV | 29.72 | 83.15 | 10.64 | extracted switch cells | missed (pending) |
+| rewake | ≤ 200 ns | 125.2 | 148 | 120 | extracted switch cells | met |
 | fs_swing | 0.76 to 0.84 V | 0.7984 | - | - | extracted switch cells | met |
 | fs_current | 0.97 to 1.03 mA | 1 | 0.9895 | 1.013 | extracted switch cells | met |
 | headroom | ≥ 50 mV | 70.18 | 60.74 | 84.1 | extracted switch cells | met |
 | headroom_low_supply | ≥ 50 mV | 57.26 | 60.74 | 54.07 | extracted switch cells | met |
 | headroom_high_supply | ≥ 50 mV | 61.48 | 65.31 | 58.06 | extracted switch cells | met |
 | replica_gain_margin | ≥ 10 dB | 11.63 | 11.07 | 13.13 | extracted switch cells | met |
-| hold_feedthrough | ≤ 0.1 LSB | 0.0428 | 0.06858 | 0.06721 | extracted switch cells | met |
+| hold_feedthrough | ≤ 0.1 LSB | 0.04281 | 0.06868 | 0.06723 | extracted switch cells | met |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.tcl` from the run's `spec/values.csv`.
@@ -117,9 +122,9 @@ simulates those extractions, so the DAC's figures are marked extracted above. se
 full-scale step the off side's cascode keeps charging its source node in subthreshold, a tail of about
 C_x nVt / t that is largest hot. vbn_precharge misses because the vcn copy is far from its level during the
 precharge, though the wake itself is met. The output noise is an estimate from `.noise` at a static code (ngspice's
-devices are silent in transient), given in the datasheet. CI time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in
-`doc/sweeps.md` (run on the schematic cells) and the crossings of process, supply, temperature and passives outside
-the locked corners in `doc/crossings.md`.
+devices are silent in transient), given in the datasheet. CI time per bench and corner is in `doc/ci-times.md`; the
+longer sweeps are in `doc/sweeps.md` (run on the schematic cells) and `doc/sfdr-mc.md`, and the crossings of
+process, supply, temperature and passives outside the locked corners in `doc/crossings.md`.
 
 ## Set-up and use
 

@@ -22,7 +22,8 @@ update edges through two flip-flops and raises ready on the 17th update edge aft
 about 1 ns of cell delay. From then on d passes through unchanged.
 
 In use, change d on clk's falling edge. The register takes d on the next rising edge, and the falling edge after it
-is the update edge: every switch moves on it, and the outputs settle within half an LSB about 4 to 6 ns later. A
+is the update edge: every switch moves on it, and the outputs settle within half an LSB 3.8 ns later at tt and up
+to 6.4 ns later at the fast corner. A
 code presented at one falling edge therefore reaches the outputs at the next one. At the end of the burst, drop en
 first and then stop the clock.
 
@@ -59,7 +60,7 @@ and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 ## Electrical characteristics
 
-Figures from `signoff run signoff/finestep.toml` in the CI run named in the README. Min and max are over the three
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051. Min and max are over the three
 corners, typ is tt; where a row has mismatch samples, each corner's worst sample is taken. The last column but one
 says what each figure comes from: "extracted switch cells" are transistor runs of the whole macro with the six drawn
 switch-cell designs extracted and every other block schematic; "model" figures come from the real-number model,
@@ -67,6 +68,39 @@ whose parameters the same bench takes from its own block runs at the corner; the
 sequencer's RTL, its synthesised kit cells and its routed layout.
 
 <!-- characteristics: begin -->
+| row | characteristic | min | typ | max | limit | from | status |
+|---|---|---|---|---|---|---|---|
+| function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.2244 | 0.2244 | 0.2244 | ≤ 0.5 LSB | extracted switch cells | met |
+| function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.2028 | 0.2244 | 0.2611 | ≤ 0.5 LSB | extracted switch cells | met |
+| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1699 | 0.186 | 0.2226 | ≤ 0.5 LSB | extracted switch cells | met |
+| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.1854 | 0.2153 | 0.2593 | ≤ 1 LSB | extracted switch cells | met |
+| glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.8549 | 1.204 | 1.291 | ≤ 3 pV*s | extracted switch cells | met |
+| settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.819 | 3.819 | 6.409 | ≤ 6 ns | extracted switch cells | missed (pending) |
+| wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 118.7 | 126 | 148.2 | ≤ 200 ns | extracted switch cells | met |
+| power | active power from all supplies, logic included, at 100 MS/s | 5.823 | 5.823 | 5.823 | ≤ 10 mW | extracted switch cells | met |
+| powerdown | power-down current from all supplies, clock stopped | 0.1439 | - | 0.1439 | ≤ 5 uA | extracted switch cells | met |
+| replica_loop | worst phase margin of the swing replicas' servo loops, each loaded by its driver | 78.58 | 85.74 | 101.6 | ≥ 45 deg | extracted switch cells | met |
+| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 68.36 | 69.53 | 69.53 | ≥ 52 dBc | model (block runs: extracted switch cells) | met |
+| model_settle | model's full-scale settling time against the transistors' at the same corner | 1.795 | 2.249 | 3.213 | ≤ 15 % | model against extracted switch cells | met |
+| logic_bench | self-checking bench of the logic around the model: failed checks | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
+| logic_reset | reset test in Icarus: outputs unknown after reset | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 1.68 | 1.68 | 1.68 | ≥ 0 ns | routed logic | met |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.1581 | 0.1581 | 0.1581 | ≥ 0 ns | routed logic | met |
+| flow_violations | routing and DRC violations of the routed logic | 0 | 0 | 0 | ≤ 0 | routed logic | met |
+| full_switching | off side's share at codes 0 and 255: fully switched, and by the least swing that does it (architecture.md, Budgets, Swing) | 0.04316 | 0.0562 | 0.08589 | 0.02 to 0.1 % | extracted switch cells | met |
+| post_wake | code 255 sent at the first update edge after 200 ns from en: error at the end of that period, single-ended LSB | 0.175 | 0.2045 | 0.2598 | ≤ 0.5 LSB | extracted switch cells | met |
+| wake_sync | wake at mid-code, the worse of en just before and just after an update edge (the sequencer's sampling edge): one clock period left for its synchroniser | 118.7 | 126 | 148.2 | ≤ 190 ns | extracted switch cells | met |
+| ready | en to ready rising at the pin, the later of en just before and just after an update edge | 189.8 | 189.9 | 190.3 | ≤ 200 ns | extracted switch cells | met |
+| ready_after_wake | ready's time less the wake's, in the same run: ready never comes before the outputs have woken | 32.95 | 54.79 | 62 | ≥ 0 ns | extracted switch cells | met |
+| vbn_precharge | vbn's error against its final level when the fast-wake precharge ends | 10.64 | 29.72 | 83.15 | ≤ 5 mV | extracted switch cells | missed (pending) |
+| rewake | re-wake at mid-code after sleeps of 10 ns to 1 us, each from awake and settled: the worst time until each output stays within 1.56 mV of its final level | 120 | 125.2 | 148 | ≤ 200 ns | extracted switch cells | met |
+| fs_swing | signed v(outp)-v(outn) at code 255 less at code 0: +0.8 V within 5%, the stated polarity | 0.7984 | 0.7984 | 0.7984 | 0.76 to 0.84 V | extracted switch cells | met |
+| fs_current | total load current at code 255: the full-scale current, 1 mA within 3% | 0.9895 | 1 | 1.013 | 0.97 to 1.03 mA | extracted switch cells | met |
+| headroom | least V_ds - V_dsat over the on devices of the output stack (unit source, unit cascode, switch, switch cascode) of every segment, codes 0 and 255 held | 60.74 | 70.18 | 84.1 | ≥ 50 mV | extracted switch cells | met |
+| headroom_low_supply | headroom at 1.62 V, cold and hot, at every corner's process and passives | 54.07 | 57.26 | 60.74 | ≥ 50 mV | extracted switch cells | met |
+| headroom_high_supply | headroom at 1.98 V, cold and hot, at every corner's process and passives | 58.06 | 61.48 | 65.31 | ≥ 50 mV | extracted switch cells | met |
+| replica_gain_margin | worst gain margin of the swing replicas' servo loops, each loaded by its driver | 11.07 | 11.63 | 13.13 | ≥ 10 dB | extracted switch cells | met |
+| hold_feedthrough | a held code's output while the register launches a next code that toggles every bit: its largest move from the held level over that period, differential LSB | 0.04281 | 0.04281 | 0.06868 | ≤ 0.1 LSB | extracted switch cells | met |
 <!-- characteristics: end -->
 
 The rows are the specification's and the project's own (signoff/finestep.toml); limits are the specification's.
@@ -110,7 +144,7 @@ Nyquist zone, far above the 50 dB of 8-bit quantisation. These figures come from
 
 ## Plots
 
-Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run named in the README, except the
+Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run of commit 0b54051, except the
 layout, which `scripts/plot_cell.tcl` draws from the build's Magic files.
 
 ![INL and DNL](inl_dnl.png)
@@ -133,7 +167,8 @@ The model's output for the SFDR tone at tt (model bench: the real-number model o
 ![Wake](wake.png)
 
 Wake at the slow corner: en, ready and the differential output, then code 255 from the update edge at 220 ns (wake
-bench, extracted switch cells).
+bench, extracted switch cells). The lower panel is clipped to show mid-code (+1.7 mV at slow); the precharge's end
+near 100 ns and code 255 leave its scale.
 
 ![Switch cell fs_sw_u](fs_sw_u.png)
 
@@ -141,5 +176,19 @@ The unary switch cell as drawn (`layout/fs_sw.tcl`).
 
 ## Open rows
 
-The rows still open are listed in `signoff/pending` with their figures and causes; the README's results table
-shows each beside its limit.
+These rows are still open (`signoff/pending`), each with its best figure:
+
+| row | figure | limit | why |
+|---|---|---|---|
+| settle at fast | 6.41 ns (extracted) | 6 ns | the off cascode keeps charging its source node in subthreshold after the step, a tail that is largest hot; three attempts recorded |
+| vbn_precharge | 29.7 / 83.1 / 10.6 mV tt / slow / fast | 5 mV | vbn is off its level when the precharge ends; the wake itself is met; three attempts recorded |
+| settle at ff, 1.62 V, 125 C | 6.34 ns | 6 ns | the same tail (a crossing outside the locked corners) |
+| headroom at ff, 125 C, passives high | 43.1 mV at 1.98 V, 35.0 mV at 1.62 V | 50 mV | the switch cascode (a crossing) |
+| off-side share at ff, 1.62 V, 125 C | 0.109 % | 0.1 % | a crossing |
+| hold_feedthrough at ss, 1.62 V, -40 C, passives low | 0.104 LSB | 0.1 LSB | a crossing |
+| bias kick at fast | vcn 0.48 mV from its level 9.5 ns after a full-scale step | 0.1 mV | the design review's bound for a bias line's kick |
+| latch tail | two biased tails in each latch | no tail source | the reference's quasi-CML latch has none; three attempts without one missed settle |
+
+The kit cells' netlists carry no junction areas or wire capacitance, and a signoff setting that should add them did
+not; capacitance estimates at the top level stand in (a 'tool:' row). The crossings were run on an earlier commit
+(`doc/crossings.md`).

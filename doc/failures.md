@@ -337,3 +337,9 @@ with u2..u6 taking the mean of u1's and u7's. The full-scale step itself is not 
 1.79 % slow, 3.21 % fast; sfdr 69.5 / 68.4 / 69.5 dBc (signoff sim signoff/finestep.toml model_settle|model
 --corner tt|slow|fast). With the shorter fit window the model_params test recovers its planted tail less closely
 (0.459 % against 0.4 %, within its 15 %).
+
+## 2026-12-20 the results table showed a row's last sample, not its worst
+Cause: the Tcl results_table kept each row's values with `dict lappend` under the row alone, so the corner and its
+value went into one flat list and reading it back by corner returned the last of the 20 samples (dnl 0.078 LSB at
+tt in place of 0.186) and the last of the supply rows' two temperatures. Fix: a list a row and corner; the table of
+the CI run of 0b54051 was written again from its values.csv.
