@@ -104,6 +104,9 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 <!-- characteristics: end -->
 
 The rows are the specification's and the project's own (signoff/finestep.toml); limits are the specification's.
+The sfdr row takes every segment at its nominal current. Over 100 fixed-seed mismatch draws of the segment currents
+the model's SFDR keeps a median of 68.0 to 69.5 dBc and a worst of 60.7 dBc (slow), 61.9 (tt) and 63.4 (fast)
+(`make sfdr-mc` at commit 0b54051, `doc/sfdr-mc.md`).
 A row marked missed (pending) is on the list of open rows below.
 
 ## Timing

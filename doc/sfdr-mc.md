@@ -27,28 +27,27 @@ nominal parameters played through the runner's own path must reproduce the model
 
 ## Result
 
-The model's SFDR over 100 draws at tt, from the model with transistor block runs (extracted switch cells) and the
-schematic fs_bias and fs_src for the draws:
+The model's SFDR over 100 draws at each corner, from the model with transistor block runs (extracted switch cells)
+and the schematic fs_bias and fs_src for the draws:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| nominal (the model bench) | 68.10 dBc | not run | not run |
-| median | 67.81 dBc | not run | not run |
-| 5th percentile | 63.15 dBc | not run | not run |
-| worst of 100 | 62.07 dBc (seed 50) | not run | not run |
-| standard deviation | 1.74 dB | not run | not run |
+| nominal (the model bench) | 69.53 dBc | 68.36 dBc | 69.47 dBc |
+| median | 69.49 dBc | 67.96 dBc | 69.45 dBc |
+| 5th percentile | 64.44 dBc | 63.42 dBc | 65.50 dBc |
+| worst of 100 | 61.95 dBc (seed 50) | 60.72 dBc (seed 50) | 63.43 dBc (seed 50) |
+| standard deviation | 1.73 dB | 1.93 dB | 1.35 dB |
 
-The largest spur is the second harmonic (bin 818) in 92 draws and the third (bin 1227) in the other 8, and the
-nominal model's largest spur is the second harmonic too. A draw can partly cancel the nominal second harmonic, so 39
-draws come out above the nominal figure (the best 68.58 dBc). Every draw is above the sfdr row's 52 dBc, and the
-worst is 4 dB above its 58 dBc stretch.
+Every draw at every corner is above the sfdr row's 52 dBc and the 58 dBc stretch. The worst draw is the same seed at
+the three corners, with the second harmonic (bin 818) as its largest spur. Over the draws the largest spur is the
+second harmonic in 23 / 21 / 25 draws (tt / slow / fast), the third (bin 1227) in 24 / 79 / 1, and otherwise bin 753
+(18.38 MHz, not a harmonic below the 200th), which is the nominal model's largest spur at tt and fast. A draw can
+partly cancel the nominal spur, so 33 / 43 / 40 draws come out above the nominal figure.
 
-The tt draws were made by `tclsh scripts/sfdr_mc.tcl tt` on the files of commit 9a3bfd0 (38 minutes with two Icarus
-runs at a time on a shared machine). Its model bench run gave 68.095 dBc, and the nominal parameters through the
-runner gave the same. That run stopped at its last step, because the record carries a spur-bin column that the
-spread rule did not yet read. After that fix the spread above was taken from the run's record with
-`tclsh meas/sfdr_mc.tcl spread build/sfdr-mc/tt/sfdr_mc.txt --count 100`. slow and fast have not been run yet
-(`make sfdr-mc SFDR_MC_CORNERS="slow fast"`).
+These figures come from `make sfdr-mc SFDR_MC_CORNERS=tt`, and `tclsh scripts/sfdr_mc.tcl slow` and `... fast` run
+side by side, on the files of commit 0b54051 (about 40 minutes a corner with two Icarus runs at a time each, the
+three corners sharing the machine). An earlier run at tt on commit 9a3bfd0, with the model bench's earlier block
+runs (nominal 68.10 dBc), gave a median of 67.81, a 5th percentile of 63.15 and a worst of 62.07 dBc.
 
 The same source run checks the draws themselves. All 100 draws differ. Over them, signoff's sigma of one unit (b0)
 against its share of the total is 0.858 %, and of a 32-unit segment (u1) 0.166 %. That is close to
