@@ -1,9 +1,4 @@
 # Model benches: this corner's block runs in ngspice, the model's parameters from them, then the model in Icarus.
-#   sfdr    a coherent tone near 10 MHz through the model; prints sfdr_dbc (meas/sfdr.tcl)
-#   settle  full-scale steps through the model and through the transistors (benches/settle.sp); prints
-#           settle_error_pct (meas/model_settle.tcl)
-# Run by signoff from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
-#
 # Usage: tclsh benches/model.tcl sfdr|settle
 
 set root [pwd]

@@ -343,3 +343,14 @@ Cause: the Tcl results_table kept each row's values with `dict lappend` under th
 value went into one flat list and reading it back by corner returned the last of the 20 samples (dnl 0.078 LSB at
 tt in place of 0.186) and the last of the supply rows' two temperatures. Fix: a list a row and corner; the table of
 the CI run of 0b54051 was written again from its values.csv.
+
+## 2026-12-20 the wake bench's late run took the same update edge as the early one
+Cause: with en at 20.2 ns, 0.2 ns after the update edge, the sequencer's first flip-flop still took en at slow (its
+window reaches about 0.4 ns past the clk pin's edge), so both runs gave ready 181 ns and the latest ready went
+unmeasured (signoff sim signoff/finestep.toml wake --corner slow, ready read from the run's files). Fix: the late
+run's en at 20.6 ns; ready 181.1 and 190.3 ns at slow in CI.
+
+## 2026-12-20 the wake bench ran out of its 30 minutes under load
+Cause: with the machine oversubscribed (load 12 to 14 on 8 cores) one run of the wake deck took 21 minutes, and
+signoff stopped the bench at 30 (signoff sim signoff/finestep.toml wake --corner slow). Fix: wake and rewake get
+`minutes = 45`; on the CI run they took 19 to 23 minutes.
