@@ -23,40 +23,40 @@ xsrc 0 vbn vcn src_u1 src_u2 src_u3 src_u4 src_u5 src_u6 src_u7 src_b4 src_b3 sr
 
 * segments: on ones take s = son, off ones s = soff
 xl_u1 vdda 0 ckl son soff vbl q_u1 qb_u1 fs_latch
-xs_u1 vdda 0 q_u1 qb_u1 vsw_u1 vcs src_u1 outp outn fs_sw_u
+xs_u1 vdda 0 q_u1 qb_u1 vsw_u1 vcs src_u1 outp outn vbn fs_sw_u
 xr_u1 vdda 0 en vbn vcn vcs vrb vsw_u1 fs_replica
 xl_u2 vdda 0 ckl son soff vbl q_u2 qb_u2 fs_latch
-xs_u2 vdda 0 q_u2 qb_u2 vsw_u2 vcs src_u2 outp outn fs_sw_u
+xs_u2 vdda 0 q_u2 qb_u2 vsw_u2 vcs src_u2 outp outn vbn fs_sw_u
 xr_u2 vdda 0 en vbn vcn vcs vrb vsw_u2 fs_replica
 xl_u3 vdda 0 ckl son soff vbl q_u3 qb_u3 fs_latch
-xs_u3 vdda 0 q_u3 qb_u3 vsw_u3 vcs src_u3 outp outn fs_sw_u
+xs_u3 vdda 0 q_u3 qb_u3 vsw_u3 vcs src_u3 outp outn vbn fs_sw_u
 xr_u3 vdda 0 en vbn vcn vcs vrb vsw_u3 fs_replica
 xl_u4 vdda 0 ckl son soff vbl q_u4 qb_u4 fs_latch
-xs_u4 vdda 0 q_u4 qb_u4 vsw_u4 vcs src_u4 outp outn fs_sw_u
+xs_u4 vdda 0 q_u4 qb_u4 vsw_u4 vcs src_u4 outp outn vbn fs_sw_u
 xr_u4 vdda 0 en vbn vcn vcs vrb vsw_u4 fs_replica
 xl_u5 vdda 0 ckl soff son vbl q_u5 qb_u5 fs_latch
-xs_u5 vdda 0 q_u5 qb_u5 vsw_u5 vcs src_u5 outp outn fs_sw_u
+xs_u5 vdda 0 q_u5 qb_u5 vsw_u5 vcs src_u5 outp outn vbn fs_sw_u
 xr_u5 vdda 0 en vbn vcn vcs vrb vsw_u5 fs_replica
 xl_u6 vdda 0 ckl soff son vbl q_u6 qb_u6 fs_latch
-xs_u6 vdda 0 q_u6 qb_u6 vsw_u6 vcs src_u6 outp outn fs_sw_u
+xs_u6 vdda 0 q_u6 qb_u6 vsw_u6 vcs src_u6 outp outn vbn fs_sw_u
 xr_u6 vdda 0 en vbn vcn vcs vrb vsw_u6 fs_replica
 xl_u7 vdda 0 ckl soff son vbl q_u7 qb_u7 fs_latch
-xs_u7 vdda 0 q_u7 qb_u7 vsw_u7 vcs src_u7 outp outn fs_sw_u
+xs_u7 vdda 0 q_u7 qb_u7 vsw_u7 vcs src_u7 outp outn vbn fs_sw_u
 xr_u7 vdda 0 en vbn vcn vcs vrb vsw_u7 fs_replica
 xl_b4 vdda 0 ckl soff son vbl q_b4 qb_b4 fs_latch
-xs_b4 vdda 0 q_b4 qb_b4 vsw_b4 vcs src_b4 outp outn fs_sw_b4
+xs_b4 vdda 0 q_b4 qb_b4 vsw_b4 vcs src_b4 outp outn vbn fs_sw_b4
 xr_b4 vdda 0 en vbn vcn vcs vrb vsw_b4 fs_replica
 xl_b3 vdda 0 ckl soff son vbl q_b3 qb_b3 fs_latch
-xs_b3 vdda 0 q_b3 qb_b3 vsw_b3 vcs src_b3 outp outn fs_sw_b3
+xs_b3 vdda 0 q_b3 qb_b3 vsw_b3 vcs src_b3 outp outn vbn fs_sw_b3
 xr_b3 vdda 0 en vbn vcn vcs vrb vsw_b3 fs_replica
 xl_b2 vdda 0 ckl soff son vbl q_b2 qb_b2 fs_latch
-xs_b2 vdda 0 q_b2 qb_b2 vsw_b2 vcs src_b2 outp outn fs_sw_b2
+xs_b2 vdda 0 q_b2 qb_b2 vsw_b2 vcs src_b2 outp outn vbn fs_sw_b2
 xr_b2 vdda 0 en vbn vcn vcs vrb vsw_b2 fs_replica
 xl_b1 vdda 0 ckl soff son vbl q_b1 qb_b1 fs_latch
-xs_b1 vdda 0 q_b1 qb_b1 vsw_b1 vcs src_b1 outp outn fs_sw_b1
+xs_b1 vdda 0 q_b1 qb_b1 vsw_b1 vcs src_b1 outp outn vbn fs_sw_b1
 xr_b1 vdda 0 en vbn vcn vcs vrb vsw_b1 fs_replica
 xl_b0 vdda 0 ckl soff son vbl q_b0 qb_b0 fs_latch
-xs_b0 vdda 0 q_b0 qb_b0 vsw_b0 vcs src_b0 outp outn fs_sw_b0
+xs_b0 vdda 0 q_b0 qb_b0 vsw_b0 vcs src_b0 outp outn vbn fs_sw_b0
 xr_b0 vdda 0 en vbn vcn vcs vrb vsw_b0 fs_replica
 xload vdda outp outn fs_load
 

@@ -33,14 +33,14 @@ Lb1 vsw1 vtg1 1G
 Cb1 vtg1 inj1 1
 Vi1 inj1 0 DC 0 AC 1
 XMD1 vdda vsw1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xs1 vdda 0 qu qbu vsw1 vcs srcu outp outn fs_sw_u
+Xs1 vdda 0 qu qbu vsw1 vcs srcu outp outn vbn fs_sw_u
 * ---- copy 2: b0 driver load
 Xr2 vdda 0 en vbn vcn vcs vrb vsw2 vtg2 fs_replica_core
 Lb2 vsw2 vtg2 1G
 Cb2 vtg2 inj2 1
 Vi2 inj2 0 DC 0 AC 1
 XMD2 vdda vsw2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xs2 vdda 0 qb0 qbb0 vsw2 vcs srcb0 outp outn fs_sw_b0
+Xs2 vdda 0 qb0 qbb0 vsw2 vcs srcb0 outp outn vbn fs_sw_b0
 .control
 op
 ac dec 40 1k 10G

@@ -16,6 +16,11 @@ Ivsw vdda vsw {vsw_ua*1u}
 XMB vsw vsw 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cvsw vsw 0 1p
 
+* keep-alive sinks' gate: a unit source's diode at one unit's current, as vbn
+Ivbn vdda vbn {unit_ua*1u}
+XMN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cvbn vbn 0 1p
+
 * cascode gates at vdda through 1 kohm
 Rvcs vdda vcs 1k
 

@@ -1,7 +1,7 @@
 * fs_sw_b0 switch delay testbench
 .param weight = 1
 .include benches/swdelay.inc
-Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_b0
+Xdut vdda 0 q qb vsw vcs src outp outn vbn fs_sw_b0
 
 .control
 tran 2p 12n

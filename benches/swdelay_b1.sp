@@ -1,7 +1,7 @@
 * fs_sw_b1 switch delay testbench
 .param weight = 2
 .include benches/swdelay.inc
-Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_b1
+Xdut vdda 0 q qb vsw vcs src outp outn vbn fs_sw_b1
 
 .control
 tran 2p 12n

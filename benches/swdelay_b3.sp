@@ -1,7 +1,7 @@
 * fs_sw_b3 switch delay testbench
 .param weight = 8
 .include benches/swdelay.inc
-Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_b3
+Xdut vdda 0 q qb vsw vcs src outp outn vbn fs_sw_b3
 
 .control
 tran 2p 12n

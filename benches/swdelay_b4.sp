@@ -1,7 +1,7 @@
 * fs_sw_b4 switch delay testbench
 .param weight = 16
 .include benches/swdelay.inc
-Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_b4
+Xdut vdda 0 q qb vsw vcs src outp outn vbn fs_sw_b4
 
 .control
 tran 2p 12n

@@ -1,7 +1,7 @@
 * fs_sw_u switch delay testbench
 .param weight = 32
 .include benches/swdelay.inc
-Xdut vdda 0 q qb vsw vcs src outp outn fs_sw_u
+Xdut vdda 0 q qb vsw vcs src outp outn vbn fs_sw_u
 
 .control
 tran 2p 12n

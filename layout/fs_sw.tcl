@@ -1,23 +1,25 @@
 # fs_sw: draws the six switch cells in Magic and writes build/gds/CELL.gds (FS_SW_CELLS picks some)
 
 # driver copies, switch fingers a side and their width, latch-load padding a side, switch-gate padding a side,
-# MIM side, and whether src's spine runs up to the MIM's place without one (b1: the spine alone is the pad it needs)
+# MIM side, whether src's spine runs up to the MIM's place without one (b1: the spine alone is the pad it needs),
+# and the keep-alive sink's gate lengths a side (two in series)
 set cells {
-    fs_sw_u  {k 8 ns 16 wf 1.68 nq 0 ng 14 cap 7.35 stub 0}
-    fs_sw_b4 {k 4 ns 8  wf 1.68 nq 5 ng 9 cap 4.93 stub 0}
-    fs_sw_b3 {k 2 ns 4  wf 1.68 nq 7 ng 4 cap 3.14 stub 0}
-    fs_sw_b2 {k 1 ns 2  wf 1.68 nq 9 ng 0 cap 1.80 stub 0}
-    fs_sw_b1 {k 1 ns 2  wf 0.84 nq 9 ng 1 cap 0    stub 1}
-    fs_sw_b0 {k 1 ns 1  wf 0.84 nq 9 ng 3 cap 0    stub 0}
+    fs_sw_u  {k 8 ns 16 wf 1.68 nq 0 ng 20 cap 7.35 stub 0 ka {6}}
+    fs_sw_b4 {k 4 ns 8  wf 1.68 nq 5 ng 11 cap 4.93 stub 0 ka {12}}
+    fs_sw_b3 {k 2 ns 4  wf 1.68 nq 7 ng 5 cap 3.14 stub 0 ka {12 12}}
+    fs_sw_b2 {k 1 ns 2  wf 1.68 nq 9 ng 0 cap 1.80 stub 0 ka {18 18}}
+    fs_sw_b1 {k 1 ns 2  wf 0.84 nq 9 ng 1 cap 0    stub 1 ka {18 18}}
+    fs_sw_b0 {k 1 ns 1  wf 0.84 nq 9 ng 2 cap 0    stub 0 ka {18 18}}
 }
 
 # one height for all six, so the cells abut in a row
 set cell_height 78.0
-set ports {vdda vss q qb vsw vcs src outp outn}
+set ports {vdda vss q qb vsw vcs src outp outn vbn}
 # Metal-3 spines, each only as long as its connections. gp and gn (56 kohm nodes in b0) get theirs right of the
 # rows, beside the resistors, so their wiring stays short, with vdda between them; src is the last on the left
-# for the MIM's plate.
-set left_spines {vsw vcs outp outn t xp xn q qb vss src}
+# for the MIM's plate. The keep-alive sinks stand under t's, vbn's and the empty slot, clear of q's and qb's, whose
+# load the latch sees.
+set left_spines {vsw vcs outp outn t vbn - q qb vss src}
 set right_spines {gp vdda gn}
 set spine_pitch 1.0
 set spine_width 0.5
@@ -208,6 +210,7 @@ proc draw_row {ybase w islands coltracks toptracks bottracks} {
         dict for {net ty} $tracks {
             if {$net eq "vss"} {
                 track vss metal1 $ty [expr {$row_x0 - 1.5}] $xend
+                if {!$::dry} { lappend ::vss_tracks $ty }
                 # tap contacts along the strip, metal contacts left of the first gate only
                 rect psd [expr {$row_x0 - 1.5}] [expr {$ty - 0.2}] $xend [expr {$ty + 0.2}]
                 for {set xt [expr {$row_x0 - 1.3}]} {$xt < $xend - 0.4} {set xt [expr {$xt + 0.4}]} {
@@ -301,6 +304,90 @@ proc draw_rows {spec} {
     return [list $y $xright]
 }
 
+# One keep-alive sink: a column of series gates on a 0.42 um strip, its drain contacted at yb, each gate contacted
+# on the side dir (-1 left, 1 right) and tied there by local interconnect. Returns {ytop pcs}.
+proc sink_column {xc yb gates dir} {
+    rect ndc [expr {$xc - 0.085}] [expr {$yb - 0.085}] [expr {$xc + 0.085}] [expr {$yb + 0.085}]
+    rect locali [expr {$xc - 0.085}] [expr {$yb - 0.165}] [expr {$xc + 0.085}] [expr {$yb + 0.165}]
+    set xg [expr {$xc + $dir * 0.51}]
+    set y [expr {$yb + 0.285}]
+    set pcs {}
+    foreach l $gates {
+        # series gates share the strip, poly spacing apart, with no contact between them
+        if {[llength $pcs]} { set y [expr {$y + 0.21}] }
+        rect poly [expr {$xc - 0.34}] $y [expr {$xc + 0.34}] [expr {$y + $l}]
+        rect nfet [expr {$xc - 0.21}] $y [expr {$xc + 0.21}] [expr {$y + $l}]
+        set yg [expr {$y + $l / 2.0}]
+        set x1 [expr {min($xc, $xg - 0.165)}]
+        set x2 [expr {max($xc, $xg + 0.165)}]
+        rect poly $x1 [expr {$yg - 0.135}] $x2 [expr {$yg + 0.135}]
+        rect pc [expr {$xg - 0.085}] [expr {$yg - 0.085}] [expr {$xg + 0.085}] [expr {$yg + 0.085}]
+        lappend pcs $yg
+        set y [expr {$y + $l}]
+    }
+    set yt [expr {$y + 0.285}]
+    rect ndc [expr {$xc - 0.085}] [expr {$yt - 0.085}] [expr {$xc + 0.085}] [expr {$yt + 0.085}]
+    rect ndiff [expr {$xc - 0.21}] [expr {$yb - 0.145}] [expr {$xc + 0.21}] [expr {$yt + 0.145}]
+    return [list $yt $pcs]
+}
+
+# The keep-alive sinks: xp's column and xn's, left of the rows under t's and vbn's spines and the empty slot, where
+# only the tracks of t and the nets left of it cross them. Their drains sit on the switch row's xp and xn tracks,
+# each carried on metal 2 to its column, so the x nodes gain only that much wire. Between the columns a substrate
+# tap (they are too tall for the rows' taps to reach) carries vss from their tops to the switch row's upper vss
+# track; their gates reach vbn by a metal-1 track at src's track height, which is clear of the other tracks there.
+proc draw_sinks {gates} {
+    set xp [expr {[spine_x t] - 0.15}]
+    set xt [expr {$xp + 0.68}]
+    set xn [expr {$xt + 0.68}]
+    set lo {}
+    set hi {}
+    set ends {}
+    foreach net {xp xn} xc [list $xp $xn] dir {-1 1} {
+        lassign [dict get $::track_at $net] layer xs yb
+        rect metal2 [expr {$xc - 0.16}] [expr {$yb - 0.13}] [expr {$xs + 0.16}] [expr {$yb + 0.13}]
+        rect viali [expr {$xc - 0.085}] [expr {$yb - 0.085}] [expr {$xc + 0.085}] [expr {$yb + 0.085}]
+        via1_at $xc $yb
+        lassign [sink_column $xc $yb $gates $dir] yt pcs
+        # source to the tap's local interconnect
+        set x1 [expr {min($xc, $xt) - 0.085}]
+        set x2 [expr {max($xc, $xt) + 0.085}]
+        rect locali $x1 [expr {$yt - 0.165}] $x2 [expr {$yt + 0.165}]
+        lappend lo [expr {$yb - 0.145}]
+        lappend hi [expr {$yt + 0.145}]
+        lappend ends [list [expr {$xc + $dir * 0.51}] $pcs]
+    }
+    set lo [tcl::mathfunc::min {*}$lo]
+    set hi [tcl::mathfunc::max {*}$hi]
+
+    # tap, 0.27 um from each strip, and vss from the lowest vss track above the drains
+    set yvss ""
+    foreach ty $::vss_tracks {
+        if {$ty > $lo + 1.0 && ($yvss eq "" || $ty < $yvss)} { set yvss $ty }
+    }
+    if {$yvss eq ""} { error "no vss track above the sinks' drains" }
+    rect psd [expr {$xt - 0.2}] $lo [expr {$xt + 0.2}] $hi
+    for {set y [expr {$lo + 0.3}]} {$y < $hi - 0.3} {set y [expr {$y + 2.0}]} {
+        rect psc [expr {$xt - 0.085}] [expr {$y - 0.085}] [expr {$xt + 0.085}] [expr {$y + 0.085}]
+    }
+    set y1 [expr {min($lo, $yvss - 0.165)}]
+    set y2 [expr {max($hi, $yvss + 0.165)}]
+    rect locali [expr {$xt - 0.085}] $y1 [expr {$xt + 0.085}] $y2
+    rect viali [expr {$xt - 0.085}] [expr {$yvss - 0.085}] [expr {$xt + 0.085}] [expr {$yvss + 0.085}]
+    rect metal1 [expr {$xt - 0.16}] [expr {$yvss - 0.13}] [expr {[spine_x vss] + 0.16}] [expr {$yvss + 0.13}]
+
+    # vbn
+    set yvbn [expr {[lindex [dict get $::track_at xp] 2] + 1.0}]
+    foreach e $ends {
+        lassign $e xg pcs
+        set a [tcl::mathfunc::min $yvbn {*}$pcs]
+        set b [tcl::mathfunc::max $yvbn {*}$pcs]
+        rect locali [expr {$xg - 0.085}] [expr {$a - 0.165}] [expr {$xg + 0.085}] [expr {$b + 0.165}]
+        rect viali [expr {$xg - 0.085}] [expr {$yvbn - 0.085}] [expr {$xg + 0.085}] [expr {$yvbn + 0.085}]
+    }
+    track vbn metal1 $yvbn [expr {$xp - 0.67}] [expr {$xn + 0.67}]
+}
+
 proc place_res {kind x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell fs_sw_res_$kind child 0 0
@@ -315,9 +402,11 @@ proc draw_cell {name spec} {
     box values 0 0 0 0
     set ::spine_ys [dict create]
     set ::track_at [dict create]
+    set ::vss_tracks {}
     set ::spined [dict create]
     foreach net [concat $ports gp gn t] { dict set ::spined $net 1 }
-    if {$ns / 2 > $::periods_per_row} { dict set ::spined xp 1; dict set ::spined xn 1 }
+    # the sinks take xp and xn from the one switch row
+    if {$ns / 2 > $::periods_per_row} { error "$name: more than one switch row" }
 
     # rows measured first, then drawn with the right spines past their end
     set ::dry 1
@@ -327,6 +416,7 @@ proc draw_cell {name spec} {
     set ::dry 0
     lassign [draw_rows $spec] y xright
     if {$y > 56.0} { error "$name: rows reach $y um" }
+    draw_sinks $ka
 
     # resistors right of the right spines: R2P and R2N alternate, R1 above on alternate sides
     set r2bot 1.0

@@ -1,5 +1,5 @@
-* fs_sw_b1: driver, switch pair and lvt switch cascodes of a 2-unit segment
-.subckt fs_sw_b1 vdda vss q qb vsw vcs src outp outn
+* fs_sw_b1: driver, switch pair, lvt switch cascodes and keep-alive sinks of a 2-unit segment
+.subckt fs_sw_b1 vdda vss q qb vsw vcs src outp outn vbn
 
 * driver: one copy of b0's, the one fs_replica copies
 * R1 sets the switch gate high level, about 0.06 V under vdda at slow (6.25 uA a copy)
@@ -19,7 +19,7 @@ XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * switch pair: one 0.84/0.15 finger a unit source (2 here), twice the width of a 0.42 um finger a unit,
 * so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
 * R_G 117.5 ohm (gates contacted at both ends) against the driver's 56 kohm; open-circuit time constant
-* the same in all six cells (scripts/switch_tau.py)
+* the same in all six cells (scripts/switch_tau.tcl)
 XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 * switch-gate padding: the switch delay set to b2's, wiring included (extracted)
@@ -29,8 +29,15 @@ XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 
+* keep-alive sinks on the cascodes' sources, off with vbn in power-down: two 0.42/18 in series, 1.5 % of
+* the segment a side; l=18 is the longest the kit's ss model takes (its Pclm turns negative near l=19)
+XMKP1 xp vbn kp vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKP2 kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+XMKN1 xn vbn kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKN2 kn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+
 * src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
 * cell's extraction, the 3 fF route from fs_src the level above's estimate):
-*   devices 2.20 + cell wiring 6.00 + route 3.00 + pad 0.00 = 11.20 = 2 x 5.47 +2.4%
+*   devices 2.20 + cell wiring 6.09 + route 3.00 + pad 0.00 = 11.29 = 2 x 5.54 +1.9%
 * (b1's src spine runs up to where a MIM would sit: the spine is its pad)
 .ends fs_sw_b1

@@ -1,5 +1,5 @@
-* fs_sw_b2: driver, switch pair and lvt switch cascodes of a 4-unit segment
-.subckt fs_sw_b2 vdda vss q qb vsw vcs src outp outn
+* fs_sw_b2: driver, switch pair, lvt switch cascodes and keep-alive sinks of a 4-unit segment
+.subckt fs_sw_b2 vdda vss q qb vsw vcs src outp outn vbn
 
 * driver: one copy of b0's, the one fs_replica copies
 * R1 sets the switch gate high level, about 0.06 V under vdda at slow (6.25 uA a copy)
@@ -19,16 +19,23 @@ XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * switch pair: 0.84 um of width a unit source (2 fingers of 1.68/0.15, two units a finger), twice a
 * 0.42 um finger a unit, so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
 * R_G 162.5 ohm (gates contacted at both ends) against the driver's 56 kohm; open-circuit time constant
-* the same in all six cells (scripts/switch_tau.py)
+* the same in all six cells (scripts/switch_tau.tcl)
 XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 * lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 
+* keep-alive sinks on the cascodes' sources, off with vbn in power-down: two 0.42/18 in series, 0.74 % of
+* the segment a side; l=18 is the longest the kit's ss model takes (its Pclm turns negative near l=19)
+XMKP1 xp vbn kp vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKP2 kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+XMKN1 xn vbn kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKN2 kn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+
 * src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
 * cell's extraction, the 3 fF route from fs_src the level above's estimate):
-*   devices 4.40 + cell wiring 6.83 + route 3.00 + pad 7.60 = 21.83 = 4 x 5.47 -0.1%
+*   devices 4.40 + cell wiring 6.94 + route 3.00 + pad 7.60 = 21.95 = 4 x 5.54 -1.0%
 * src pad, MIM to vss
 XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 .ends fs_sw_b2

@@ -1,5 +1,5 @@
-* fs_sw_b3: driver, switch pair and lvt switch cascodes of a 8-unit segment
-.subckt fs_sw_b3 vdda vss q qb vsw vcs src outp outn
+* fs_sw_b3: driver, switch pair, lvt switch cascodes and keep-alive sinks of a 8-unit segment
+.subckt fs_sw_b3 vdda vss q qb vsw vcs src outp outn vbn
 
 * driver: 2 copies of b0's, so every cell has the same levels and output RC at one vsw
 * R1 sets the switch gate high level, about 0.06 V under vdda at slow (6.25 uA a copy)
@@ -19,19 +19,26 @@ XMDT t vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * switch pair: 0.84 um of width a unit source (4 fingers of 1.68/0.15, two units a finger), twice a
 * 0.42 um finger a unit, so V_gs is about 0.1 V lower at ss/125 C; q high steers the segment to outn
 * R_G 81.2 ohm (gates contacted at both ends) against the driver's 28 kohm; open-circuit time constant
-* the same in all six cells (scripts/switch_tau.py)
+* the same in all six cells (scripts/switch_tau.tcl)
 XMSP xp gp src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
 XMSN xn gn src vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
 * switch-gate padding: the switch delay set to b2's, wiring included (extracted)
-XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XMGP vss gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5
+XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5
 * lvt switch cascodes, fingers as the switch's; gates at vdda through vcs
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4
 
+* keep-alive sinks on the cascodes' sources, off with vbn in power-down: two 0.42/12 in series, about
+* 0.54 % of the segment a side
+XMKP1 xp vbn kp vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKP2 kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+XMKN1 xn vbn kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
+XMKN2 kn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+
 * src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
 * cell's extraction, the 3 fF route from fs_src the level above's estimate):
-*   devices 8.80 + cell wiring 10.22 + route 3.00 + pad 21.65 = 43.66 = 8 x 5.47 -0.1%
+*   devices 8.80 + cell wiring 10.31 + route 3.00 + pad 21.65 = 43.76 = 8 x 5.54 -1.3%
 * src pad, MIM to vss
 XCSRC vss src sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
 .ends fs_sw_b3
