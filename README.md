@@ -34,7 +34,8 @@ off; this design is not signed off.
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
     fs_latch (reduced swing, transparent while ckl is low; bias vbl; a tail a pair, drain-steered) ─► q/qb
       ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (one 0.84/0.15 nfet_01v8
-           finger a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω
+           finger a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω;
+           a long-channel keep-alive sink from vbn on each cascode's source node
     fs_replica: a copy of one driver half + a replica switch pair on 8 unit sources + servo ─► vsw
  fs_src: 255 cascoded unit sources (nfet_01v8 1.5/4 under 1.5/0.5), one output node a segment
  fs_bias: iref (50 µA) ─► mirrors ─► vbn, vcn (a diode that tracks the unit's V_dsat), vcs (a pfet to vdda), vbl,
@@ -120,11 +121,15 @@ The switch cells (`layout/fs_sw.tcl`, picture `doc/fs_sw_u.png`) are extracted b
 against its schematic, the extraction check and a switch-delay row, and every bench of the sign-off configuration
 simulates those extractions, so the DAC's figures are marked extracted above. settle misses at fast: after a
 full-scale step the off side's cascode keeps charging its source node in subthreshold, a tail of about
-C_x nVt / t that is largest hot. vbn_precharge misses because the vcn copy is far from its level during the
-precharge, though the wake itself is met. The output noise is an estimate from `.noise` at a static code (ngspice's
-devices are silent in transient), given in the datasheet. CI time per bench and corner is in `doc/ci-times.md`; the
-longer sweeps are in `doc/sweeps.md` (run on the schematic cells) and `doc/sfdr-mc.md`, and the crossings of
-process, supply, temperature and passives outside the locked corners in `doc/crossings.md`.
+C_x nVt / t that is largest hot. The fix, a keep-alive sink on each cascode's source node (about 0.55 % of the
+segment's current a side in u, b4 and b3, more in the three smallest cells, whose 0.42/18 pairs are the longest
+that the kit's ss model takes), is drawn in all six cells and passes each cell's configuration; the DAC's figures
+above come from the run before it, and the macro's rows have not been rerun with it. vbn_precharge misses because
+the vcn copy is far from its level during the precharge, though the wake itself is met. The output noise is an
+estimate from `.noise` at a static code (ngspice's devices are silent in transient), given in the datasheet. CI
+time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in `doc/sweeps.md` (run on the schematic
+cells) and `doc/sfdr-mc.md`, and the crossings of process, supply, temperature and passives outside the locked
+corners in `doc/crossings.md`.
 
 ## Set-up and use
 

@@ -354,3 +354,19 @@ run's en at 20.6 ns; ready 181.1 and 190.3 ns at slow in CI.
 Cause: with the machine oversubscribed (load 12 to 14 on 8 cores) one run of the wake deck took 21 minutes, and
 signoff stopped the bench at 30 (signoff sim signoff/finestep.toml wake --corner slow). Fix: wake and rewake get
 `minutes = 45`; on the CI run they took 19 to 23 minutes.
+
+## 2026-12-20 keep-alive sinks: 0.42/20 pairs do not simulate at slow
+Cause: the kit's nfet_01v8 bin for w 0.42 um and l 8 to 20.2 um has a Pclm that the ss corner's wider active
+region turns negative from about l = 18.8 um (-0.0043 at l = 20), so ngspice stops at its parameter check (an
+operating point of one 0.42/20 device on a 1.5/4 diode at 3.92 uA, slow corner). tt and fast run. Fix: the three
+smallest cells take two 0.42/18 in series a side, 0.74 / 1.5 / 2.9 % of the segment at tt in b2 / b1 / b0.
+
+## 2026-12-20 keep-alive sinks: the first placement slowed b0 by 110 to 150 ps
+Cause: the sinks' columns first stood right of the gp and gn spines. In the three smallest cells the switch row
+ends about 7 um short of the widest row, so xp's and xn's metal-2 runs to the columns were 13 to 16 um long and
+side by side: about 2 fF more on each x node (0.3 to 0.9 fF of wiring before), which the newly-on side must
+discharge before its current reaches the output, and the gp and gn tracks to the resistors grew too. Switch delay at tt: b0 729 to
+840 ps, b1 758 to 829, b2 727 to 759, u 682 to 650 (signoff sim signoff/fs_sw_*.toml swdelay). Under the q and qb
+spines, the next place tried, q took 0.46 fF more in b3 to b0, a load the latch sees and swdelay does not. Fix: the
+columns left of the rows, under t's and vbn's spines, clear of q's and qb's tracks; x gains 1.2 fF, q 0.08 fF in
+b3 to b0, and the gate padding was set again.
