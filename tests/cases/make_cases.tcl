@@ -457,47 +457,61 @@ proc update_clock {tEnd} {
     return $pts
 }
 
-# off0, off255: the off side's share (%) at codes 0 and 255; errors: index -> planted error (LSB)
-proc function_case {name header off0 off255 errors} {
+# Segment currents u1..u7, b4..b0 that sum to isrc, in the segments' weights.
+proc segment_currents {isrc} {
+    return [lmap w {32 32 32 32 32 32 32 16 8 4 2 1} {expr {$isrc * $w / 255.0}}]
+}
+
+# off0, off255: the off side's share (%) at codes 0 and 255; i0, i255: the segments' current (A) in the holds of 0
+# and 255 (i0 up to index 23, i255 after); sink: the keep-alive current (A) on each output; errors: index -> planted
+# error (LSB). The outputs follow the load currents through 400 ohm from 1.8 V; the planted codes sit around 1.6 V.
+proc function_case {name header off0 off255 i0 i255 sink errors} {
     set codes $::FUNCTION_CODES
     set n [llength $codes]
     set vt 1.8
-    set p0 1.4
-    set n0 [expr {$vt - 0.4 * $off0 / 100}]
-    set p255 [expr {$vt - 0.4 * $off255 / 100}]
-    set n255 1.4
+    set r 400.0
+    set s0 [expr {$off0 / 100.0}]
+    set s255 [expr {$off255 / 100.0}]
+    set p0 [expr {$vt - $r * ((1 - $s0) * $i0 + $sink)}]
+    set n0 [expr {$vt - $r * ($s0 * $i0 + $sink)}]
+    set p255 [expr {$vt - $r * ($s255 * $i255 + $sink)}]
+    set n255 [expr {$vt - $r * ((1 - $s255) * $i255 + $sink)}]
     set v0 [expr {$p0 - $n0}]
     set lsb [expr {(($p255 - $n255) - $v0) / 255.0}]
     set levels {}
     for {set i 0} {$i < $n} {incr i} {
         set c [lindex $codes $i]
+        set isrc [expr {$i <= 23 ? $i0 : $i255}]
         # the holds at indices 3..23 and 24..44 creep to their last level: 0.01 LSB a period before it
         if {$c == 0} {
             set creep [expr {$i <= 23 ? (23 - $i) * 0.01 * $lsb : 0.0}]
-            lappend levels [list [expr {$p0 - $creep}] $n0]
+            lappend levels [list [expr {$p0 - $creep}] $n0 $isrc]
         } elseif {$c == 255} {
             set creep [expr {$i <= 44 ? (44 - $i) * 0.01 * $lsb : 0.0}]
-            lappend levels [list [expr {$p255 + $creep}] $n255]
+            lappend levels [list [expr {$p255 + $creep}] $n255 $isrc]
         } else {
             set e [expr {[dict exists $errors $i] ? [dict get $errors $i] : 0.0}]
             set vd [expr {$v0 + $c * $lsb + $e * $lsb}]
-            lappend levels [list [expr {1.6 + $vd / 2}] [expr {1.6 - $vd / 2}]]
+            lappend levels [list [expr {1.6 + $vd / 2}] [expr {1.6 - $vd / 2}] $isrc]
         }
     }
     set tEnd [expr {($n + 1) * $::T + 0.5e-9}]
-    # vp and vn breakpoints
+    # vp, vn and I_src breakpoints
     set tv [list 0.0]
-    set pv [list [lindex $levels 0 0]]
-    set nv [list [lindex $levels 0 1]]
+    foreach k {0 1 2} trace {pv nv sv} {
+        set $trace [list [lindex $levels 0 $k]]
+    }
     for {set i 1} {$i < $n} {incr i} {
         set te [expr {($i + 1) * $::T}]
         lappend tv [expr {$te + 0.1e-9}] [expr {$te + 1.1e-9}]
-        lappend pv [lindex $levels $i-1 0] [lindex $levels $i 0]
-        lappend nv [lindex $levels $i-1 1] [lindex $levels $i 1]
+        foreach k {0 1 2} trace {pv nv sv} {
+            lappend $trace [lindex $levels $i-1 $k] [lindex $levels $i $k]
+        }
     }
     lappend tv $tEnd
-    lappend pv [lindex $levels end 0]
-    lappend nv [lindex $levels end 1]
+    foreach k {0 1 2} trace {pv nv sv} {
+        lappend $trace [lindex $levels end $k]
+    }
     set clk [update_clock $tEnd]
     set tc {}
     set vc {}
@@ -508,28 +522,41 @@ proc function_case {name header off0 off255 errors} {
     set grid [lsort -real -unique [concat $tv $tc]]
     set vp [interp $grid $tv $pv]
     set vn [interp $grid $tv $nv]
+    set is [interp $grid $tv $sv]
     set c [interp $grid $tc $vc]
     set rows {}
-    foreach t $grid a $vp b $vn k $c {
+    foreach t $grid a $vp b $vn k $c isrc $is {
         # load currents: into outp's load negative, outn's positive
-        lappend rows [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.9e" $t [expr {$a - $b}] $a $b \
-            [expr {-($vt - $a) / 400.0}] [expr {($vt - $b) / 400.0}] $vt $k]
+        set row [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.9e" $t [expr {$a - $b}] $a $b \
+            [expr {-($vt - $a) / $r}] [expr {($vt - $b) / $r}] $vt $k]
+        foreach iseg [segment_currents $isrc] {
+            append row [format " %.12e" $iseg]
+        }
+        lappend rows $row
     }
     write $name $header $rows
 }
 
 function_case function_a_wave.txt {
-    "function case a: wrdata columns t vd vp vn ip in vdda vclk, codes as function_codes.txt"
-    "codes 0 and 255 held from index 3 (21 periods each), each creeping 0.01 LSB a period to its last level;"
-    "at the holds' ends vp 1.4 V at 0, vn 1.4 V at 255, off sides 0.05 % and 0.08 %"
-    "planted errors +0.30 LSB at index 47 (code 128), -0.25 LSB at index 60 (code 16): code_error_lsb = 0.30"
-    "off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08, fs_swing_v = 0.79948, i_fs_ma = 1.0008"
-} 0.05 0.08 {47 0.30 60 -0.25}
+    "function case a: wrdata columns t vd vp vn ip in vdda vclk and the twelve segment currents, codes as"
+    "function_codes.txt; codes 0 and 255 held from index 3 (21 periods each), each creeping 0.01 LSB a period to"
+    "its last level; I_src 1.0020 mA in the hold of 0, 1.0008 mA in that of 255, no sink current"
+    "off sides 0.05 % at 0 and 0.08 % at 255; planted errors +0.30 LSB at index 47 (code 128), -0.25 LSB at index 60"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08"
+    "fs_swing_v = 400 (0.9984 1.0008 + 0.999 1.0020) mV = 0.80007869, i_fs_ma = 1.0008, load_excess_ua = 0"
+} 0.05 0.08 1.0020e-3 1.0008e-3 0.0 {47 0.30 60 -0.25}
 function_case function_b_wave.txt {
-    "function case b: as case a with the extremes the other way round"
-    "planted errors +0.25 LSB at index 47 (code 128), -0.30 LSB at index 60 (code 16): code_error_lsb = 0.30"
-    "off_side_pct = 0.08, off_side_pct_code0 = 0.08, off_side_pct_code255 = 0.05, fs_swing_v = 0.79948, i_fs_ma = 1.0005"
-} 0.08 0.05 {47 0.25 60 -0.30}
+    "function case b: as case a with the extremes the other way round; off sides 0.08 % at 0, 0.05 % at 255"
+    "planted errors +0.25 LSB at index 47 (code 128), -0.30 LSB at index 60 (code 16)"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.08, off_side_pct_code255 = 0.05"
+    "fs_swing_v = 400 (0.999 1.0008 + 0.9984 1.0020) mV = 0.8000784, i_fs_ma = 1.0008, load_excess_ua = 0"
+} 0.08 0.05 1.0020e-3 1.0008e-3 0.0 {47 0.25 60 -0.30}
+function_case function_sinks_wave.txt {
+    "function case with keep-alive sinks: as case a with 20 uA more on each output (2 % of I_src)"
+    "the output drops give 2.05 % and 2.08 % as off sides; the currents give the true shares"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08"
+    "fs_swing_v = 0.80007869, i_fs_ma = 1.0008, load_excess_ua = 40"
+} 0.05 0.08 1.0020e-3 1.0008e-3 20e-6 {47 0.30 60 -0.25}
 
 # ---------------- power: supply currents with a known mean over the window ----------------
 # 12 codes; the window runs from update edge 2 (30 ns) to update edge 11 (120 ns). Inside it vdda's source carries

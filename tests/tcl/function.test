@@ -1,4 +1,4 @@
-# Tests of meas/function.tcl: planted code errors and off-side shares in both orders, the sample edge, bad inputs.
+# Tests of meas/function.tcl
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -7,6 +7,7 @@ source [file join $::root meas function.tcl]
 set CODES [case function_codes.txt]
 set A [case function_a_wave.txt]
 set B [case function_b_wave.txt]
+set SINKS [case function_sinks_wave.txt]
 
 proc figures_within {f want tol} {
     set out {}
@@ -20,17 +21,58 @@ proc oks {names} {
     return [lmap k $names {list $k ok}]
 }
 
-set NAMES {code_error_lsb off_side_pct off_side_pct_code0 off_side_pct_code255 fs_swing_v i_fs_ma}
+set NAMES {code_error_lsb off_side_pct off_side_pct_code0 off_side_pct_code255 fs_swing_v i_fs_ma load_excess_ua}
 
 test function-1 {case a: the worst error is the first planted one, the off side worse at code 255} -body {
     figures_within [::function::measure $A $CODES] {code_error_lsb 0.30 off_side_pct 0.08
-        off_side_pct_code0 0.05 off_side_pct_code255 0.08 fs_swing_v 0.79948 i_fs_ma 1.0008} 1e-6
+        off_side_pct_code0 0.05 off_side_pct_code255 0.08 fs_swing_v 0.800078688 i_fs_ma 1.0008
+        load_excess_ua 0} 1e-6
 } -result [oks $NAMES]
 
 test function-2 {case b: the worst error is the second planted one, the off side worse at code 0} -body {
     figures_within [::function::measure $B $CODES] {code_error_lsb 0.30 off_side_pct 0.08
-        off_side_pct_code0 0.08 off_side_pct_code255 0.05 fs_swing_v 0.79948 i_fs_ma 1.0005} 1e-6
+        off_side_pct_code0 0.08 off_side_pct_code255 0.05 fs_swing_v 0.8000784 i_fs_ma 1.0008
+        load_excess_ua 0} 1e-6
 } -result [oks $NAMES]
+
+test function-2a {keep-alive sinks of 2 % of I_src on each output leave the shares and I_src unchanged} -body {
+    figures_within [::function::measure $SINKS $CODES] {code_error_lsb 0.30 off_side_pct 0.08
+        off_side_pct_code0 0.05 off_side_pct_code255 0.08 fs_swing_v 0.800078688 i_fs_ma 1.0008
+        load_excess_ua 40} 1e-6
+} -result [oks $NAMES]
+
+test function-2b {I_src read where the holds' currents differ: i_fs_ma is code 255's, not code 0's} -body {
+    set f [::function::measure $A $CODES]
+    list [within [dict get $f i_fs_ma] 1.0008 1e-6] [expr {abs([dict get $f i_fs_ma] - 1.0020) > 1e-4}]
+} -result {ok 1}
+
+test function-2c {a probe that reads one device of each m=32 instance fails} -body {
+    set lines [map_rows $A {
+        for {set k 8} {$k < 15} {incr k} {
+            lset row $k [expr {[lindex $row $k] / 32.0}]
+        }
+        return $row
+    }]
+    ::function::measure [scratch wave.txt $lines] $CODES
+} -returnCodes error -match glob -result {*at code 0: the loads carry*a probe misses part of a segment}
+
+test function-2d {segment currents of the wrong sign fail} -body {
+    set lines [map_rows $A {
+        for {set k 8} {$k < 20} {incr k} {
+            lset row $k [expr {-[lindex $row $k]}]
+        }
+        return $row
+    }]
+    ::function::measure [scratch wave.txt $lines] $CODES
+} -returnCodes error -match glob -result {*at code 0: the segments carry no current*}
+
+test function-2e {a missing segment column fails} -body {
+    ::function::measure [scratch wave.txt [map_rows $A {lrange $row 0 end-1}]] $CODES
+} -returnCodes error -match glob -result {*19 columns, expected 20*}
+
+test function-2f {the earlier eight-column file fails} -body {
+    ::function::measure [scratch wave.txt [map_rows $A {lrange $row 0 7}]] $CODES
+} -returnCodes error -match glob -result {*8 columns, expected 20*}
 
 test function-3 {the script reads both files from SIGNOFF_DIR and prints the figures in order} -body {
     set dir [file join [temporaryDirectory] scratch rundir]
@@ -66,7 +108,7 @@ test function-7 {a truncated last line fails} -body {
     set lines [data_lines $A]
     lset lines end [join [lrange [lindex $lines end] 0 4]]
     ::function::measure [scratch wave.txt $lines] $CODES
-} -returnCodes error -match glob -result {*5 columns, expected 8*}
+} -returnCodes error -match glob -result {*5 columns, expected 20*}
 
 test function-8 {a garbled value fails} -body {
     set lines [data_lines $A]

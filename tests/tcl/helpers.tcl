@@ -86,6 +86,16 @@ proc data_lines {path} {
     return $out
 }
 
+# The data lines of a file, each row (a list of words, named row) rewritten by a script.
+proc map_rows {path body} {
+    set out {}
+    foreach l [data_lines $path] {
+        set row [regexp -all -inline {\S+} $l]
+        lappend out [join [apply [list row $body] $row]]
+    }
+    return $out
+}
+
 # "ok" when |got - want| <= tol, else what was got.
 proc within {got want tol} {
     if {abs($got - $want) <= $tol} {
