@@ -41,17 +41,7 @@ proc ::glitch::cumulative {t v} {
 # Integral of v from t[0] to x, with cum from cumulative.
 proc ::glitch::primitive {t v cum x} {
     # i: the last sample at or before x, kept within the segments
-    set lo 0
-    set hi [llength $t]
-    while {$lo < $hi} {
-        set m [expr {($lo + $hi) / 2}]
-        if {[lindex $t $m] <= $x} {
-            set lo [expr {$m + 1}]
-        } else {
-            set hi $m
-        }
-    }
-    set i [expr {min(max($lo - 1, 0), [llength $t] - 2)}]
+    set i [expr {min(max([::meas::after $t $x] - 1, 0), [llength $t] - 2)}]
     set ta [lindex $t $i]
     set tb [lindex $t $i+1]
     set va [lindex $v $i]

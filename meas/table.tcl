@@ -160,6 +160,21 @@ proc ::meas::check_rising {t path} {
     }
 }
 
+# Index of the first sample of a rising time column after time x (its length when none is).
+proc ::meas::after {t x} {
+    set lo 0
+    set hi [llength $t]
+    while {$lo < $hi} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $t $m] <= $x} {
+            set lo [expr {$m + 1}]
+        } else {
+            set hi $m
+        }
+    }
+    return $lo
+}
+
 # v at time x, linear between the samples of a rising time column; an error outside it.
 proc ::meas::at {t v x} {
     set n [llength $t]

@@ -657,3 +657,94 @@ write ready_late.txt {
 write ready_pulse.txt {
     "ready case: as ready_early.txt, falling again at 350 ns: ready must stay high, so the measurement fails"
 } [ready_rows 180e-9 350e-9]
+
+# ---------------- holdmargin: latch clocks and s/sb lines, piecewise linear ----------------
+# vdda 1.8 V, vccd 1.62 V. Each latch's cke falls over 0.2 ns centred on its close (5.6, 15.6, 25.6 ns; b4's latch
+# 0.08 ns later) and rises over 0.2 ns centred on 10.6 and 20.6 ns. s starts low and sb high; a move is a 0.2 ns
+# ramp to the other rail, 10 % of vccd 0.02 ns after its start. moves: segment -> line -> ramp starts (ns).
+set HM_SEGMENTS {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
+
+proc holdmargin_case {name header moves} {
+    set vdda 1.8
+    set vccd 1.62
+    set tEnd 30e-9
+    set grid {}
+    for {set k 0} {$k <= 60} {incr k} {
+        lappend grid [expr {$k * 0.5e-9}]
+    }
+    set columns {}
+    foreach seg $::HM_SEGMENTS {
+        set late [expr {$seg eq "b4" ? 0.08 : 0.0}]
+        set tc {0.0}
+        set vc [list $vdda]
+        foreach close {5.6 15.6 25.6} open {10.6 20.6 {}} {
+            set c [expr {$close + $late}]
+            lappend tc [expr {($c - 0.1) * 1e-9}] [expr {($c + 0.1) * 1e-9}]
+            lappend vc $vdda 0.0
+            if {$open ne ""} {
+                lappend tc [expr {($open - 0.1) * 1e-9}] [expr {($open + 0.1) * 1e-9}]
+                lappend vc 0.0 $vdda
+            }
+        }
+        set lines {}
+        foreach line {s sb} level [list 0.0 $vccd] {
+            set tl {0.0}
+            set vl [list $level]
+            set starts [expr {[dict exists $moves $seg $line] ? [dict get $moves $seg $line] : {}}]
+            foreach m $starts {
+                set other [expr {$level == 0.0 ? $vccd : 0.0}]
+                lappend tl [expr {$m * 1e-9}] [expr {($m + 0.2) * 1e-9}]
+                lappend vl $level $other
+                set level $other
+            }
+            lappend lines $tl $vl
+        }
+        lappend columns $tc $vc {*}$lines
+        lappend grid {*}$tc {*}[lindex $lines 0] {*}[lindex $lines 2]
+    }
+    set grid [lsort -real -unique $grid]
+    set values {}
+    foreach {tp vp} $columns {
+        lappend values [interp $grid $tp $vp]
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $grid]} {incr i} {
+        set row [format "%.12e %.4f %.4f" [lindex $grid $i] $vdda $vccd]
+        foreach col $values {
+            append row [format " %.12e" [lindex $col $i]]
+        }
+        lappend rows $row
+    }
+    write $name $header $rows
+}
+
+# every line launched at 6.0 ns and back at 16.0 ns unless a case says otherwise; nothing moves after 25.6 ns
+proc holdmargin_moves {changes} {
+    set moves {}
+    foreach seg $::HM_SEGMENTS {
+        foreach line {s sb} {
+            dict set moves $seg $line {6.0 16.0}
+        }
+    }
+    foreach {seg line starts} $changes {
+        dict set moves $seg $line $starts
+    }
+    return $moves
+}
+
+holdmargin_case holdmargin_late_second.txt {
+    "holdmargin case: wrdata columns t vdda vccd, then cke s sb for u1 .. u7, b4 .. b0; vdda 1.8 V, vccd 1.62 V"
+    "latches close at 5.6, 15.6, 25.6 ns (b4's 0.08 ns later) and open at 10.6, 20.6 ns; lines launched at 6.0 and"
+    "16.0 ns, their 10 % points 0.02 ns later; u3's s launched at 5.90 ns (margin 0.32), b1's sb at 15.83 ns"
+    "hold_margin_ns = 0.25 (b1 at 15.6 ns); the latest close against the first move anywhere would give 0.17"
+} [holdmargin_moves {u3 s {5.90 16.0} b1 sb {6.0 15.83}}]
+
+holdmargin_case holdmargin_late_first.txt {
+    "holdmargin case: as holdmargin_late_second.txt with the edges the other way round: b1's sb launched at"
+    "5.83 ns, u3's s at 15.90 ns; hold_margin_ns = 0.25 (b1 at 5.6 ns)"
+} [holdmargin_moves {b1 sb {5.83 16.0} u3 s {6.0 15.90}}]
+
+holdmargin_case holdmargin_early.txt {
+    "holdmargin case: as holdmargin_late_second.txt with u6's s launched at 15.45 ns, before its latch closes at"
+    "15.6 ns: hold_margin_ns = -0.13"
+} [holdmargin_moves {u3 s {5.90 16.0} b1 sb {6.0 15.83} u6 s {6.0 15.45}}]
