@@ -252,8 +252,9 @@ house style or cost.
      - ff, 1.62 V, 125 C (fast process at low supply, hot).
      - high
      - settle 6.34 ns, the off cascode's tail as at the fast corner; off-side share 0.109 %.
-     - ``make crossings``.
-     - Open (pending keys crossing-settle, crossing-full-switching).
+     - ``make crossings``; the rows settle_low_supply_hot, hold_feedthrough_low_supply_hot and
+       full_switching_low_supply_hot hold this crossing in CI.
+     - Open (pending rows settle_low_supply_hot, full_switching_low_supply_hot).
    * - X3
      - ss, 1.62 V, -40 C with resistors and capacitors low.
      - medium

@@ -72,8 +72,11 @@ are the project's own: full_switching (static off-side share), post_wake (code 2
 samples), ready (en to ready, the later of those two) and ready_after_wake (ready less the wake in the same run),
 vbn_precharge (vbn's error when the precharge ends), rewake (the worst re-wake after sleeps of 10 ns to 1 us),
 fs_swing and fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and
-125 C), replica_gain_margin, and hold_feedthrough (a held output's largest move while the register launches a code
-that toggles every bit).
+125 C), replica_gain_margin, hold_feedthrough (a held output's largest move while the register launches a code that
+toggles every bit), hold_margin (each latch's closing to the first move of its own s or sb line, in the settle
+bench), and settle, hold_feedthrough and full_switching again at ff, 1.62 V, 125 C (the rows ending in
+_low_supply_hot). full_switching and fs_current come from currents: the twelve segment currents at fs_src's
+cascode drains and the two load currents, so that the keep-alive sinks' current, which both loads carry, cancels.
 
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |

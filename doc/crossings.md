@@ -5,7 +5,8 @@ specification's ranges allow more: slow process hot, fast process at low supply,
 transistors. `make crossings` runs each block's shortest bench once at four such crossings, from
 `sweeps/finestep_crossings.toml` (the sign-off configuration with four more corners). Where supply and temperature
 express a crossing, CI holds it by a row's `at` (the headroom rows at 1.62 V and 1.98 V, cold and hot, at every
-corner's process and passives); passives can't be crossed that way, so those cases stand here and in
+corner's process and passives, and the rows ending in _low_supply_hot, which hold settle, hold_feedthrough and
+full_switching at ff, 1.62 V, 125 C); passives can't be crossed that way, so those cases stand here and in
 `signoff/pending`.
 
 | crossing | process, supply, temperature | resistors and capacitors |
@@ -40,13 +41,15 @@ blocks schematic; replica_loop's bench holds one unary and one b0 cell. Bold is 
 What failed, and what stands for it:
 
 - settle is 6.34 ns at ff, 1.62 V, 125 C: the off cascode's subthreshold tail, largest hot, as at the fast corner
-  (`doc/failures.md`, pending key crossing-settle). The other three crossings meet it.
+  (`doc/failures.md`). The other three crossings meet it. The row settle_low_supply_hot now holds this crossing,
+  and it stands in `signoff/pending`.
 - headroom at ff with the passives high is 43.1 mV at 1.98 V and 35.0 mV at 1.62 V, 125 C, on the switch cascode:
   the high load resistance lowers the output at full scale, and the lvt cascode's V_ds with it; the wider (1.68 um)
   cascode fingers, with a lower threshold, sit its source higher than the 0.42 um ones did (40.6 mV before at
   1.62 V). Pending key crossing-headroom.
 - The off-side share at ff, 1.62 V, 125 C is 0.109 %, just over the 0.1 % that fully switched allows (0.099 % at
-  ss with the passives low, 0.104 % there before); not traced (pending key crossing-full-switching).
+  ss with the passives low, 0.104 % there before); not traced. The row full_switching_low_supply_hot now holds it,
+  and it stands in `signoff/pending`.
 - hold_feedthrough at ss with the passives low is 0.104 LSB against 0.1 (pending key crossing-hold-feedthrough).
 - powerdown gives no figure at ss with the passives low because the current still creeps at 40 us, at about 7 nA,
   far under the 5 uA that the fast corner is held to. The powerdown row is set at the fast corner alone.
