@@ -457,47 +457,61 @@ proc update_clock {tEnd} {
     return $pts
 }
 
-# off0, off255: the off side's share (%) at codes 0 and 255; errors: index -> planted error (LSB)
-proc function_case {name header off0 off255 errors} {
+# Segment currents u1..u7, b4..b0 that sum to isrc, in the segments' weights.
+proc segment_currents {isrc} {
+    return [lmap w {32 32 32 32 32 32 32 16 8 4 2 1} {expr {$isrc * $w / 255.0}}]
+}
+
+# off0, off255: the off side's share (%) at codes 0 and 255; i0, i255: the segments' current (A) in the holds of 0
+# and 255 (i0 up to index 23, i255 after); sink: the keep-alive current (A) on each output; errors: index -> planted
+# error (LSB). The outputs follow the load currents through 400 ohm from 1.8 V; the planted codes sit around 1.6 V.
+proc function_case {name header off0 off255 i0 i255 sink errors} {
     set codes $::FUNCTION_CODES
     set n [llength $codes]
     set vt 1.8
-    set p0 1.4
-    set n0 [expr {$vt - 0.4 * $off0 / 100}]
-    set p255 [expr {$vt - 0.4 * $off255 / 100}]
-    set n255 1.4
+    set r 400.0
+    set s0 [expr {$off0 / 100.0}]
+    set s255 [expr {$off255 / 100.0}]
+    set p0 [expr {$vt - $r * ((1 - $s0) * $i0 + $sink)}]
+    set n0 [expr {$vt - $r * ($s0 * $i0 + $sink)}]
+    set p255 [expr {$vt - $r * ($s255 * $i255 + $sink)}]
+    set n255 [expr {$vt - $r * ((1 - $s255) * $i255 + $sink)}]
     set v0 [expr {$p0 - $n0}]
     set lsb [expr {(($p255 - $n255) - $v0) / 255.0}]
     set levels {}
     for {set i 0} {$i < $n} {incr i} {
         set c [lindex $codes $i]
+        set isrc [expr {$i <= 23 ? $i0 : $i255}]
         # the holds at indices 3..23 and 24..44 creep to their last level: 0.01 LSB a period before it
         if {$c == 0} {
             set creep [expr {$i <= 23 ? (23 - $i) * 0.01 * $lsb : 0.0}]
-            lappend levels [list [expr {$p0 - $creep}] $n0]
+            lappend levels [list [expr {$p0 - $creep}] $n0 $isrc]
         } elseif {$c == 255} {
             set creep [expr {$i <= 44 ? (44 - $i) * 0.01 * $lsb : 0.0}]
-            lappend levels [list [expr {$p255 + $creep}] $n255]
+            lappend levels [list [expr {$p255 + $creep}] $n255 $isrc]
         } else {
             set e [expr {[dict exists $errors $i] ? [dict get $errors $i] : 0.0}]
             set vd [expr {$v0 + $c * $lsb + $e * $lsb}]
-            lappend levels [list [expr {1.6 + $vd / 2}] [expr {1.6 - $vd / 2}]]
+            lappend levels [list [expr {1.6 + $vd / 2}] [expr {1.6 - $vd / 2}] $isrc]
         }
     }
     set tEnd [expr {($n + 1) * $::T + 0.5e-9}]
-    # vp and vn breakpoints
+    # vp, vn and I_src breakpoints
     set tv [list 0.0]
-    set pv [list [lindex $levels 0 0]]
-    set nv [list [lindex $levels 0 1]]
+    foreach k {0 1 2} trace {pv nv sv} {
+        set $trace [list [lindex $levels 0 $k]]
+    }
     for {set i 1} {$i < $n} {incr i} {
         set te [expr {($i + 1) * $::T}]
         lappend tv [expr {$te + 0.1e-9}] [expr {$te + 1.1e-9}]
-        lappend pv [lindex $levels $i-1 0] [lindex $levels $i 0]
-        lappend nv [lindex $levels $i-1 1] [lindex $levels $i 1]
+        foreach k {0 1 2} trace {pv nv sv} {
+            lappend $trace [lindex $levels $i-1 $k] [lindex $levels $i $k]
+        }
     }
     lappend tv $tEnd
-    lappend pv [lindex $levels end 0]
-    lappend nv [lindex $levels end 1]
+    foreach k {0 1 2} trace {pv nv sv} {
+        lappend $trace [lindex $levels end $k]
+    }
     set clk [update_clock $tEnd]
     set tc {}
     set vc {}
@@ -508,28 +522,41 @@ proc function_case {name header off0 off255 errors} {
     set grid [lsort -real -unique [concat $tv $tc]]
     set vp [interp $grid $tv $pv]
     set vn [interp $grid $tv $nv]
+    set is [interp $grid $tv $sv]
     set c [interp $grid $tc $vc]
     set rows {}
-    foreach t $grid a $vp b $vn k $c {
+    foreach t $grid a $vp b $vn k $c isrc $is {
         # load currents: into outp's load negative, outn's positive
-        lappend rows [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.9e" $t [expr {$a - $b}] $a $b \
-            [expr {-($vt - $a) / 400.0}] [expr {($vt - $b) / 400.0}] $vt $k]
+        set row [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.9e" $t [expr {$a - $b}] $a $b \
+            [expr {-($vt - $a) / $r}] [expr {($vt - $b) / $r}] $vt $k]
+        foreach iseg [segment_currents $isrc] {
+            append row [format " %.12e" $iseg]
+        }
+        lappend rows $row
     }
     write $name $header $rows
 }
 
 function_case function_a_wave.txt {
-    "function case a: wrdata columns t vd vp vn ip in vdda vclk, codes as function_codes.txt"
-    "codes 0 and 255 held from index 3 (21 periods each), each creeping 0.01 LSB a period to its last level;"
-    "at the holds' ends vp 1.4 V at 0, vn 1.4 V at 255, off sides 0.05 % and 0.08 %"
-    "planted errors +0.30 LSB at index 47 (code 128), -0.25 LSB at index 60 (code 16): code_error_lsb = 0.30"
-    "off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08, fs_swing_v = 0.79948, i_fs_ma = 1.0008"
-} 0.05 0.08 {47 0.30 60 -0.25}
+    "function case a: wrdata columns t vd vp vn ip in vdda vclk and the twelve segment currents, codes as"
+    "function_codes.txt; codes 0 and 255 held from index 3 (21 periods each), each creeping 0.01 LSB a period to"
+    "its last level; I_src 1.0020 mA in the hold of 0, 1.0008 mA in that of 255, no sink current"
+    "off sides 0.05 % at 0 and 0.08 % at 255; planted errors +0.30 LSB at index 47 (code 128), -0.25 LSB at index 60"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08"
+    "fs_swing_v = 400 (0.9984 1.0008 + 0.999 1.0020) mV = 0.80007869, i_fs_ma = 1.0008, load_excess_ua = 0"
+} 0.05 0.08 1.0020e-3 1.0008e-3 0.0 {47 0.30 60 -0.25}
 function_case function_b_wave.txt {
-    "function case b: as case a with the extremes the other way round"
-    "planted errors +0.25 LSB at index 47 (code 128), -0.30 LSB at index 60 (code 16): code_error_lsb = 0.30"
-    "off_side_pct = 0.08, off_side_pct_code0 = 0.08, off_side_pct_code255 = 0.05, fs_swing_v = 0.79948, i_fs_ma = 1.0005"
-} 0.08 0.05 {47 0.25 60 -0.30}
+    "function case b: as case a with the extremes the other way round; off sides 0.08 % at 0, 0.05 % at 255"
+    "planted errors +0.25 LSB at index 47 (code 128), -0.30 LSB at index 60 (code 16)"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.08, off_side_pct_code255 = 0.05"
+    "fs_swing_v = 400 (0.999 1.0008 + 0.9984 1.0020) mV = 0.8000784, i_fs_ma = 1.0008, load_excess_ua = 0"
+} 0.08 0.05 1.0020e-3 1.0008e-3 0.0 {47 0.25 60 -0.30}
+function_case function_sinks_wave.txt {
+    "function case with keep-alive sinks: as case a with 20 uA more on each output (2 % of I_src)"
+    "the output drops give 2.05 % and 2.08 % as off sides; the currents give the true shares"
+    "code_error_lsb = 0.30, off_side_pct = 0.08, off_side_pct_code0 = 0.05, off_side_pct_code255 = 0.08"
+    "fs_swing_v = 0.80007869, i_fs_ma = 1.0008, load_excess_ua = 40"
+} 0.05 0.08 1.0020e-3 1.0008e-3 20e-6 {47 0.30 60 -0.25}
 
 # ---------------- power: supply currents with a known mean over the window ----------------
 # 12 codes; the window runs from update edge 2 (30 ns) to update edge 11 (120 ns). Inside it vdda's source carries
@@ -630,3 +657,94 @@ write ready_late.txt {
 write ready_pulse.txt {
     "ready case: as ready_early.txt, falling again at 350 ns: ready must stay high, so the measurement fails"
 } [ready_rows 180e-9 350e-9]
+
+# ---------------- holdmargin: latch clocks and s/sb lines, piecewise linear ----------------
+# vdda 1.8 V, vccd 1.62 V. Each latch's cke falls over 0.2 ns centred on its close (5.6, 15.6, 25.6 ns; b4's latch
+# 0.08 ns later) and rises over 0.2 ns centred on 10.6 and 20.6 ns. s starts low and sb high; a move is a 0.2 ns
+# ramp to the other rail, 10 % of vccd 0.02 ns after its start. moves: segment -> line -> ramp starts (ns).
+set HM_SEGMENTS {u1 u2 u3 u4 u5 u6 u7 b4 b3 b2 b1 b0}
+
+proc holdmargin_case {name header moves} {
+    set vdda 1.8
+    set vccd 1.62
+    set tEnd 30e-9
+    set grid {}
+    for {set k 0} {$k <= 60} {incr k} {
+        lappend grid [expr {$k * 0.5e-9}]
+    }
+    set columns {}
+    foreach seg $::HM_SEGMENTS {
+        set late [expr {$seg eq "b4" ? 0.08 : 0.0}]
+        set tc {0.0}
+        set vc [list $vdda]
+        foreach close {5.6 15.6 25.6} open {10.6 20.6 {}} {
+            set c [expr {$close + $late}]
+            lappend tc [expr {($c - 0.1) * 1e-9}] [expr {($c + 0.1) * 1e-9}]
+            lappend vc $vdda 0.0
+            if {$open ne ""} {
+                lappend tc [expr {($open - 0.1) * 1e-9}] [expr {($open + 0.1) * 1e-9}]
+                lappend vc 0.0 $vdda
+            }
+        }
+        set lines {}
+        foreach line {s sb} level [list 0.0 $vccd] {
+            set tl {0.0}
+            set vl [list $level]
+            set starts [expr {[dict exists $moves $seg $line] ? [dict get $moves $seg $line] : {}}]
+            foreach m $starts {
+                set other [expr {$level == 0.0 ? $vccd : 0.0}]
+                lappend tl [expr {$m * 1e-9}] [expr {($m + 0.2) * 1e-9}]
+                lappend vl $level $other
+                set level $other
+            }
+            lappend lines $tl $vl
+        }
+        lappend columns $tc $vc {*}$lines
+        lappend grid {*}$tc {*}[lindex $lines 0] {*}[lindex $lines 2]
+    }
+    set grid [lsort -real -unique $grid]
+    set values {}
+    foreach {tp vp} $columns {
+        lappend values [interp $grid $tp $vp]
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $grid]} {incr i} {
+        set row [format "%.12e %.4f %.4f" [lindex $grid $i] $vdda $vccd]
+        foreach col $values {
+            append row [format " %.12e" [lindex $col $i]]
+        }
+        lappend rows $row
+    }
+    write $name $header $rows
+}
+
+# every line launched at 6.0 ns and back at 16.0 ns unless a case says otherwise; nothing moves after 25.6 ns
+proc holdmargin_moves {changes} {
+    set moves {}
+    foreach seg $::HM_SEGMENTS {
+        foreach line {s sb} {
+            dict set moves $seg $line {6.0 16.0}
+        }
+    }
+    foreach {seg line starts} $changes {
+        dict set moves $seg $line $starts
+    }
+    return $moves
+}
+
+holdmargin_case holdmargin_late_second.txt {
+    "holdmargin case: wrdata columns t vdda vccd, then cke s sb for u1 .. u7, b4 .. b0; vdda 1.8 V, vccd 1.62 V"
+    "latches close at 5.6, 15.6, 25.6 ns (b4's 0.08 ns later) and open at 10.6, 20.6 ns; lines launched at 6.0 and"
+    "16.0 ns, their 10 % points 0.02 ns later; u3's s launched at 5.90 ns (margin 0.32), b1's sb at 15.83 ns"
+    "hold_margin_ns = 0.25 (b1 at 15.6 ns); the latest close against the first move anywhere would give 0.17"
+} [holdmargin_moves {u3 s {5.90 16.0} b1 sb {6.0 15.83}}]
+
+holdmargin_case holdmargin_late_first.txt {
+    "holdmargin case: as holdmargin_late_second.txt with the edges the other way round: b1's sb launched at"
+    "5.83 ns, u3's s at 15.90 ns; hold_margin_ns = 0.25 (b1 at 5.6 ns)"
+} [holdmargin_moves {b1 sb {5.83 16.0} u3 s {6.0 15.90}}]
+
+holdmargin_case holdmargin_early.txt {
+    "holdmargin case: as holdmargin_late_second.txt with u6's s launched at 15.45 ns, before its latch closes at"
+    "15.6 ns: hold_margin_ns = -0.13"
+} [holdmargin_moves {u3 s {5.90 16.0} b1 sb {6.0 15.83} u6 s {6.0 15.45}}]
