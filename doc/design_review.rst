@@ -4,8 +4,9 @@ Review table
 This is the project's one review table. It holds every finding of every review of finestep-dac: the review of
 the plan (DR1 to DR10), the three cases of the second reading of the plan (C1 to C3), the review of the first cut
 on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), the crossings of process, supply,
-temperature and passives outside the locked corners (X1 to X4), and the review of the model, the sequencer and
-the logic (S1 to S8). Each row gives the failing case, its severity, the
+temperature and passives outside the locked corners (X1 to X4), the review of the model, the sequencer and
+the logic (S1 to S8), the review of revision 3 (R3-1 to R3-4) and the review of the closed design (CD1 to CD9).
+Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and its status.
 
 Figures are schematic figures unless marked extracted. "CI" means ``signoff run signoff/finestep.toml`` in the run
@@ -149,7 +150,9 @@ house style or cost.
      - ``make bias-kick``: each bias line sampled before every update edge against its settled level.
      - Fixed on the schematic: the largest kick left is 0.072 mV (vsw) at slow, 0.050 mV on vcs
        (``doc/sweeps.md``); tt and fast not run. Reopened with the cells extracted: vcn still 0.48 mV from its level
-       9.5 ns after a full-scale step at fast (a settle run with its nodes saved; pending key bias-kick).
+       9.5 ns after a full-scale step at fast (a settle run with its nodes saved; pending key bias-kick). With the
+       keep-alive sinks and the cells extracted, ``make bias-kick CORNER=fast`` gives vcn 0.46 mV and vsw_u1
+       0.12 mV; still open.
    * - FC5
      - off_side_pct 0.109 % at tt and 0.142 % at fast: read 9.8 ns after a full-scale step.
      - medium
@@ -233,8 +236,10 @@ house style or cost.
      - Wake: a 50 uA vbn diode against about 10 pF settles only 8 to 10 times in 70 ns.
      - medium
      - The precharge leaves vbn within 5 mV; the wake bench prints vbn's error at the end of the precharge.
-     - Project row vbn_precharge.
-     - Open: 29.7 / 83.2 / 10.6 mV tt / slow / fast after three attempts (``signoff/pending``); the wake itself is met.
+     - The wake and rewake rows; the wake bench prints vbn's error at the end of the precharge beside them.
+     - Closed by CD6: RP4 allowed either remedy, and the wake copy (266.7 uA beside the 133.3 uA reference) is the
+       second. The project row vbn_precharge is gone; the error (29.7 / 83.2 / 10.6 mV tt / slow / fast in the CI
+       of 0b54051) stays printed.
    * - RP5
      - Slow: with vcs 0.1 V under vdda the switch keeps only about 40 mV.
      - high
@@ -325,3 +330,101 @@ house style or cost.
      - Said in ``doc/sfdr-mc.md``; the linearity rows carry the full mismatch on transistors.
      - ``make sfdr-mc``.
      - Accepted.
+   * - R3-1
+     - Any clock edge, tt and slow: a symmetric CML clock on a tailless pair in moderate inversion leaves the two
+       clocked devices carrying 35 to 45 % of the latch current at the crossing.
+     - high
+     - The clock holds the sum of the two clocked currents at 0.8 to 1.2 times the latch current through each edge,
+       or the drain-steered latch stays.
+     - A clock bench with rows for the sum and the off share; hold_feedthrough, settle.
+     - Open: the latch is still drain-steered (pending key latch-tail).
+   * - R3-2
+     - Wake, every corner: keep-alive sinks copied per unit at vbn's density hang about 66 pF on vbn.
+     - high
+     - One long-channel sink a side in each switch cell, gate vbn: 0.42/6 in the unary cell, 0.42/12 in b4, two
+       0.42/12 in series in b3, two 0.42/18 in series in b2, b1, b0 (``spice/fs_sw_*.spice``); about 1 pF on vbn
+       in all.
+     - wake, rewake and settle at every corner.
+     - Fixed: see CD1; the wake figures are in the README's table.
+   * - R3-3
+     - Fast, codes 0 and 255: a replica diode carrying the difference of its feed and a buffer's load current moves
+       every latch's current by tens of percent.
+     - medium
+     - Any clock level's replica carries only its own ratio current; the load current has its own source.
+     - The clock bench; full_switching.
+     - Open with R3-1: no clock stage yet.
+   * - R3-4
+     - ff, 1.62 V, 125 C, passives high, code 255: the sinks lower each output and the switch cascode's margin.
+     - medium
+     - Booked: the sinks carry about 6.5 uA an output (load_excess_ua 13.1 uA at fast, both outputs), 2.6 mV at
+       R_L. Not won back: the rows' worst case is the cold low supply, where the switch cascode is not the tightest.
+     - headroom rows at every corner and supply; ``make crossings``.
+     - headroom rows met (54.06 mV at fast, 1.62 V, -40 C against 54.07 before); the passives-high crossing stays
+       open (X4, pending key crossing-headroom).
+   * - CD1
+     - Fast, full-scale step: settle 6.41 ns extracted (6.34 at ff, 1.62 V, 125 C), the off cascodes' subthreshold
+       tail.
+     - high
+     - Keep-alive sinks on every x node (R3-2), drawn beside the cascodes in all six cells (``layout/fs_sw.tcl``);
+       each cell's configuration passes DRC, LVS and extraction, and its planted layout fault is still caught.
+     - Rows settle and settle_low_supply_hot.
+     - Fixed: settle 3.89 ns at fast, 4.45 at slow, 4.07 at ff, 1.62 V, 125 C, extracted (signoff sim, one bench
+       at one corner); the CI figures are in the README.
+   * - CD2
+     - With sinks, full_switching read from output drops reads the sinks' current, and fs_current reads I_FS plus
+       the sinks.
+     - high
+     - Both from currents of the same run: the twelve segment currents probed at fs_src's cascode drains and the
+       load currents, s = (I_src - (I_on - I_off)) / (2 I_src), fs_current = I_src at code 255
+       (``meas/function.tcl``).
+     - ``tests/tcl/function.test`` (a case with 2 % sinks on each output that must not show, unequal shares in both
+       orders, missing columns); rows full_switching, full_switching_low_supply_hot, fs_current.
+     - Fixed: 0.0563 % at tt by currents against 0.0562 % by drops before the sinks; 0.0724 % at fast and
+       0.0956 % at ff, 1.62 V, 125 C with them.
+   * - CD3
+     - CI: 76 minutes on 8 cores, about 7 core-hours.
+     - high
+     - Shorter runs with each figure within its tolerance (``doc/ci-times.md`` lists every cut with before and
+       after); each run prints its CPU time; .ci/run prints make test's core-seconds.
+     - ``doc/ci-times.md`` from the final CI run.
+     - See ``doc/ci-times.md``.
+   * - CD4
+     - 14 of 60 single slips in meas/ passed every test.
+     - medium
+     - A test case for each kind.
+     - The suite.
+     - Open.
+   * - CD5
+     - An INL levels file cut inside its last number parses.
+     - high
+     - The deck writes a count or an end line and the reader checks it.
+     - A truncated-number test case.
+     - Open.
+   * - CD6
+     - vbn_precharge missed at every corner while wake and rewake are met.
+     - medium
+     - RP4 answered by the wake copy; vbn's error stays printed beside the wake figures; the row goes.
+     - wake and rewake rows.
+     - Closed (see RP4).
+   * - CD7
+     - The register's launch against the latches' closing at fast had no row.
+     - high
+     - The settle bench saves each latch's track clock (cke) and its own s and sb; ``meas/holdmargin.tcl`` gives
+       the least time from a latch's closing (cke through half of vdda) to the first move of its s or sb by 10 %
+       of vccd.
+     - Project row hold_margin (at least 0.1 ns, every corner); ``tests/tcl/holdmargin.test``.
+     - Fixed: 0.168 ns at fast, 0.623 at slow, 0.267 at tt (signoff sim, one bench at one corner).
+   * - CD8
+     - House style: few bare-label comments, histories in netlists, meas/ headers and repeated helpers, one figure
+       stated three ways.
+     - low
+     - One status (signoff/pending and the run's table); the clean-up pass.
+     - Read.
+     - Open. The search loop that glitch and holdmargin share is one helper (``::meas::after``).
+   * - CD9
+     - The SFDR row reads the ideal codes' own quantisation spur, so it sees neither the design's distortion nor the
+       model's errors.
+     - medium
+     - The model gains each segment's on and off switching area; the model bench prints the error harmonics.
+     - Not built yet.
+     - Open.

@@ -2,14 +2,14 @@
 
 # driver copies, switch fingers a side and their width, latch-load padding a side, switch-gate padding a side,
 # MIM side, whether src's spine runs up to the MIM's place without one (b1: the spine alone is the pad it needs),
-# and the keep-alive sink's gate lengths a side (two in series)
+# and the keep-alive sink's gate lengths a side (in series)
 set cells {
     fs_sw_u  {k 8 ns 16 wf 1.68 nq 0 ng 20 cap 7.35 stub 0 ka {6}}
     fs_sw_b4 {k 4 ns 8  wf 1.68 nq 5 ng 11 cap 4.93 stub 0 ka {12}}
-    fs_sw_b3 {k 2 ns 4  wf 1.68 nq 7 ng 5 cap 3.14 stub 0 ka {12 12}}
-    fs_sw_b2 {k 1 ns 2  wf 1.68 nq 9 ng 0 cap 1.80 stub 0 ka {18 18}}
-    fs_sw_b1 {k 1 ns 2  wf 0.84 nq 9 ng 1 cap 0    stub 1 ka {18 18}}
-    fs_sw_b0 {k 1 ns 1  wf 0.84 nq 9 ng 2 cap 0    stub 0 ka {18 18}}
+    fs_sw_b3 {k 2 ns 4  wf 1.68 nq 7 ng 5 cap 3.14 stub 0 ka {6}}
+    fs_sw_b2 {k 1 ns 2  wf 1.68 nq 9 ng 0 cap 1.80 stub 0 ka {6}}
+    fs_sw_b1 {k 1 ns 2  wf 0.84 nq 9 ng 1 cap 0    stub 1 ka {6}}
+    fs_sw_b0 {k 1 ns 1  wf 0.84 nq 9 ng 2 cap 0    stub 0 ka {6}}
 }
 
 # one height for all six, so the cells abut in a row

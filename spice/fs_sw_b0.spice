@@ -29,12 +29,10 @@ XMGN vss gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMCP outp vcs xp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCN outn vcs xn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* keep-alive sinks on the cascodes' sources, off with vbn in power-down: two 0.42/18 in series, 2.9 % of
-* the segment a side; l=18 is the longest the kit's ss model takes (its Pclm turns negative near l=19)
-XMKP1 xp vbn kp vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
-XMKP2 kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
-XMKN1 xn vbn kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1806 as=0.0441 pd=1.7 ps=0.63
-XMKN2 kn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.0441 as=0.1806 pd=0.63 ps=1.7
+* keep-alive sinks on the cascodes' sources, off with vbn in power-down: 0.42/6 as in the unary cell, so
+* 17.6 % of this segment a side. Longer stacks that scaled it with the weight slowed vbn's settling.
+XMKP xp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1806 as=0.1806 pd=1.7 ps=1.7
+XMKN xn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1806 as=0.1806 pd=1.7 ps=1.7
 
 * src node capacitance in proportion to weight (fF; devices from tt .op figures a unit, wiring from this
 * cell's extraction, the 3 fF route from fs_src the level above's estimate):

@@ -370,3 +370,13 @@ discharge before its current reaches the output, and the gp and gn tracks to the
 spines, the next place tried, q took 0.46 fF more in b3 to b0, a load the latch sees and swdelay does not. Fix: the
 columns left of the rows, under t's and vbn's spines, clear of q's and qb's tracks; x gains 1.2 fF, q 0.08 fF in
 b3 to b0, and the gate padding was set again.
+
+## 2026-12-21 keep-alive sinks: series stacks in b3 to b0 slowed the wake by 28 ns
+Cause: the b3 sinks (two 0.42/12 in series) and the b2, b1, b0 sinks (two 0.42/18 in series) slowed vbn's final
+settle: at ss, 1.62 V, 125 C its error 190 ns after en was 3.3 mV against 1.6 mV without sinks, the wake took
+203 ns against 175, and at the slow corner 178.7 ns against 148.2 (signoff sim sweeps/finestep_crossings.toml wake
+--corner ss_hot; signoff sim signoff/finestep.toml wake --corner slow). The same runs with the sinks' gates at vss
+settled as before, and with a single 0.42/6 in b3 to b0 vbn's error was 1.7 mV at 190 ns (a 400 ns wake run at
+ss_hot). Fix: b3, b2, b1 and b0 take the unary cell's 0.42/6 a side, 2.2, 4.4, 8.8 and 17.6 % of their segments;
+their switch delays at tt moved from 701, 711, 758 and 719 ps to 678, 675, 711 and 657 ps (signoff run
+signoff/fs_sw_*.toml), u's and b4's are unchanged, and the four cells pass DRC, LVS and extraction again.
