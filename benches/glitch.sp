@@ -10,4 +10,5 @@ tran 5p $&tstop 0 10p
 let vd = v(outp) - v(outn)
 wrdata glitch_wave.txt vd v(clk)
 .endc
+.include benches/cpu.inc
 .end

@@ -3,4 +3,5 @@
 .include benches/enable.inc
 .include benches/stim/linearity.inc
 .include benches/levels.inc
+.include benches/cpu.inc
 .end

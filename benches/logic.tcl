@@ -48,3 +48,7 @@ if {[catch {exec tclsh meas/logic.tcl $dir/logic_tb.log $dir/reset_rtl.log $dir/
     fail "meas/logic.tcl failed: $out"
 }
 puts $out
+
+# CPU time of the bench and all it ran, for scripts/ci_times.tcl
+source [file join $root benches cpu.tcl]
+cpu_stat

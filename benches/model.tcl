@@ -205,3 +205,7 @@ if {$mode eq "sfdr"} {
     figures [file join $root meas model_settle.tcl] --model [file join $dir model_settle_wave.txt] \
         --transistor [file join $dir settle_wave.txt] {*}$SETTLE_EDGES
 }
+
+# CPU time of the bench and all it ran, for scripts/ci_times.tcl
+source [file join $root benches cpu.tcl]
+cpu_stat

@@ -52,4 +52,5 @@ while k < 20
   let k = k + 1
 end
 .endc
+.include benches/cpu.inc
 .end

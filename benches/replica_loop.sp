@@ -67,4 +67,5 @@ foreach pick dc1 dc2 ugf1 ugf2 ph1 ph2 f180u f180b g180u g180b
   print $pick >> replica_loop.txt
 end
 .endc
+.include benches/cpu.inc
 .end

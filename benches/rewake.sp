@@ -68,4 +68,5 @@ while k < 7
   let k = k + 1
 end
 .endc
+.include benches/cpu.inc
 .end

@@ -81,4 +81,5 @@ end
 * the datasheet's wake plot
 wrdata wake_plot.txt v(en) v(ready) v(outp) v(outn)
 .endc
+.include benches/cpu.inc
 .end

@@ -41,3 +41,7 @@ if {[catch {exec tclsh meas/flow.tcl $reports/fs_slack.rpt $reports/5_route_drc.
     fail "meas/flow.tcl failed: $out"
 }
 puts $out
+
+# CPU time of the bench and all it ran, for scripts/ci_times.tcl
+source [file join $root benches cpu.tcl]
+cpu_stat
