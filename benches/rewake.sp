@@ -40,6 +40,8 @@ Rd2 dlow_s d2 50
 Rd1 dlow_s d1 50
 Rd0 dlow_s d0 50
 
+* charge tolerance 10x the default: a quarter fewer iterations, re-wake within 0.2 ns
+.options chgtol=1e-13
 .save v(outp) v(outn) v(en) v(vdda)
 .control
 * TMAX 1 ns: the re-wake times agree with a 300 ps run within 0.01 ns at tt, in three quarters of the time
