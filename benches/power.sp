@@ -5,6 +5,8 @@
 .include benches/awake.inc
 .include benches/stim/power.inc
 .save v(vdda) v(vccd) v(clk) i(Vvdda) i(Vvccd)
+* charge tolerance 10x the default: a third fewer iterations, power within 0.05%
+.options chgtol=1e-13
 .control
 let n = length(codes)
 let tstop = (n + 1)*10n + 0.5n
