@@ -55,11 +55,19 @@ proc run {dir log args} {
     }
 }
 
-# A deck for this corner: the bench deck with signoff's header and netlist after its title line.
-proc corner_deck {src dst} {
+# A deck for this corner: the bench deck with signoff's header and netlist after its title line, and each line in
+# the dict swap replaced (once, or it fails).
+proc corner_deck {src dst {swap {}}} {
     set f [open $src r]
     set lines [split [read $f] \n]
     close $f
+    dict for {old new} $swap {
+        set i [lsearch -exact $lines $old]
+        if {$i < 0 || [lsearch -exact -start [expr {$i + 1}] $lines $old] >= 0} {
+            fail "[file tail $src] holds the line '$old' [expr {$i < 0 ? "nowhere" : "twice"}]"
+        }
+        lset lines $i $new
+    }
     set out [list [lindex $lines 0] ".include [env_path SIGNOFF_HEADER]" ".include [env_path SIGNOFF_NETLIST]"]
     lappend out {*}[lrange $lines 1 end]
     write_file $dst [join $out \n]
@@ -199,7 +207,10 @@ if {$mode eq "sfdr"} {
         --n $TONE_N --cycles $TONE_CYCLES
 } else {
     model_run $dir [settle_codes] model_settle_wave.txt 0 $SETTLE_SAMPLES 4
-    corner_deck [file join $root benches settle.sp] [file join $dir settle.sp]
+    # the transistors' run ends a period after the last edge read (the settle bench's own runs to its last code)
+    set last [tcl::mathfunc::max {*}[dict values $SETTLE_EDGES]]
+    corner_deck [file join $root benches settle.sp] [file join $dir settle.sp] [dict create \
+        {let tstop = (n + 1)*10n + 0.5n} [format {let tstop = %d*10n + 0.5n} [expr {$last + 2}]]]
     file delete [file join $dir settle_wave.txt]
     run $dir settle.log ngspice -b settle.sp
     figures [file join $root meas model_settle.tcl] --model [file join $dir model_settle_wave.txt] \
