@@ -41,4 +41,5 @@ while i < n
   let i = i + 1
 end
 .endc
+.include benches/cpu.inc
 .end

@@ -154,4 +154,5 @@ let cp_b0 = v(outp) - v(xdut.xs_b0.xp)
 let cn_b0 = v(outn) - v(xdut.xs_b0.xn)
 wrdata headroom.txt @m.xdut.xsrc.xu1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc1.msky130_fd_pr__nfet_01v8[vdsat] swp_u1 @m.xhsp_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u1 @m.xhsn_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u1 @m.xhcp_u1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u1 @m.xhcn_u1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc2.msky130_fd_pr__nfet_01v8[vdsat] swp_u2 @m.xhsp_u2.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u2 @m.xhsn_u2.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u2 @m.xhcp_u2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u2 @m.xhcn_u2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc3.msky130_fd_pr__nfet_01v8[vdsat] swp_u3 @m.xhsp_u3.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u3 @m.xhsn_u3.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u3 @m.xhcp_u3.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u3 @m.xhcn_u3.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu4.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc4.msky130_fd_pr__nfet_01v8[vdsat] swp_u4 @m.xhsp_u4.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u4 @m.xhsn_u4.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u4 @m.xhcp_u4.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u4 @m.xhcn_u4.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc5.msky130_fd_pr__nfet_01v8[vdsat] swp_u5 @m.xhsp_u5.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u5 @m.xhsn_u5.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u5 @m.xhcp_u5.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u5 @m.xhcn_u5.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu6.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc6.msky130_fd_pr__nfet_01v8[vdsat] swp_u6 @m.xhsp_u6.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u6 @m.xhsn_u6.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u6 @m.xhcp_u6.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u6 @m.xhcn_u6.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xu7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xu7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xc7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xc7.msky130_fd_pr__nfet_01v8[vdsat] swp_u7 @m.xhsp_u7.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_u7 @m.xhsn_u7.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_u7 @m.xhcp_u7.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_u7 @m.xhcn_u7.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xb4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xb4.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xd4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xd4.msky130_fd_pr__nfet_01v8[vdsat] swp_b4 @m.xhsp_b4.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_b4 @m.xhsn_b4.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_b4 @m.xhcp_b4.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_b4 @m.xhcn_b4.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xb3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xb3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xd3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xd3.msky130_fd_pr__nfet_01v8[vdsat] swp_b3 @m.xhsp_b3.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_b3 @m.xhsn_b3.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_b3 @m.xhcp_b3.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_b3 @m.xhcn_b3.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xd2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xd2.msky130_fd_pr__nfet_01v8[vdsat] swp_b2 @m.xhsp_b2.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_b2 @m.xhsn_b2.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_b2 @m.xhcp_b2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_b2 @m.xhcn_b2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xd1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xd1.msky130_fd_pr__nfet_01v8[vdsat] swp_b1 @m.xhsp_b1.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_b1 @m.xhsn_b1.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_b1 @m.xhcp_b1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_b1 @m.xhcn_b1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsrc.xb0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xb0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsrc.xd0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsrc.xd0.msky130_fd_pr__nfet_01v8[vdsat] swp_b0 @m.xhsp_b0.xm.msky130_fd_pr__nfet_01v8[vdsat] swn_b0 @m.xhsn_b0.xm.msky130_fd_pr__nfet_01v8[vdsat] cp_b0 @m.xhcp_b0.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] cn_b0 @m.xhcn_b0.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .endc
+.include benches/cpu.inc
 .end

@@ -20,4 +20,5 @@ wrdata settle_wave.txt vd v(clk)
 set wr_singlescale
 wrdata holdmargin.txt v(vdda) v(vccd) v(xdut.xl_u1.cke) v(xdut.s_u1) v(xdut.sb_u1) v(xdut.xl_u2.cke) v(xdut.s_u2) v(xdut.sb_u2) v(xdut.xl_u3.cke) v(xdut.s_u3) v(xdut.sb_u3) v(xdut.xl_u4.cke) v(xdut.s_u4) v(xdut.sb_u4) v(xdut.xl_u5.cke) v(xdut.s_u5) v(xdut.sb_u5) v(xdut.xl_u6.cke) v(xdut.s_u6) v(xdut.sb_u6) v(xdut.xl_u7.cke) v(xdut.s_u7) v(xdut.sb_u7) v(xdut.xl_b4.cke) v(xdut.s_b4) v(xdut.sb_b4) v(xdut.xl_b3.cke) v(xdut.s_b3) v(xdut.sb_b3) v(xdut.xl_b2.cke) v(xdut.s_b2) v(xdut.sb_b2) v(xdut.xl_b1.cke) v(xdut.s_b1) v(xdut.sb_b1) v(xdut.xl_b0.cke) v(xdut.s_b0) v(xdut.sb_b0)
 .endc
+.include benches/cpu.inc
 .end
