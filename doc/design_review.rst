@@ -341,9 +341,9 @@ house style or cost.
    * - R3-2
      - Wake, every corner: keep-alive sinks copied per unit at vbn's density hang about 66 pF on vbn.
      - high
-     - One long-channel sink a side in each switch cell, gate vbn: 0.42/6 in the unary cell, 0.42/12 in b4, two
-       0.42/12 in series in b3, two 0.42/18 in series in b2, b1, b0 (``spice/fs_sw_*.spice``); about 1 pF on vbn
-       in all.
+     - One long-channel sink a side in each switch cell, gate vbn: 0.42/12 in b4 and 0.42/6 in the others
+       (``spice/fs_sw_*.spice``), about 0.4 pF on vbn in all. Series stacks that scaled the smallest cells' sinks
+       with the weight slowed vbn's settle and the wake by 28 ns at ss, 1.62 V, 125 C (``doc/failures.md``).
      - wake, rewake and settle at every corner.
      - Fixed: see CD1; the wake figures are in the README's table.
    * - R3-3

@@ -125,10 +125,9 @@ The switch cells (`layout/fs_sw.tcl`, picture `doc/fs_sw_u.png`) are extracted b
 (capacitance only, parallel fingers merged); each cell's configuration (`signoff/fs_sw_*.toml`) passes DRC, LVS
 against its schematic, the extraction check and a switch-delay row, and every bench of the sign-off configuration
 simulates those extractions, so the DAC's figures are marked extracted above. Each switch cell carries its
-keep-alive sinks: 0.42/6 a side in the unary cell, 0.42/12 in b4, two 0.42/12 in series in b3, and two 0.42/18 in
-series in b2, b1 and b0, all gated by vbn, so they follow the unit current over the corners and are off in
-power-down. The three smallest cells carry a larger share (0.74, 1.5 and 2.9 % at tt), because 0.42/18 pairs are the
-longest that the kit's ss model accepts. The sinks add about 6.5 µA to each output; the differential output cancels
+keep-alive sinks: 0.42/12 a side in b4 and 0.42/6 in the others, all gated by vbn, so they follow the unit
+current over the corners and are off in power-down. That is about 0.55 % of the segment's current in u and b4, and a
+larger share in b3 to b0 (2.2 to 17.6 %), where longer series stacks slowed vbn's settle and the wake. The sinks add about 8 µA to each output; the differential output cancels
 it, and full_switching and fs_current come from currents so that it cancels there too. The output noise is an
 estimate from `.noise` at a static code (ngspice's devices are silent in transient), given in the datasheet. CPU
 time per bench and corner is in `doc/ci-times.md`; the longer sweeps are in `doc/sweeps.md` (run on the schematic
