@@ -1,7 +1,5 @@
 * levels.inc: runs the paused-code stimulus and writes each code's settled level to levels.txt (code volts)
 .save v(outp) v(outn)
-* charge tolerance 10x the default: a third fewer iterations, levels within 1 uV
-.options chgtol=1e-13
 .control
 * steps no longer than 2 ns: the pauses are static, the edges are held by the sources' breakpoints
 tran 50p $&tstop 0 2n

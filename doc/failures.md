@@ -380,3 +380,10 @@ settled as before, and with a single 0.42/6 in b3 to b0 vbn's error was 1.7 mV a
 ss_hot). Fix: b3, b2, b1 and b0 take the unary cell's 0.42/6 a side, 2.2, 4.4, 8.8 and 17.6 % of their segments;
 their switch delays at tt moved from 701, 711, 758 and 719 ps to 678, 675, 711 and 657 ps (signoff run
 signoff/fs_sw_*.toml), u's and b4's are unchanged, and the four cells pass DRC, LVS and extraction again.
+
+## 2026-12-21 linearity read wrong codes in 4 of 60 samples with a looser charge tolerance
+Cause: with `.options chgtol=1e-13` in the levels deck, four mismatch samples (tt 12 and 13, slow 11 and 14) read
+another code's level at some pauses (tt sample 12 read code 160's level at code 32), giving dnl up to 139 LSB; the
+nominal runs that had shown the levels within 1 uV were right (CI of c702aa6, stopped in its spec check). The
+earlier CI, on the same samples without the option, read every code. Fix: the levels deck keeps the default
+tolerance; the other decks that take the option run no mismatch samples, and their rows judge each run.
