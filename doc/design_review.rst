@@ -4,7 +4,7 @@ Review table
 This is the project's one review table. It holds every finding of every review of finestep-dac: the review of
 the plan (DR1 to DR10), the three cases of the second reading of the plan (C1 to C3), the review of the first cut
 on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), the crossings of process, supply,
-temperature and passives outside the locked corners (X1 to X4), the review of the model, the sequencer and
+temperature and passives outside the locked corners (X1 to X5), the review of the model, the sequencer and
 the logic (S1 to S8), the review of revision 3 (R3-1 to R3-4) and the review of the closed design (CD1 to CD9).
 Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and its status.
@@ -249,30 +249,39 @@ house style or cost.
    * - X1
      - ss, 1.62 V, 125 C (slow process, low supply, hot).
      - high
-     - headroom_low_supply carries this crossing in CI. With the cells extracted every bench meets it (settle
-       5.33 ns).
-     - ``make crossings`` (``doc/crossings.md``).
-     - Fixed.
+     - headroom_low_supply carries this crossing in CI. settle 5.76 ns with the sinks (5.33 before). The wake took
+       203 ns with the sinks' series stacks in b3 to b0, which slowed vbn's settle; those cells now take a single
+       0.42/6 (``doc/failures.md``).
+     - ``make crossings`` (``doc/crossings.md``, commit 1b4800b); the wake at ss_hot again on the final cells.
+     - Open: the wake at ss_hot on the final cells ran out of its 45 minutes on a loaded machine (pending key
+       crossing-wake).
    * - X2
      - ff, 1.62 V, 125 C (fast process at low supply, hot).
      - high
-     - settle 6.34 ns, the off cascode's tail as at the fast corner; off-side share 0.109 %.
-     - ``make crossings``; the rows settle_low_supply_hot, hold_feedthrough_low_supply_hot and
-       full_switching_low_supply_hot hold this crossing in CI.
-     - Open (pending rows settle_low_supply_hot, full_switching_low_supply_hot).
+     - settle 6.34 ns before the keep-alive sinks, 4.07 ns with them; off-side share 0.096 % by currents.
+     - The rows settle_low_supply_hot, hold_feedthrough_low_supply_hot and full_switching_low_supply_hot in CI.
+     - Fixed.
    * - X3
      - ss, 1.62 V, -40 C with resistors and capacitors low.
      - medium
-     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. Off-side share 0.099 %
-       (0.104 % before); hold_feedthrough 0.104 LSB against 0.1.
+     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. Off-side share 0.095 %;
+       hold_feedthrough 0.101 LSB against 0.1.
      - ``make crossings``.
      - Open for hold_feedthrough (pending key crossing-hold-feedthrough).
    * - X4
      - ff, 1.98 V, 125 C with resistors and capacitors high, and at 1.62 V.
      - medium
-     - As X3. headroom 43.1 mV at 1.98 V and 35.0 mV at 1.62 V, 125 C, on the switch cascode; settle 5.14 ns.
+     - As X3. headroom 40.4 mV at 1.98 V and 32.4 mV at 1.62 V, 125 C, on the switch cascode (the sinks take about
+       2.7 mV of it); settle 5.76 ns, 5.99 at 1.62 V.
      - ``make crossings``.
      - Open (pending key crossing-headroom).
+   * - X5
+     - ss, 1.62 V, 125 C with resistors and capacitors low: a held code is not held (hold_feedthrough 9.6 LSB,
+       settle 8.59 ns, off-side share 1.67 %).
+     - high
+     - Not traced. It predates the sinks (4bf04a4: 10.3 LSB, 8.43 ns in the same run).
+     - ``make crossings`` at ss_passives_low with the rows' ``at`` (1.62 V, 125 C).
+     - Open (pending key crossing-ss-lowv-hot-passives-low).
    * - S1
      - Wake bench, en 0.2 ns after the update edge: the sequencer's first flip-flop still takes en up to about
        0.4 ns after the clk pin's edge at slow, so both phases gave the same count (ready 181 ns in each).
@@ -356,8 +365,9 @@ house style or cost.
    * - R3-4
      - ff, 1.62 V, 125 C, passives high, code 255: the sinks lower each output and the switch cascode's margin.
      - medium
-     - Booked: the sinks carry about 6.5 uA an output (load_excess_ua 13.1 uA at fast, both outputs), 2.6 mV at
-       R_L. Not won back: the rows' worst case is the cold low supply, where the switch cascode is not the tightest.
+     - Booked: the sinks carry about 8 to 9 uA an output (load_excess_ua 16.3 / 14.1 / 18.3 uA at tt / slow /
+       fast, both outputs, in the final CI), about 3.5 mV at R_L. Not won back: the rows' worst case is the cold low
+       supply, where the unit source, not the switch cascode, is the tightest.
      - headroom rows at every corner and supply; ``make crossings``.
      - headroom rows met (54.06 mV at fast, 1.62 V, -40 C against 54.07 before); the passives-high crossing stays
        open (X4, pending key crossing-headroom).
@@ -368,8 +378,8 @@ house style or cost.
      - Keep-alive sinks on every x node (R3-2), drawn beside the cascodes in all six cells (``layout/fs_sw.tcl``);
        each cell's configuration passes DRC, LVS and extraction, and its planted layout fault is still caught.
      - Rows settle and settle_low_supply_hot.
-     - Fixed: settle 3.89 ns at fast, 4.45 at slow, 4.07 at ff, 1.62 V, 125 C, extracted (signoff sim, one bench
-       at one corner); the CI figures are in the README.
+     - Fixed: settle 3.71 / 4.43 / 3.97 ns at tt / slow / fast in the final CI, extracted; 4.07 ns at ff, 1.62 V,
+       125 C (signoff sim on 1b4800b); the CI's crossing figure is in the README.
    * - CD2
      - With sinks, full_switching read from output drops reads the sinks' current, and fs_current reads I_FS plus
        the sinks.
@@ -379,15 +389,16 @@ house style or cost.
        (``meas/function.tcl``).
      - ``tests/tcl/function.test`` (a case with 2 % sinks on each output that must not show, unequal shares in both
        orders, missing columns); rows full_switching, full_switching_low_supply_hot, fs_current.
-     - Fixed: 0.0563 % at tt by currents against 0.0562 % by drops before the sinks; 0.0724 % at fast and
-       0.0956 % at ff, 1.62 V, 125 C with them.
+     - Fixed: 0.0563 % at tt by currents against 0.0562 % by drops before the sinks; with them 0.0494 / 0.0395 /
+       0.0723 % at tt / slow / fast in the final CI and 0.0956 % at ff, 1.62 V, 125 C (signoff sim).
    * - CD3
      - CI: 76 minutes on 8 cores, about 7 core-hours.
      - high
      - Shorter runs with each figure within its tolerance (``doc/ci-times.md`` lists every cut with before and
        after); each run prints its CPU time; .ci/run prints make test's core-seconds.
      - ``doc/ci-times.md`` from the final CI run.
-     - See ``doc/ci-times.md``.
+     - Open: the final CI's core-seconds are in ``doc/ci-times.md``, still over 4 core-hours (pending key
+       ci-budget).
    * - CD4
      - 14 of 60 single slips in meas/ passed every test.
      - medium
@@ -413,7 +424,7 @@ house style or cost.
        the least time from a latch's closing (cke through half of vdda) to the first move of its s or sb by 10 %
        of vccd.
      - Project row hold_margin (at least 0.1 ns, every corner); ``tests/tcl/holdmargin.test``.
-     - Fixed: 0.168 ns at fast, 0.623 at slow, 0.267 at tt (signoff sim, one bench at one corner).
+     - Fixed: 0.267 / 0.623 / 0.168 ns at tt / slow / fast in the final CI.
    * - CD8
      - House style: few bare-label comments, histories in netlists, meas/ headers and repeated helpers, one figure
        stated three ways.

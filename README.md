@@ -63,8 +63,8 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051
-(verdict SIGNOFF OPEN: every miss is on the pending list, and the three planted faults are caught; each of the six fs_sw configurations SIGNOFF PASS, its planted layout fault caught). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit CI_COMMIT
+(CI_VERDICT). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
 schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
 its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
 transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its
@@ -73,12 +73,11 @@ and cap low. Mismatch rows have 20 fixed-seed samples a corner, and the worst is
 are the project's own: full_switching (static off-side share), post_wake (code 255 at the first update edge after
 200 ns from en), wake_sync (the later of en just before and just after the update edge that the sequencer
 samples), ready (en to ready, the later of those two) and ready_after_wake (ready less the wake in the same run),
-rewake (the worst re-wake after sleeps of 10 ns to 1 us),
-fs_swing and fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and
+rewake (the worst re-wake after sleeps of 10 ns to 1 us), fs_swing and fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and
 125 C), replica_gain_margin, hold_feedthrough (a held output's largest move while the register launches a code that
 toggles every bit), hold_margin (each latch's closing to the first move of its own s or sb line, in the settle
 bench), and settle, hold_feedthrough and full_switching again at ff, 1.62 V, 125 C (the rows ending in
-_low_supply_hot). full_switching and fs_current come from currents: the twelve segment currents at fs_src's
+_low_supply_hot, fast corner only). full_switching and fs_current come from currents: the twelve segment currents at fs_src's
 cascode drains and the two load currents, so that the keep-alive sinks' current, which both loads carry, cancels.
 
 <!-- results: begin -->

@@ -8,7 +8,8 @@ pin. It is made for a sensor interface that wakes it only for short excitation b
 Each of its twelve segments (seven unary segments of 32 units for the three MSBs, then binary segments of 16 down to
 1 unit) has a cascoded current source, a MOS-MOS cascoded switch pair, a reduced-swing latch and driver, and a
 replica that holds the switch-gate swing at the least that fully switches the pair at every corner. The small swing
-keeps the gate edges' coupling into the outputs low, which is what sets the mid-scale carry glitch.
+keeps the gate edges' coupling into the outputs low, which is what sets the mid-scale carry glitch. A small sink on
+each switch cascode's source keeps the off cascode conducting, so the outputs settle exponentially after a step.
 
 ## Using it in bursts
 
@@ -16,15 +17,14 @@ While en is low the macro is powered down: every bias line is off, the wake-up s
 low. The clock may stop at either level, and the system's reference current should be off too.
 
 To start a burst, raise en together with the 50 uA reference and keep clk running at 100 MHz. The bias lines
-precharge and settle, and the outputs reach mid-code within 149 ns at the slowest corner. Meanwhile the sequencer
+precharge and settle, and the outputs reach mid-code within WAKE_SLOW ns at the slowest corner. Meanwhile the sequencer
 feeds mid-code 128 to the register whatever d carries, so the outputs wake to a known level. It samples en on the
 update edges through two flip-flops and raises ready on the 17th update edge after that, 180 to 190 ns after en plus
 about 1 ns of cell delay. From then on d passes through unchanged.
 
 In use, change d on clk's falling edge. The register takes d on the next rising edge, and the falling edge after it
-is the update edge: every switch moves on it, and the outputs settle within half an LSB 3.8 ns later at tt and up
-to 6.4 ns later at the fast corner. A
-code presented at one falling edge therefore reaches the outputs at the next one. At the end of the burst, drop en
+is the update edge: every switch moves on it, and the outputs settle within half an LSB 3.7 ns later at tt
+and up to 4.4 ns later at the slow corner. A code presented at one falling edge therefore reaches the outputs at the next one. At the end of the burst, drop en
 first and then stop the clock.
 
 For example, with en rising at 19.8 ns, the first update edge at 20 ns takes it, ready rises just after 200 ns, and
@@ -120,8 +120,9 @@ A row marked missed (pending) is on the list of open rows below.
 | full-scale settling | see settle above | within 0.5 LSB, from the update edge at the clk pin |
 
 The sequencer's routed layout meets setup and hold at the slow and fast Liberty corners with a 5% derate
-(flow_setup, flow_hold). The register and decoder are hand-written kit cells; their hold margin to the latches is
-shown by the function bench on transistors at every corner.
+(flow_setup, flow_hold). The register and decoder are hand-written kit cells; their hold margin to the latches,
+from each latch's closing to the first move of its own s or sb line, is the hold_margin row above (settle bench, on
+transistors, every corner).
 
 ## Power
 
@@ -183,15 +184,13 @@ These rows are still open (`signoff/pending`), each with its best figure:
 
 | row | figure | limit | why |
 |---|---|---|---|
-| settle at fast | 6.41 ns (extracted) | 6 ns | the off cascode keeps charging its source node in subthreshold after the step, a tail that is largest hot; three attempts recorded |
-| vbn_precharge | 29.7 / 83.1 / 10.6 mV tt / slow / fast | 5 mV | vbn is off its level when the precharge ends; the wake itself is met; three attempts recorded |
-| settle at ff, 1.62 V, 125 C | 6.34 ns | 6 ns | the same tail (a crossing outside the locked corners) |
-| headroom at ff, 125 C, passives high | 43.1 mV at 1.98 V, 35.0 mV at 1.62 V | 50 mV | the switch cascode (a crossing) |
-| off-side share at ff, 1.62 V, 125 C | 0.109 % | 0.1 % | a crossing |
-| hold_feedthrough at ss, 1.62 V, -40 C, passives low | 0.104 LSB | 0.1 LSB | a crossing |
-| bias kick at fast | vcn 0.48 mV from its level 9.5 ns after a full-scale step | 0.1 mV | the design review's bound for a bias line's kick |
 | latch tail | two biased tails in each latch | no tail source | the reference's quasi-CML latch has none; three attempts without one missed settle |
+| bias kick at fast | vcn 0.46 mV, vsw_u1 0.12 mV from their levels before an update edge | 0.1 mV | the design review's bound for a bias line's kick (`make bias-kick CORNER=fast`) |
+| headroom at ff, 125 C, passives high | 40.4 mV at 1.98 V, 32.4 mV at 1.62 V | 50 mV | the switch cascode (a crossing) |
+| hold_feedthrough at ss, 1.62 V, -40 C, passives low | 0.101 LSB | 0.1 LSB | a crossing |
+| ss, 1.62 V, 125 C, passives low | hold_feedthrough 9.6 LSB, settle 8.59 ns | 0.1 LSB, 6 ns | a held code is not held there (a crossing); it predates the keep-alive sinks; not traced |
+| wake at ss, 1.62 V, 125 C | 203 ns with the earlier sinks | 200 ns | a crossing; the final sinks settle vbn nearly as without them, but the wake there was not run again to the end |
 
 The kit cells' netlists carry no junction areas or wire capacitance, and a signoff setting that should add them did
-not; capacitance estimates at the top level stand in (a 'tool:' row). The crossings were run on an earlier commit
-(`doc/crossings.md`).
+not; capacitance estimates at the top level stand in (a 'tool:' row). The crossings were run on commit 1b4800b,
+whose smallest cells had longer keep-alive sinks than the final ones (`doc/crossings.md`).
