@@ -63,8 +63,16 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit CI_COMMIT
-(CI_VERDICT). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+The table below is from the run of `.ci/run` on a clean clone of commit 0b54051, before the keep-alive sinks
+(verdict SIGNOFF OPEN, every miss on the pending list). The run of `.ci/run` on a clean clone of commit bffbc0d,
+with the sinks, gave these figures (tt / slow / fast, extracted switch cells; from its run folders, as the session
+ended before its planted faults had run, so the table is not yet written from it): function 0.048 / 0.042 /
+0.065 LSB; dnl 0.197 / 0.219 / 0.180 and inl 0.233 / 0.256 / 0.216 LSB (worst of 20 samples); glitch 0.649 /
+0.774 / 0.803 pV*s; settle 3.71 / 4.43 / 3.97 ns; hold_feedthrough 0.035 / 0.067 / 0.064 LSB; hold_margin 0.267 /
+0.623 / 0.168 ns; wake 129.0 / 152.3 / 120.5 ns, post_wake 0.045 / 0.041 / 0.056 LSB, ready_after_wake 51.8 / 28.9 /
+61.0 ns; power 5.86 mW (tt); powerdown 0.144 uA (fast); replica_loop 85.7 / 78.6 / 101.6 deg, gain margin 11.6 /
+11.1 / 13.1 dB; full_switching 0.049 / 0.039 / 0.072 %; fs_current 1.000 / 0.989 / 1.013 mA; fs_swing 0.798 V;
+sfdr 69.5 / 69.6 / 69.4 dBc (model); model_settle 0.29 % at tt. Each of these meets its limit. Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
 schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
 its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
 transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its

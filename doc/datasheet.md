@@ -17,7 +17,7 @@ While en is low the macro is powered down: every bias line is off, the wake-up s
 low. The clock may stop at either level, and the system's reference current should be off too.
 
 To start a burst, raise en together with the 50 uA reference and keep clk running at 100 MHz. The bias lines
-precharge and settle, and the outputs reach mid-code within WAKE_SLOW ns at the slowest corner. Meanwhile the sequencer
+precharge and settle, and the outputs reach mid-code within 153 ns at the slowest corner (CI of bffbc0d). Meanwhile the sequencer
 feeds mid-code 128 to the register whatever d carries, so the outputs wake to a known level. It samples en on the
 update edges through two flip-flops and raises ready on the 17th update edge after that, 180 to 190 ns after en plus
 about 1 ns of cell delay. From then on d passes through unchanged.
@@ -144,11 +144,12 @@ samples.
 | fast | 7.6 nV/rtHz | 7.2 nV/rtHz | 47.9 uV rms |
 
 Against a full-scale sine (283 mV rms differential) that is a signal-to-noise ratio of about 75 dB in the first
-Nyquist zone, far above the 50 dB of 8-bit quantisation. These figures come from `make noise` at commit efb8411.
+Nyquist zone, far above the 50 dB of 8-bit quantisation. These figures come from `make noise` at commit efb8411,
+before the keep-alive sinks; with them the tt figure from 1 kHz to 50 MHz is 48.6 uV rms (`make noise` at tt only).
 
 ## Plots
 
-Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run of commit 0b54051, except the
+Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run of commit bffbc0d, except the
 layout, which `scripts/plot_cell.tcl` draws from the build's Magic files.
 
 ![INL and DNL](inl_dnl.png)
@@ -157,7 +158,8 @@ INL and DNL of one mismatch sample at tt (linearity bench, extracted switch cell
 
 ![Full-scale step](fs_step.png)
 
-The full-scale step 0 to 255 at the fast corner, where it settles slowest (settle bench, extracted switch cells).
+The full-scale step 0 to 255 at the fast corner, where the off cascode's tail was largest before the keep-alive sinks
+(settle bench, extracted switch cells).
 
 ![Carry glitch](glitch.png)
 
