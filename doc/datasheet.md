@@ -60,7 +60,7 @@ and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 ## Electrical characteristics
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051. Min and max are over the three
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051, before the keep-alive sinks (the README gives the figures of the run of bffbc0d, with them; settle at fast is met there). Min and max are over the three
 corners, typ is tt; where a row has mismatch samples, each corner's worst sample is taken. The last column but one
 says what each figure comes from: "extracted switch cells" are transistor runs of the whole macro with the six drawn
 switch-cell designs extracted and every other block schematic; "model" figures come from the real-number model,
