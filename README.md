@@ -63,16 +63,10 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-The table below is from the run of `.ci/run` on a clean clone of commit 0b54051, before the keep-alive sinks
-(verdict SIGNOFF OPEN, every miss on the pending list). The run of `.ci/run` on a clean clone of commit bffbc0d,
-with the sinks, gave these figures (tt / slow / fast, extracted switch cells; from its run folders, as the session
-ended before its planted faults had run, so the table is not yet written from it): function 0.048 / 0.042 /
-0.065 LSB; dnl 0.197 / 0.219 / 0.180 and inl 0.233 / 0.256 / 0.216 LSB (worst of 20 samples); glitch 0.649 /
-0.774 / 0.803 pV*s; settle 3.71 / 4.43 / 3.97 ns; hold_feedthrough 0.035 / 0.067 / 0.064 LSB; hold_margin 0.267 /
-0.623 / 0.168 ns; wake 129.0 / 152.3 / 120.5 ns, post_wake 0.045 / 0.041 / 0.056 LSB, ready_after_wake 51.8 / 28.9 /
-61.0 ns; power 5.86 mW (tt); powerdown 0.144 uA (fast); replica_loop 85.7 / 78.6 / 101.6 deg, gain margin 11.6 /
-11.1 / 13.1 dB; full_switching 0.049 / 0.039 / 0.072 %; fs_current 1.000 / 0.989 / 1.013 mA; fs_swing 0.798 V;
-sfdr 69.5 / 69.6 / 69.4 dBc (model); model_settle 0.29 % at tt. Each of these meets its limit. Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit bffbc0d, with
+the keep-alive sinks: its spec check passed all 34 items; its planted faults were still running when the session
+ended, so that run's verdict line was not seen (the faults' patches apply to this commit; each fault was caught in the
+run of 0b54051, b3_s_sb_swapped's patch there with its context before the vbn port). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
 schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
 its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
 transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its
@@ -91,39 +85,42 @@ cascode drains and the two load currents, so that the keep-alive sinks' current,
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 0.5 LSB | 0.2244 | - | - | extracted switch cells | met |
-| function | ≤ 0.5 LSB | 0.2244 | 0.2028 | 0.2611 | extracted switch cells | met |
-| dnl (20 samples) | ≤ 0.5 LSB | 0.186 | 0.2226 | 0.1699 | extracted switch cells | met |
-| inl (20 samples) | ≤ 1 LSB | 0.2153 | 0.2593 | 0.1854 | extracted switch cells | met |
-| glitch | ≤ 3 pV*s | 1.204 | 1.291 | 0.8549 | extracted switch cells | met |
-| glitch_stretch | ≤ 1.5 pV*s | 1.204 | 1.291 | 0.8549 | extracted switch cells | met (stretch) |
-| settle | ≤ 6 ns | 3.819 | 4.566 | 6.409 | extracted switch cells | missed (pending) |
-| wake | ≤ 200 ns | 126 | 148.2 | 118.7 | extracted switch cells | met |
-| power | ≤ 10 mW | 5.823 | - | - | extracted switch cells | met |
+| function_tt | ≤ 0.5 LSB | 0.04822 | - | - | extracted switch cells | met |
+| function | ≤ 0.5 LSB | 0.04822 | 0.04157 | 0.06452 | extracted switch cells | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.1975 | 0.2187 | 0.1796 | extracted switch cells | met |
+| inl (20 samples) | ≤ 1 LSB | 0.2327 | 0.2559 | 0.216 | extracted switch cells | met |
+| glitch | ≤ 3 pV*s | 0.649 | 0.774 | 0.8034 | extracted switch cells | met |
+| glitch_stretch | ≤ 1.5 pV*s | 0.649 | 0.774 | 0.8034 | extracted switch cells | met (stretch) |
+| settle | ≤ 6 ns | 3.712 | 4.427 | 3.97 | extracted switch cells | met |
+| wake | ≤ 200 ns | 129 | 152.3 | 120.5 | extracted switch cells | met |
+| power | ≤ 10 mW | 5.855 | - | - | extracted switch cells | met |
 | powerdown | ≤ 5 uA | - | - | 0.1439 | extracted switch cells | met |
 | replica_loop | ≥ 45 deg | 85.74 | 78.58 | 101.6 | extracted switch cells | met |
-| sfdr | ≥ 52 dBc | 69.53 | 68.36 | 69.47 | model (block runs: extracted switch cells) | met |
-| sfdr_stretch | ≥ 58 dBc | 69.53 | 68.36 | 69.47 | model (block runs: extracted switch cells) | met (stretch) |
-| model_settle | ≤ 15 % | 2.249 | 1.795 | 3.213 | model against extracted switch cells | met |
+| sfdr | ≥ 52 dBc | 69.51 | 69.62 | 69.45 | model (block runs: extracted switch cells) | met |
+| sfdr_stretch | ≥ 58 dBc | 69.51 | 69.62 | 69.45 | model (block runs: extracted switch cells) | met (stretch) |
+| model_settle | ≤ 15 % | 0.2937 | 0.2531 | 4.688 | model against extracted switch cells | met |
 | logic_bench | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
 | logic_reset | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
 | flow_setup | ≥ 0 ns | 1.68 | - | - | routed logic | met |
 | flow_hold | ≥ 0 ns | 0.1581 | - | - | routed logic | met |
 | flow_violations | ≤ 0 | 0 | - | - | routed logic | met |
-| full_switching | 0.02 to 0.1 % | 0.0562 | 0.04316 | 0.08589 | extracted switch cells | met |
-| post_wake | ≤ 0.5 LSB | 0.2045 | 0.175 | 0.2598 | extracted switch cells | met |
-| wake_sync | ≤ 190 ns | 126 | 148.2 | 118.7 | extracted switch cells | met |
-| ready | ≤ 200 ns | 189.9 | 190.3 | 189.8 | extracted switch cells | met |
-| ready_after_wake | ≥ 0 ns | 54.79 | 32.95 | 62 | extracted switch cells | met |
-| vbn_precharge | ≤ 5 mV | 29.72 | 83.15 | 10.64 | extracted switch cells | missed (pending) |
-| rewake | ≤ 200 ns | 125.2 | 148 | 120 | extracted switch cells | met |
-| fs_swing | 0.76 to 0.84 V | 0.7984 | - | - | extracted switch cells | met |
-| fs_current | 0.97 to 1.03 mA | 1 | 0.9895 | 1.013 | extracted switch cells | met |
-| headroom | ≥ 50 mV | 70.18 | 60.74 | 84.1 | extracted switch cells | met |
-| headroom_low_supply | ≥ 50 mV | 57.26 | 60.74 | 54.07 | extracted switch cells | met |
-| headroom_high_supply | ≥ 50 mV | 61.48 | 65.31 | 58.06 | extracted switch cells | met |
-| replica_gain_margin | ≥ 10 dB | 11.63 | 11.07 | 13.13 | extracted switch cells | met |
-| hold_feedthrough | ≤ 0.1 LSB | 0.04281 | 0.06868 | 0.06723 | extracted switch cells | met |
+| full_switching | 0.02 to 0.1 % | 0.04939 | 0.03946 | 0.07231 | extracted switch cells | met |
+| post_wake | ≤ 0.5 LSB | 0.04472 | 0.04083 | 0.05615 | extracted switch cells | met |
+| wake_sync | ≤ 190 ns | 129 | 152.3 | 120.5 | extracted switch cells | met |
+| ready | ≤ 200 ns | 190 | 190.4 | 189.9 | extracted switch cells | met |
+| ready_after_wake | ≥ 0 ns | 51.8 | 28.86 | 60.98 | extracted switch cells | met |
+| rewake | ≤ 200 ns | 129.2 | 152.2 | 122 | extracted switch cells | met |
+| fs_swing | 0.76 to 0.84 V | 0.7985 | - | - | extracted switch cells | met |
+| fs_current | 0.97 to 1.03 mA | 1 | 0.9894 | 1.013 | extracted switch cells | met |
+| headroom | ≥ 50 mV | 70.17 | 60.74 | 84.09 | extracted switch cells | met |
+| headroom_low_supply | ≥ 50 mV | 57.25 | 52.37 | 54.06 | extracted switch cells | met |
+| headroom_high_supply | ≥ 50 mV | 61.47 | 65.31 | 58.05 | extracted switch cells | met |
+| replica_gain_margin | ≥ 10 dB | 11.64 | 11.08 | 13.13 | extracted switch cells | met |
+| hold_feedthrough | ≤ 0.1 LSB | 0.03544 | 0.06688 | 0.06444 | extracted switch cells | met |
+| hold_margin | ≥ 0.1 ns | 0.2668 | 0.6231 | 0.1684 | extracted switch cells | met |
+| settle_low_supply_hot | ≤ 6 ns | - | - | 4.149 | extracted switch cells | met |
+| hold_feedthrough_low_supply_hot | ≤ 0.1 LSB | - | - | 0.04471 | extracted switch cells | met |
+| full_switching_low_supply_hot | 0.02 to 0.1 % | - | - | 0.09543 | extracted switch cells | met |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.tcl` from the run's `spec/values.csv`.

@@ -8,35 +8,37 @@ runs and the total, and `.ci/run` prints the CPU core-seconds that `make test` u
 and headroom decks do not include `benches/cpu.inc` yet, so until they do their runs are counted in wall seconds,
 marked `w`; since commit 80bd5f5 they do.
 
-## The CI run of bffbc0d (core-seconds, incomplete)
+## The CI run of bffbc0d (core-seconds)
 
 `.ci/run` on a clean clone of commit bffbc0d (8 cores, CI=true, empty HOME), written by `tclsh scripts/ci_times.tcl`
-from its run folder while its spec check was still running: the re-wake, headroom and crossing runs and the planted
-faults had not finished when the session ended, so this table is incomplete, and runs marked `w` are counted in
-wall seconds so far. It already holds 20,300 core-seconds (5.6 core-hours) against the 4 core-hours that `make
-test` may use: the budget is not met (pending key ci-budget). The linearity samples alone take 8,650 core-seconds
-at the default charge tolerance. Other runs shared the machine (the crossings at low priority), which lengthens
-every run's CPU time somewhat.
+from its run folder after its spec check had passed (4078 s of wall time for that check), while its planted faults
+were still running: the faults' rows marked `w` are wall seconds so far, and the run's own total from `.ci/run` was
+not seen. The spec check's runs alone come to about 24,200 core-seconds (6.7 core-hours) against the 4 core-hours
+that `make test` may use: the budget is not met (pending key ci-budget). The 60 linearity samples take 8,650
+core-seconds at the default charge tolerance. Crossing runs at low priority shared the machine for most of it.
 
 | bench | tt | slow | fast | sum |
 |---|---|---|---|---|
 | flow | 161 | - | - | 161 |
-| function | 430 | 462 | 394 | 1286 |
+| function | 430 | 462 | 2 x 350 = 701 | 1592 |
 | glitch | 419 | 434 | 392 | 1244 |
-| headroom | 5 x 58 = 292 w | 4 x 60 = 241 w | 3 x 75 = 226 | 759 |
+| headroom | 5 x 76 = 380 | 5 x 78 = 390 | 5 x 73 = 367 | 1137 |
 | linearity | 20 x 142 = 2846 | 20 x 156 = 3117 | 20 x 135 = 2691 | 8654 |
 | logic | 6 | - | - | 6 |
 | model | 443 | 430 | 417 | 1290 |
-| model_settle | 727 | 498 w | 464 w | 1688 |
+| model_settle | 727 | 654 | 617 | 1998 |
 | power | 555 | - | - | 555 |
 | powerdown | - | - | 112 | 112 |
 | replica_loop | 3 | 7 | 3 | 13 |
-| rewake | 18 w | 19 w | 11 w | 48 |
-| settle | 463 | 480 | 456 | 1399 |
+| rewake | 950 | 895 | 820 | 2665 |
+| settle | 463 | 480 | 2 x 384 = 768 | 1711 |
 | wake | 1042 | 1109 | 944 | 3094 |
-| all runs |  |  |  | 20311 |
+| fault b1_three_units: function | 23 w | 16 w | - | 39 |
+| fault b3_s_sb_swapped: model | 39 w | 25 w | - | 63 |
+| fault sequencer_ready_early: logic | 4 | - | - | 4 |
+| all runs |  |  |  | 24340 |
 
-w: wall seconds, as these runs print no CPU time: headroom, model_settle, rewake.
+w: wall seconds, as these runs print no CPU time: fault b1_three_units: function, fault b3_s_sb_swapped: model.
 
 ## The last CI run (wall seconds)
 

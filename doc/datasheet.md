@@ -60,7 +60,7 @@ and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 ## Electrical characteristics
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 0b54051, before the keep-alive sinks (the README gives the figures of the run of bffbc0d, with them; settle at fast is met there). Min and max are over the three
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit bffbc0d, with the keep-alive sinks. Min and max are over the three
 corners, typ is tt; where a row has mismatch samples, each corner's worst sample is taken. The last column but one
 says what each figure comes from: "extracted switch cells" are transistor runs of the whole macro with the six drawn
 switch-cell designs extracted and every other block schematic; "model" figures come from the real-number model,
@@ -70,37 +70,40 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 <!-- characteristics: begin -->
 | row | characteristic | min | typ | max | limit | from | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.2244 | 0.2244 | 0.2244 | ≤ 0.5 LSB | extracted switch cells | met |
-| function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.2028 | 0.2244 | 0.2611 | ≤ 0.5 LSB | extracted switch cells | met |
-| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1699 | 0.186 | 0.2226 | ≤ 0.5 LSB | extracted switch cells | met |
-| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.1854 | 0.2153 | 0.2593 | ≤ 1 LSB | extracted switch cells | met |
-| glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.8549 | 1.204 | 1.291 | ≤ 3 pV*s | extracted switch cells | met |
-| settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.819 | 3.819 | 6.409 | ≤ 6 ns | extracted switch cells | missed (pending) |
-| wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 118.7 | 126 | 148.2 | ≤ 200 ns | extracted switch cells | met |
-| power | active power from all supplies, logic included, at 100 MS/s | 5.823 | 5.823 | 5.823 | ≤ 10 mW | extracted switch cells | met |
+| function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.04822 | 0.04822 | 0.04822 | ≤ 0.5 LSB | extracted switch cells | met |
+| function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.04157 | 0.04822 | 0.06452 | ≤ 0.5 LSB | extracted switch cells | met |
+| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1796 | 0.1975 | 0.2187 | ≤ 0.5 LSB | extracted switch cells | met |
+| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.216 | 0.2327 | 0.2559 | ≤ 1 LSB | extracted switch cells | met |
+| glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.649 | 0.649 | 0.8034 | ≤ 3 pV*s | extracted switch cells | met |
+| settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.712 | 3.712 | 4.427 | ≤ 6 ns | extracted switch cells | met |
+| wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 120.5 | 129 | 152.3 | ≤ 200 ns | extracted switch cells | met |
+| power | active power from all supplies, logic included, at 100 MS/s | 5.855 | 5.855 | 5.855 | ≤ 10 mW | extracted switch cells | met |
 | powerdown | power-down current from all supplies, clock stopped | 0.1439 | - | 0.1439 | ≤ 5 uA | extracted switch cells | met |
 | replica_loop | worst phase margin of the swing replicas' servo loops, each loaded by its driver | 78.58 | 85.74 | 101.6 | ≥ 45 deg | extracted switch cells | met |
-| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 68.36 | 69.53 | 69.53 | ≥ 52 dBc | model (block runs: extracted switch cells) | met |
-| model_settle | model's full-scale settling time against the transistors' at the same corner | 1.795 | 2.249 | 3.213 | ≤ 15 % | model against extracted switch cells | met |
+| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 69.45 | 69.51 | 69.62 | ≥ 52 dBc | model (block runs: extracted switch cells) | met |
+| model_settle | model's full-scale settling time against the transistors' at the same corner | 0.2531 | 0.2937 | 4.688 | ≤ 15 % | model against extracted switch cells | met |
 | logic_bench | self-checking bench of the logic around the model: failed checks | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
 | logic_reset | reset test in Icarus: outputs unknown after reset | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
 | flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 1.68 | 1.68 | 1.68 | ≥ 0 ns | routed logic | met |
 | flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.1581 | 0.1581 | 0.1581 | ≥ 0 ns | routed logic | met |
 | flow_violations | routing and DRC violations of the routed logic | 0 | 0 | 0 | ≤ 0 | routed logic | met |
-| full_switching | off side's share at codes 0 and 255: fully switched, and by the least swing that does it (architecture.md, Budgets, Swing) | 0.04316 | 0.0562 | 0.08589 | 0.02 to 0.1 % | extracted switch cells | met |
-| post_wake | code 255 sent at the first update edge after 200 ns from en: error at the end of that period, single-ended LSB | 0.175 | 0.2045 | 0.2598 | ≤ 0.5 LSB | extracted switch cells | met |
-| wake_sync | wake at mid-code, the worse of en just before and just after an update edge (the sequencer's sampling edge): one clock period left for its synchroniser | 118.7 | 126 | 148.2 | ≤ 190 ns | extracted switch cells | met |
-| ready | en to ready rising at the pin, the later of en just before and just after an update edge | 189.8 | 189.9 | 190.3 | ≤ 200 ns | extracted switch cells | met |
-| ready_after_wake | ready's time less the wake's, in the same run: ready never comes before the outputs have woken | 32.95 | 54.79 | 62 | ≥ 0 ns | extracted switch cells | met |
-| vbn_precharge | vbn's error against its final level when the fast-wake precharge ends | 10.64 | 29.72 | 83.15 | ≤ 5 mV | extracted switch cells | missed (pending) |
-| rewake | re-wake at mid-code after sleeps of 10 ns to 1 us, each from awake and settled: the worst time until each output stays within 1.56 mV of its final level | 120 | 125.2 | 148 | ≤ 200 ns | extracted switch cells | met |
-| fs_swing | signed v(outp)-v(outn) at code 255 less at code 0: +0.8 V within 5%, the stated polarity | 0.7984 | 0.7984 | 0.7984 | 0.76 to 0.84 V | extracted switch cells | met |
-| fs_current | total load current at code 255: the full-scale current, 1 mA within 3% | 0.9895 | 1 | 1.013 | 0.97 to 1.03 mA | extracted switch cells | met |
-| headroom | least V_ds - V_dsat over the on devices of the output stack (unit source, unit cascode, switch, switch cascode) of every segment, codes 0 and 255 held | 60.74 | 70.18 | 84.1 | ≥ 50 mV | extracted switch cells | met |
-| headroom_low_supply | headroom at 1.62 V, cold and hot, at every corner's process and passives | 54.07 | 57.26 | 60.74 | ≥ 50 mV | extracted switch cells | met |
-| headroom_high_supply | headroom at 1.98 V, cold and hot, at every corner's process and passives | 58.06 | 61.48 | 65.31 | ≥ 50 mV | extracted switch cells | met |
-| replica_gain_margin | worst gain margin of the swing replicas' servo loops, each loaded by its driver | 11.07 | 11.63 | 13.13 | ≥ 10 dB | extracted switch cells | met |
-| hold_feedthrough | a held code's output while the register launches a next code that toggles every bit: its largest move from the held level over that period, differential LSB | 0.04281 | 0.04281 | 0.06868 | ≤ 0.1 LSB | extracted switch cells | met |
+| full_switching | off side's share at codes 0 and 255: fully switched, and by the least swing that does it (architecture.md, Budgets, Swing) | 0.03946 | 0.04939 | 0.07231 | 0.02 to 0.1 % | extracted switch cells | met |
+| post_wake | code 255 sent at the first update edge after 200 ns from en: error at the end of that period, single-ended LSB | 0.04083 | 0.04472 | 0.05615 | ≤ 0.5 LSB | extracted switch cells | met |
+| wake_sync | wake at mid-code, the worse of en just before and just after an update edge (the sequencer's sampling edge): one clock period left for its synchroniser | 120.5 | 129 | 152.3 | ≤ 190 ns | extracted switch cells | met |
+| ready | en to ready rising at the pin, the later of en just before and just after an update edge | 189.9 | 190 | 190.4 | ≤ 200 ns | extracted switch cells | met |
+| ready_after_wake | ready's time less the wake's, in the same run: ready never comes before the outputs have woken | 28.86 | 51.8 | 60.98 | ≥ 0 ns | extracted switch cells | met |
+| rewake | re-wake at mid-code after sleeps of 10 ns to 1 us, each from awake and settled: the worst time until each output stays within 1.56 mV of its final level | 122 | 129.2 | 152.2 | ≤ 200 ns | extracted switch cells | met |
+| fs_swing | signed v(outp)-v(outn) at code 255 less at code 0: +0.8 V within 5%, the stated polarity | 0.7985 | 0.7985 | 0.7985 | 0.76 to 0.84 V | extracted switch cells | met |
+| fs_current | total load current at code 255: the full-scale current, 1 mA within 3% | 0.9894 | 1 | 1.013 | 0.97 to 1.03 mA | extracted switch cells | met |
+| headroom | least V_ds - V_dsat over the on devices of the output stack (unit source, unit cascode, switch, switch cascode) of every segment, codes 0 and 255 held | 60.74 | 70.17 | 84.09 | ≥ 50 mV | extracted switch cells | met |
+| headroom_low_supply | headroom at 1.62 V, cold and hot, at every corner's process and passives | 52.37 | 57.25 | 57.25 | ≥ 50 mV | extracted switch cells | met |
+| headroom_high_supply | headroom at 1.98 V, cold and hot, at every corner's process and passives | 58.05 | 61.47 | 65.31 | ≥ 50 mV | extracted switch cells | met |
+| replica_gain_margin | worst gain margin of the swing replicas' servo loops, each loaded by its driver | 11.08 | 11.64 | 13.13 | ≥ 10 dB | extracted switch cells | met |
+| hold_feedthrough | a held code's output while the register launches a next code that toggles every bit: its largest move from the held level over that period, differential LSB | 0.03544 | 0.03544 | 0.06688 | ≤ 0.1 LSB | extracted switch cells | met |
+| hold_margin | register to latches: each latch's closing (its track clock through half of vdda) to the first move of its own s or sb line by 10 % of vccd, the least over every clock edge where a line moves | 0.1684 | 0.2668 | 0.6231 | ≥ 0.1 ns | extracted switch cells | met |
+| settle_low_supply_hot | settle at ff, 1.62 V, 125 C | 4.149 | - | 4.149 | ≤ 6 ns | extracted switch cells | met |
+| hold_feedthrough_low_supply_hot | hold_feedthrough at ff, 1.62 V, 125 C | 0.04471 | - | 0.04471 | ≤ 0.1 LSB | extracted switch cells | met |
+| full_switching_low_supply_hot | full_switching at ff, 1.62 V, 125 C | 0.09543 | - | 0.09543 | 0.02 to 0.1 % | extracted switch cells | met |
 <!-- characteristics: end -->
 
 The rows are the specification's and the project's own (signoff/finestep.toml); limits are the specification's.
