@@ -64,9 +64,8 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 ## Results
 
 Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit bffbc0d, with
-the keep-alive sinks: its spec check passed all 34 items; its planted faults were still running when the session
-ended, so that run's verdict line was not seen (the faults' patches apply to this commit; each fault was caught in the
-run of 0b54051, b3_s_sb_swapped's patch there with its context before the vbn port). Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+the keep-alive sinks: SIGNOFF PASS for finestep (spec 34 of 34, the three planted faults caught) and for each of the
+six fs_sw configurations (b1's planted layout fault caught); make test took 4897 s and 26,480 CPU core-seconds. Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
 schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
 its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
 transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its

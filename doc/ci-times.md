@@ -11,11 +11,10 @@ marked `w`; since commit 80bd5f5 they do.
 ## The CI run of bffbc0d (core-seconds)
 
 `.ci/run` on a clean clone of commit bffbc0d (8 cores, CI=true, empty HOME), written by `tclsh scripts/ci_times.tcl`
-from its run folder after its spec check had passed (4078 s of wall time for that check), while its planted faults
-were still running: the faults' rows marked `w` are wall seconds so far, and the run's own total from `.ci/run` was
-not seen. The spec check's runs alone come to about 24,200 core-seconds (6.7 core-hours) against the 4 core-hours
-that `make test` may use: the budget is not met (pending key ci-budget). The 60 linearity samples take 8,650
-core-seconds at the default charge tolerance. Crossing runs at low priority shared the machine for most of it.
+from its run folder: `make test` took 4897 s and, as `.ci/run` printed, 26,480 CPU core-seconds (7.4 core-hours)
+in all, against the 4 core-hours it may use: the budget is not met (pending key ci-budget). The table was written
+while the planted faults still ran, so their rows marked `w` are wall seconds so far. The 60 linearity samples take
+8,650 core-seconds at the default charge tolerance. Crossing runs at low priority shared the machine for most of it.
 
 | bench | tt | slow | fast | sum |
 |---|---|---|---|---|
