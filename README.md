@@ -25,7 +25,8 @@ ready once the bias has settled. A real-number SystemVerilog model takes its par
 bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met.
 The rows and parts still open, with their figures and causes, are listed in `signoff/pending`: the tailless latch,
 the bias lines' kick, and three crossings that no row can express. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
-off; this design is not signed off.
+off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open items above stay in
+`signoff/pending`.
 
 ## Block diagram
 
