@@ -24,7 +24,7 @@ synthesised to sky130_fd_sc_hd cells and run through the stock OpenROAD flow) ho
 ready once the bias has settled. A real-number SystemVerilog model takes its parameters from block runs that its
 bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met.
 The rows and parts still open, with their figures and causes, are listed in `signoff/pending`: the tailless latch,
-the bias lines' kick, and three crossings that no row can express. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
+the bias lines' kick, four crossings that no row can express, and the CI's CPU budget. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open items above stay in
 `signoff/pending`.
 
