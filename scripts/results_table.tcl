@@ -297,7 +297,7 @@ proc limit_text {s} {
 proc source_of {s name nets drawn} {
     set bench [lindex [split [dict get $s figure] .] 0]
     switch -- $bench {
-        model { return "model (block runs: extracted switch cells)" }
+        model { return "model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells)" }
         model_settle { return "model against extracted switch cells" }
         logic { return "RTL and synthesised kit cells" }
         flow { return "routed logic" }

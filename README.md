@@ -56,11 +56,11 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 | vccd | logic supply (the same value as vdda) |
 | vss | ground |
 | iref | 50 µA pushed into the pin from vdda by the system's reference; off in power-down. The pin sits at about 1.52 V at slow (1.48 tt, 1.40 fast), so the reference needs that compliance |
-| en | 1 = awake, 0 = power-down (every bias line off, no static current) |
+| en | 1 = awake, 0 = power-down (every bias line off, no static current). Hold it low until vdda and vccd are within their range: the sequencer is reset only while en is low |
 | clk | 100 MHz clock; falling edge = update edge |
 | d7..d0 | code, taken on clk's rising edge; change them on the falling edge |
 | outp, outn | current outputs into the on-chip loads; 1 pF external load each |
-| ready | high 180 to 190 ns after en rises (17 update edges after a two-flop synchroniser); until then the register gets mid-code 128 whatever d carries |
+| ready | high 180 to 190 ns after en rises with the supplies up (17 update edges after a two-flop synchroniser); until then the register gets mid-code 128 whatever d carries |
 
 ## Results
 
@@ -96,8 +96,8 @@ cascode drains and the two load currents, so that the keep-alive sinks' current,
 | power | ≤ 10 mW | 5.855 | - | - | extracted switch cells | met |
 | powerdown | ≤ 5 uA | - | - | 0.1439 | extracted switch cells | met |
 | replica_loop | ≥ 45 deg | 85.74 | 78.58 | 101.6 | extracted switch cells | met |
-| sfdr | ≥ 52 dBc | 69.51 | 69.62 | 69.45 | model (block runs: extracted switch cells) | met |
-| sfdr_stretch | ≥ 58 dBc | 69.51 | 69.62 | 69.45 | model (block runs: extracted switch cells) | met (stretch) |
+| sfdr | ≥ 52 dBc | 69.51 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
+| sfdr_stretch | ≥ 58 dBc | 69.51 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met (stretch) |
 | model_settle | ≤ 15 % | 0.2937 | 0.2531 | 4.688 | model against extracted switch cells | met |
 | logic_bench | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
 | logic_reset | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |

@@ -14,7 +14,9 @@ each switch cascode's source keeps the off cascode conducting, so the outputs se
 ## Using it in bursts
 
 While en is low the macro is powered down: every bias line is off, the wake-up sequencer is held reset and ready is
-low. The clock may stop at either level, and the system's reference current should be off too.
+low. The clock may stop at either level, and the system's reference current should be off too. Hold en low until
+vdda and vccd are within their range. The sequencer is reset only while en is low, so ready means that the bias has
+settled only after en has risen with the supplies up. Do not tie en to vccd.
 
 To start a burst, raise en together with the 50 uA reference and keep clk running at 100 MHz. The bias lines
 precharge and settle, and the outputs reach mid-code within 153 ns at the slowest corner (CI of bffbc0d). Meanwhile the sequencer
@@ -38,11 +40,11 @@ a code placed on d at the falling edge of 210 ns is on the outputs from the upda
 | vccd | supply | logic supply, at the same value as vdda |
 | vss | supply | ground |
 | iref | input | 50 uA pushed into the pin from vdda by the system's reference; off in power-down. The pin sits at about 1.40 to 1.52 V, so the reference needs that compliance |
-| en | input | 1 = awake, 0 = power-down; asynchronous |
+| en | input | 1 = awake, 0 = power-down; asynchronous. Hold it low until vdda and vccd are within their range |
 | clk | input | 100 MHz clock; the falling edge is the update edge |
 | d7..d0 | input | code, offset binary; taken on clk's rising edge, changed on its falling edge |
 | outp, outn | output | current outputs into the on-chip loads; 1 pF external load each. v(outp) - v(outn) = R_L I_LSB (2 code - 255) |
-| ready | output | high once the bias has settled after en; the macro follows d from then on. Logic level on vccd |
+| ready | output | high once the bias has settled after en, where en rose with the supplies up; the macro follows d from then on. Logic level on vccd |
 
 ## Operating conditions
 
@@ -80,7 +82,7 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 | power | active power from all supplies, logic included, at 100 MS/s | 5.855 | 5.855 | 5.855 | ≤ 10 mW | extracted switch cells | met |
 | powerdown | power-down current from all supplies, clock stopped | 0.1439 | - | 0.1439 | ≤ 5 uA | extracted switch cells | met |
 | replica_loop | worst phase margin of the swing replicas' servo loops, each loaded by its driver | 78.58 | 85.74 | 101.6 | ≥ 45 deg | extracted switch cells | met |
-| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 69.45 | 69.51 | 69.62 | ≥ 52 dBc | model (block runs: extracted switch cells) | met |
+| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 69.45 | 69.51 | 69.62 | ≥ 52 dBc | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
 | model_settle | model's full-scale settling time against the transistors' at the same corner | 0.2531 | 0.2937 | 4.688 | ≤ 15 % | model against extracted switch cells | met |
 | logic_bench | self-checking bench of the logic around the model: failed checks | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
 | logic_reset | reset test in Icarus: outputs unknown after reset | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
@@ -107,7 +109,9 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 <!-- characteristics: end -->
 
 The rows are the specification's and the project's own (signoff/finestep.toml); limits are the specification's.
-The sfdr row takes every segment at its nominal current. Over 100 fixed-seed mismatch draws of the segment currents
+The sfdr row takes every segment at its nominal current, and its record is 409 cycles in 4096 samples at 100 MS/s
+(9.985 MHz), from the output's period means. For an 8-bit output the figure depends strongly on the record: the
+project's SFDR code (`meas/sfdr.tcl`) reads ideal 8-bit codes at about 57 dBc in 128 samples of 13 cycles. Over 100 fixed-seed mismatch draws of the segment currents
 the model's SFDR keeps a median of 68.0 to 69.5 dBc and a worst of 60.7 dBc (slow), 61.9 (tt) and 63.4 (fast)
 (`make sfdr-mc` at commit 0b54051, `doc/sfdr-mc.md`).
 A row marked missed (pending) is on the list of open rows below.
@@ -131,7 +135,8 @@ transistors, every corner).
 
 Active power at 100 MS/s with pseudo-random codes is the power row above (tt, both supplies, logic included).
 In power-down, with the clock stopped high or low and the data pins static, the macro draws the powerdown row's
-current at the fast corner (ff, 1.98 V, 125 C), the sequencer's flip-flops included.
+current at the fast corner (ff, 1.98 V, 125 C) 40 us after en falls, with d at 128 and the sequencer's flip-flops
+included. A longer sleep can draw somewhat more.
 
 ## Output noise (estimate)
 
