@@ -13,14 +13,17 @@
 # With --full the file holds all 256 codes: the figures above are those of the full transfer, and the
 # superposition from the same file's 14 codes is compared with it: inl_sup_lsb .. dnl_sup_min_lsb and
 # sup_error_lsb (worst |full - superposed| over the 256 codes, in LSB).
+# With --hold the default file is levels_hold.txt (the levels read while the latches hold), and every figure's
+# name gains _hold after its first word (dnl_hold_lsb, dnl_hold_min_lsb).
 # A missing, duplicate or unexpected code, a garbled line, or a full scale that falls (outputs swapped) fails.
 #
-# Usage: tclsh meas/inl.tcl ?levels.txt? ?--full?
+# Usage: tclsh meas/inl.tcl ?levels.txt? ?--full? ?--hold?
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 namespace eval ::inl {
     variable FILE levels.txt
+    variable HOLD_FILE levels_hold.txt
     variable UNARY_CODES {32 64 96 128 160 192 224}
     variable BINARY_CODES {16 8 4 2 1}
     variable SEGMENT_CODES {0 1 2 4 8 16 32 64 96 128 160 192 224 255}
@@ -191,29 +194,46 @@ proc ::inl::measure {path {full 0}} {
     return $out
 }
 
+# The figures with _hold after each name's first word.
+proc ::inl::hold_names {figures} {
+    set out [dict create]
+    dict for {k v} $figures {
+        dict set out [regsub {^([a-z]+)_} $k {\1_hold_}] $v
+    }
+    return $out
+}
+
 proc ::inl::parse {argv} {
     variable FILE
+    variable HOLD_FILE
     set path ""
     set full 0
+    set hold 0
     foreach a $argv {
         if {$a eq "--full"} {
             set full 1
+        } elseif {$a eq "--hold"} {
+            set hold 1
         } elseif {[string match -* $a] || $path ne ""} {
-            ::meas::fail "unknown argument '$a' (usage: inl.tcl ?levels.txt? ?--full?)"
+            ::meas::fail "unknown argument '$a' (usage: inl.tcl ?levels.txt? ?--full? ?--hold?)"
         } else {
             set path $a
         }
     }
     if {$path eq ""} {
-        set path [::meas::run_file $FILE]
+        set path [::meas::run_file [expr {$hold ? $HOLD_FILE : $FILE}]]
     }
-    return [list $path $full]
+    return [list $path $full $hold]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     ::meas::main inl.tcl {
-        lassign [::inl::parse $argv] path full
-        dict for {k v} [::inl::measure $path $full] {
+        lassign [::inl::parse $argv] path full hold
+        set figures [::inl::measure $path $full]
+        if {$hold} {
+            set figures [::inl::hold_names $figures]
+        }
+        dict for {k v} $figures {
             ::meas::figure $k $v
         }
     }

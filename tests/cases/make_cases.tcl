@@ -279,6 +279,13 @@ write_levels levels_inl_neg.txt {
     "inl_max_lsb = +0.3, inl_min_lsb = -0.8, inl_lsb = 0.8; dnl_max_lsb = +1.1, dnl_min_lsb = -0.8"
 } $neg [lsort -integer -decreasing [dict keys $neg]]
 
+write_levels levels_hold_u1_off.txt {
+    "14 segment codes read while the latches hold; u1's latch holds it on the off side in every code, so it adds"
+    "no current (weight 0), all others nominal: full scale 223 units, LSB 223/255 units;"
+    "dnl_min_lsb = -31*255/223 - 1 = -36.44843 at code 32, dnl_max_lsb = 255/223 - 1 = 0.14350;"
+    "inl_min_lsb = -32 (code 32), inl_max_lsb = 31*32/223 = 4.44843 (code 31)"
+} [levels_from_weights {0 32 32 32 32 32 32} {1 2 4 8 16} $SEG]
+
 set W_U {32.3 31.6 32.1 31.8 32.4 31.9 32.2}
 set W_B {1.02 1.98 4.05 7.9 16.2}
 set lw [levels_from_weights $W_U $W_B $SEG]

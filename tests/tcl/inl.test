@@ -146,4 +146,31 @@ test inl-15 {a level of nan fails} -body {
     ::inl::measure [scratch levels.txt $lines]
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test inl-16 {--hold reads levels_hold.txt and names its figures _hold} -body {
+    set dir [file join [temporaryDirectory] scratch holddir]
+    file mkdir $dir
+    file copy -force [case levels_inl_neg.txt] [file join $dir levels.txt]
+    file copy -force [case levels_hold_u1_off.txt] [file join $dir levels_hold.txt]
+    # figures are printed to six digits
+    lassign [run_split inl -dir $dir] code out err
+    set track [figures $out]
+    lassign [run_split inl -dir $dir --hold] code2 out2 err2
+    set hold [figures $out2]
+    list $code [within [dict get $track dnl_lsb] 1.1 1e-6] $code2 [dict exists $hold dnl_lsb] \
+        [within [dict get $hold dnl_hold_lsb] [expr {31 * 255 / 223.0 + 1}] 1e-4] \
+        [within [dict get $hold dnl_hold_min_lsb] [expr {-31 * 255 / 223.0 - 1}] 1e-4] \
+        [within [dict get $hold dnl_hold_max_lsb] [expr {255 / 223.0 - 1}] 1e-6] \
+        [within [dict get $hold inl_hold_min_lsb] -32 1e-6] \
+        [within [dict get $hold inl_hold_max_lsb] [expr {31 * 32 / 223.0}] 1e-5] \
+        [within [dict get $hold inl_hold_lsb] 32 1e-6] [dict exists $hold sup_hold_residual_lsb] $err2
+} -result {0 ok 0 0 ok ok ok ok ok ok 1 {}}
+
+test inl-17 {--hold without levels_hold.txt fails and prints no figure} -body {
+    set dir [file join [temporaryDirectory] scratch trackonly]
+    file mkdir $dir
+    file copy -force [case levels_inl_neg.txt] [file join $dir levels.txt]
+    lassign [run_split inl -dir $dir --hold] code out err
+    list $code $out [string match {*levels_hold.txt: missing*} $err]
+} -result {1 {} 1}
+
 finish

@@ -22,7 +22,9 @@ twelve switch cells (six designs) are drawn in Magic and extracted into every DA
 sources, logic and loads stay schematic, as the specification has it. A wake-up sequencer (SystemVerilog,
 synthesised to sky130_fd_sc_hd cells and run through the stock OpenROAD flow) holds mid-code after en and raises
 ready once the bias has settled. A real-number SystemVerilog model takes its parameters from block runs that its
-bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met.
+bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met, but
+DNL and INL fail while the latches hold: the linearity bench, reading each code again with the clock stopped high,
+finds a latch that loses its held state in 6 of 20 samples at tt (dnl_hold up to 36.5 LSB; signoff/pending).
 The rows and parts still open, with their figures and causes, are listed in `signoff/pending`: the tailless latch,
 the bias lines' kick, four crossings that no row can express, and the CI's CPU budget. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open items above stay in

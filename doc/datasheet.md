@@ -74,8 +74,8 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 |---|---|---|---|---|---|---|---|
 | function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.04822 | 0.04822 | 0.04822 | ≤ 0.5 LSB | extracted switch cells | met |
 | function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.04157 | 0.04822 | 0.06452 | ≤ 0.5 LSB | extracted switch cells | met |
-| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1796 | 0.1975 | 0.2187 | ≤ 0.5 LSB | extracted switch cells | met |
-| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.216 | 0.2327 | 0.2559 | ≤ 1 LSB | extracted switch cells | met |
+| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1796 | 0.1975 | 0.2187 | ≤ 0.5 LSB | extracted switch cells | met with the latches transparent; fails while they hold (dnl_hold, inl_hold: pending) |
+| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.216 | 0.2327 | 0.2559 | ≤ 1 LSB | extracted switch cells | met with the latches transparent; fails while they hold (dnl_hold, inl_hold: pending) |
 | glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.649 | 0.649 | 0.8034 | ≤ 3 pV*s | extracted switch cells | met |
 | settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.712 | 3.712 | 4.427 | ≤ 6 ns | extracted switch cells | met |
 | wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 120.5 | 129 | 152.3 | ≤ 200 ns | extracted switch cells | met |
