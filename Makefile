@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function linearity glitch settle wake rewake power powerdown replica_loop headroom model model_settle
 CORNER  ?= tt
 
-.PHONY: all build stim sequencer layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick noise crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all build stim sequencer layout layout-png sim unit test signoff pending linearity-full segment-sigma bias-kick latch-hold noise crossings $(addprefix bench-,$(BENCHES)) clean
 
 all: build
 
@@ -80,6 +80,24 @@ linearity-full: build
 bias-kick: build
 	-$(SIGNOFF) sim $(SWEEPS) biaskick --corner $(CORNER) --samples 0
 	@cat build/signoff/finestep_sweeps.sim.biaskick/spec/table.md
+
+# Every latch's held state with mismatch, four samples at each crossing of process, supply, temperature and passives
+# (sweeps/finestep_latch_hold.toml). It runs every corner, then fails if any missed or could not run; logs and
+# each corner's runs in build/latch-hold/.
+LATCH_HOLD := sweeps/finestep_latch_hold.toml
+LATCH_HOLD_CORNERS := tt_lowv_cold tt_lowv_hot tt_highv_cold tt_highv_hot ss_lowv_cold ss_lowv_hot ss_highv_cold \
+  ss_highv_hot ff_lowv_cold ff_lowv_hot ff_highv_cold ff_highv_hot ss_lowv_hot_passives_low ff_highv_hot_passives_high
+# one core a sample
+LATCH_HOLD_JOBS ?= 4
+latch-hold:
+	@mkdir -p build/latch-hold
+	@missed=""; for c in $(LATCH_HOLD_CORNERS); do \
+	  echo "== latch_hold at $$c"; \
+	  $(SIGNOFF) sim $(LATCH_HOLD) latch_hold -j $(LATCH_HOLD_JOBS) --corner $$c --samples 4 --out build/latch-hold/$$c \
+	    > build/latch-hold/$$c.log 2>&1 || missed="$$missed $$c"; \
+	  grep -E "^row" build/latch-hold/$$c.log || { echo "no row (build/latch-hold/$$c.log)"; missed="$$missed $$c"; }; \
+	done; \
+	test -z "$$missed" || { echo "latch-hold missed or did not run at:$$missed"; exit 1; }
 
 # Output noise at code 128 from .noise at each corner (sweeps/finestep_noise.toml), an estimate; figures in the datasheet.
 noise: build

@@ -5,7 +5,8 @@ This is the project's one review table. It holds every finding of every review o
 the plan (DR1 to DR10), the three cases of the second reading of the plan (C1 to C3), the review of the first cut
 on transistors (FC1 to FC12), the review of the revised plan (RP1 to RP5), the crossings of process, supply,
 temperature and passives outside the locked corners (X1 to X5), the review of the model, the sequencer and
-the logic (S1 to S8), the review of revision 3 (R3-1 to R3-4) and the review of the closed design (CD1 to CD9).
+the logic (S1 to S8), the review of revision 3 (R3-1 to R3-4), the review of the closed design (CD1 to CD9) and
+the latches' hold state with mismatch (L1).
 Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and its status.
 
@@ -135,9 +136,10 @@ house style or cost.
    * - FC3
      - A held code while the register launches a next code that toggles every bit: the output moves 0.29 LSB.
      - high
-     - The latch's track and hold pairs each have their own tail and conduct all the time; the clocks steer their
-       drain currents to q/qb or to a dump load equal to q's load, so no pair's source node floats and is recharged
-       from q/qb at a clock edge. The next code only moves the pairs' inner drain nodes.
+     - The latch's track pair conducts all the time and the clocks steer its drain current to q/qb or to a dump
+       load equal to q's load, so the next code only moves the pair's inner drain nodes. The hold tail is steered
+       at the cross-coupled pair's source, and a keep-alive holds the idle source node near its level, so it is not
+       recharged from q/qb at a clock edge.
      - Project row hold_feedthrough: the held output's largest move from its level over the launch period
        (``meas/settle.tcl``, ``tests/tcl/settle.test``); hold_next_lsb and hold_quiet_lsb beside it.
      - Fixed, extracted: 0.043 / 0.069 / 0.067 LSB tt / slow / fast (CI). On the schematic cells it was 0.079 /
@@ -178,7 +180,8 @@ house style or cost.
      - medium
      - Three recorded attempts at a tailless latch whose clocked gates come from a replica-set rail through gates
        powered from it (``doc/failures.md``); the third met every row at the corners but settle at ff, 1.62 V,
-       125 C (6.04 ns), so the latch keeps biased tails (now one a pair, drain-steered).
+       125 C (6.04 ns), so the latch keeps biased tails (the track pair's steered at its drains, the hold
+       pair's at its source).
      - settle at the corners and crossings.
      - Open (pending key latch-tail).
    * - FC9
@@ -249,12 +252,12 @@ house style or cost.
    * - X1
      - ss, 1.62 V, 125 C (slow process, low supply, hot).
      - high
-     - headroom_low_supply carries this crossing in CI. settle 5.76 ns with the sinks (5.33 before). The wake took
-       203 ns with the sinks' series stacks in b3 to b0, which slowed vbn's settle; those cells now take a single
-       0.42/6 (``doc/failures.md``).
-     - ``make crossings`` (``doc/crossings.md``, commit 1b4800b); the wake at ss_hot again on the final cells.
-     - Open: the wake at ss_hot on the final cells ran out of its 45 minutes on a loaded machine (pending key
-       crossing-wake).
+     - headroom_low_supply carries this crossing in CI. settle 5.79 ns. The wake took 203 ns with the sinks'
+       series stacks in b3 to b0, which slowed vbn's settle; those cells now take a single 0.42/6
+       (``doc/failures.md``).
+     - ``make crossings`` (``doc/crossings.md``): wake 177.1 ns; post_wake 0.303 LSB from a copy of the run with
+       its code-255 run taken longer, as the bench's drift check asks there.
+     - Fixed.
    * - X2
      - ff, 1.62 V, 125 C (fast process at low supply, hot).
      - high
@@ -264,24 +267,25 @@ house style or cost.
    * - X3
      - ss, 1.62 V, -40 C with resistors and capacitors low.
      - medium
-     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. Off-side share 0.095 %;
-       hold_feedthrough 0.101 LSB against 0.1.
+     - Passives can't be crossed by a row's ``at``; the shortest benches were run once. Off-side share 0.089 %;
+       hold_feedthrough 0.094 LSB (0.101 before the latch's hold repair, L1).
      - ``make crossings``.
-     - Open for hold_feedthrough (pending key crossing-hold-feedthrough).
+     - Fixed.
    * - X4
      - ff, 1.98 V, 125 C with resistors and capacitors high, and at 1.62 V.
      - medium
-     - As X3. headroom 40.4 mV at 1.98 V and 32.4 mV at 1.62 V, 125 C, on the switch cascode (the sinks take about
-       2.7 mV of it); settle 5.76 ns, 5.99 at 1.62 V.
+     - As X3. headroom 39.3 mV at 1.98 V and 31.3 mV at 1.62 V, 125 C, on the switch cascode (the sinks take about
+       2.7 mV of it); settle 5.82 ns, 6.07 at 1.62 V (6.03 before the latch's hold repair).
      - ``make crossings``.
-     - Open (pending key crossing-headroom).
+     - Open (pending keys crossing-headroom and crossing-settle-passives-high).
    * - X5
      - ss, 1.62 V, 125 C with resistors and capacitors low: a held code is not held (hold_feedthrough 9.6 LSB,
        settle 8.59 ns, off-side share 1.67 %).
      - high
-     - Not traced. It predates the sinks (4bf04a4: 10.3 LSB, 8.43 ns in the same run).
+     - The latch lost its held state there without mismatch (L1). With its hold repair: hold_feedthrough 0.063
+       LSB, settle 3.53 ns; the off-side share is 0.115 % against 0.1 %, not traced further.
      - ``make crossings`` at ss_passives_low with the rows' ``at`` (1.62 V, 125 C).
-     - Open (pending key crossing-ss-lowv-hot-passives-low).
+     - Open for the off-side share (pending key crossing-ss-lowv-hot-passives-low).
    * - S1
      - Wake bench, en 0.2 ns after the update edge: the sequencer's first flip-flop still takes en up to about
        0.4 ns after the clk pin's edge at slow, so both phases gave the same count (ready 181 ns in each).
@@ -346,7 +350,7 @@ house style or cost.
      - The clock holds the sum of the two clocked currents at 0.8 to 1.2 times the latch current through each edge,
        or the drain-steered latch stays.
      - A clock bench with rows for the sum and the off share; hold_feedthrough, settle.
-     - Open: the latch is still drain-steered (pending key latch-tail).
+     - Open: the latch keeps its biased tails (pending key latch-tail).
    * - R3-2
      - Wake, every corner: keep-alive sinks copied per unit at vbn's density hang about 66 pF on vbn.
      - high
@@ -439,3 +443,9 @@ house style or cost.
      - The model gains each segment's on and off switching area; the model bench prints the error harmonics.
      - Not built yet.
      - Open.
+   * - L1
+     - Mismatch samples, latches holding: a segment's latch loses its state (dnl_hold 36.5 LSB, tt).
+     - high
+     - Hold tail steered below the cross-coupled lvt pair, with keep-alives.
+     - Rows dnl_hold, inl_hold and their _hot rows; ``make latch-hold``.
+     - Fixed (CI).

@@ -11,9 +11,12 @@ CML driver by a reduced-swing latch, and a replica beside each segment holds the
 fully switches the pair (the off side carrying 0.02% to 0.1% of the segment's current), at every corner. A small
 long-channel sink on each switch cascode's source node keeps the off cascode conducting about 0.55 % of the
 segment's current, so that its source node settles exponentially after a step instead of creeping up in
-subthreshold. The latch's outputs swing from vdda to about vdda - 0.4 V. Its track and hold pairs each have a biased tail whose drain
-current the clocks steer to the outputs or to a dump load, where the reference's quasi-CML form has no tail source
-(open, pending key latch-tail).
+subthreshold. The latch's outputs swing from vdda to about 0.48 V below it at tt. Its track pair and its
+cross-coupled hold pair each have a biased tail. The clocks steer the track tail's current at the pair's drains, to
+the outputs or to a dump load, so the next code on the latch's inputs cannot reach the outputs while it holds. They
+steer the hold tail's current at the cross-coupled pair's source, so the pair's on device stays saturated and the
+held state keeps its full loop gain. The reference's quasi-CML form has no tail source (open, pending key
+latch-tail).
 Reference: K. Vasilakopoulos, "Front-end Building Blocks for 100+ GS/s ADCs", M.A.Sc. thesis, University of
 Toronto, 2016, sections 4.1.1 and 4.1.2.
 
@@ -22,11 +25,11 @@ twelve switch cells (six designs) are drawn in Magic and extracted into every DA
 sources, logic and loads stay schematic, as the specification has it. A wake-up sequencer (SystemVerilog,
 synthesised to sky130_fd_sc_hd cells and run through the stock OpenROAD flow) holds mid-code after en and raises
 ready once the bias has settled. A real-number SystemVerilog model takes its parameters from block runs that its
-bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met, but
-DNL and INL fail while the latches hold: the linearity bench, reading each code again with the clock stopped high,
-finds a latch that loses its held state in 6 of 20 samples at tt (dnl_hold up to 36.5 LSB; signoff/pending).
+bench makes at each corner, and gives the SFDR. The datasheet is `doc/datasheet.md`. Every locked row is met. The
+linearity bench reads each code twice, with the latches transparent and while they hold it, so DNL and INL are
+judged in both halves of the clock period.
 The rows and parts still open, with their figures and causes, are listed in `signoff/pending`: the tailless latch,
-the bias lines' kick, four crossings that no row can express, and the CI's CPU budget. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
+the bias lines' kick, three crossings that no row can express, and the CI's CPU budget. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open items above stay in
 `signoff/pending`.
 
@@ -37,7 +40,7 @@ off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open item
  clk ──► fs_logic (vccd; sky130_fd_sc_hd): clock buffer ──► ckl ──► 12 latches
  code ─►     8-bit register on a clock leaf after ckl ─► 3→7 thermometer decoder ─► 12 pairs s/sb
  12 segments (u1..u7: 32 units each; b4..b0: 16, 8, 4, 2, 1 units), each:
-    fs_latch (reduced swing, transparent while ckl is low; bias vbl; a tail a pair, drain-steered) ─► q/qb
+    fs_latch (reduced swing, transparent while ckl is low; bias vbl; track tail steered at the drains, hold at the source) ─► q/qb
       ─► fs_sw_<seg>: CML driver (tail gate vsw; V_H 0.06 V under vdda) ─► switch pair (one 0.84/0.15 nfet_01v8
            finger a unit source) ─► lvt switch cascodes (gate vcs = vdda) ─► outp / outn ─► fs_load: 2 × 400 Ω;
            a long-channel keep-alive sink from vbn on each cascode's source node
@@ -160,7 +163,8 @@ stimulus from `scripts/gen_stim.tcl`; `make sequencer` synthesises the sequencer
 each recorded in `doc/`: `make linearity-full` (two samples' full 256-code transfer against superposition, at
 slow), `make segment-sigma` (20 seeds of a segment's current against a unit's), `make bias-kick CORNER=slow` (the
 bias lines before every update edge against their settled levels), `make crossings` (each block's shortest bench
-at the four crossings), `make sfdr-mc` (the model's SFDR over 100 mismatch draws of the segment currents, `doc/sfdr-mc.md`) and
+at the four crossings), `make latch-hold` (every latch's held state with mismatch, four samples of 48 latches at
+each supply and temperature crossing of tt, ss and ff and at two passives crossings, `doc/sweeps.md`), `make sfdr-mc` (the model's SFDR over 100 mismatch draws of the segment currents, `doc/sfdr-mc.md`) and
 `make noise` (the output-noise estimate in the datasheet). `tclsh scripts/plots.tcl RUN doc` redraws the
 datasheet's plots from a run's folder.
 

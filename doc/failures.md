@@ -387,3 +387,45 @@ another code's level at some pauses (tt sample 12 read code 160's level at code 
 nominal runs that had shown the levels within 1 uV were right (CI of c702aa6, stopped in its spec check). The
 earlier CI, on the same samples without the option, read every code. Fix: the levels deck keeps the default
 tolerance; the other decks that take the option run no mismatch samples, and their rows judge each run.
+
+## 2026-12-21 fs_latch: a latch with mismatch lost its held state (dnl_hold 36.5 LSB at tt)
+Cause: the cross-coupled hold pair sat under its drain-steering devices, whose gates (ckd) are at vdda. The on
+device's drain was one steering V_gs below vdda and its source one V_gs below the high output, so the two drops
+nearly cancelled and it kept 36 to 66 mV of V_ds (V_ds - V_dsat -139 to -216 mV at tt, slow, fast and ss, 1.62 V,
+125 C; a one-latch scratch deck). With so little loop gain the mismatch of the short hold and steering devices, not
+the stored state, set where the latch settled: in 6 of 20 samples at tt one segment drifted to a fixed state or to
+balance within 5 ns of the closing edge, with s and sb static (signoff sim signoff/finestep.toml linearity --corner
+tt --samples 20, once the bench read each code while the latches hold), and in a scratch deck of four logic blocks
+with 48 latches, 7 of 48 latches flipped at ss, 1.62 V, 125 C with the passives high. The linearity bench had read
+its levels with the clock stopped low, the latches transparent, so it never saw a hold state with mismatch.
+Attempts, each judged by the settle bench at ff, 1.62 V, 125 C with the latch swapped into a copy of the run
+(hold_feedthrough was 0.045 LSB there before):
+1. Four times wider nfet_01v8_lvt steering devices over the same pair: the on device kept only 9 mV over V_dsat at
+   ss, 1.62 V, 125 C, and the steering devices' gate-drain coupling, now four times the track side's, moved the
+   held output 0.133 LSB at the clock edges.
+2. The hold tail steered at the pair's source, below it, so that the on device's V_ds is its V_gs less the swing:
+   0.102 LSB, from the idle pair's source node that floated and was recharged at each edge; with a keep-alive on it
+   and a copy of the on device on the dump side 0.077 to 0.082 LSB, still twice the old kick at the update edge,
+   because the steering devices sat in triode under the pair's source.
+3. Kept: the pair and the dump side's copy as nfet_01v8_lvt w=1, which lifts their common source so the steering
+   devices stay saturated, keep-alives of about 3.5 uA (0.42/1 from vtb) on both sides, and loads of 18 kohm so
+   that the swing stays 0.48 V at tt. hold_feedthrough 0.050 / 0.076 / 0.068 LSB at tt / slow / fast and 0.051 at
+   ff, 1.62 V, 125 C (0.035 / 0.067 / 0.064 and 0.045 before), settle 3.72 / 4.43 / 3.99 ns, glitch 0.662 / 0.793 /
+   0.819 pV*s, hold_margin unchanged (signoff sim signoff/finestep.toml settle, glitch and function at each
+   corner). In the one-latch deck the on device keeps 140 to 460 mV over V_dsat at the three corners and at
+   seven supply, temperature and passives crossings; at ff, 1.98 V, 125 C with the passives high, where the swing
+   is 0.65 V, it sits at V_dsat, while its partner stays off by the full swing.
+4. Results on transistors with mismatch (signoff sim signoff/finestep.toml linearity --corner C --samples 20, the
+   hot rows' runs included): dnl_hold at most 0.237 / 0.391 / 0.209 LSB at tt / slow / fast and 0.181 at ss,
+   1.62 V, 125 C, against 36.5 LSB before (19 samples at tt: sample 9 read no code, next entry); dnl and dnl_hold
+   agree within 0.006 LSB in each of the 119 runs. The slow
+   corner's dnl rose from 0.219 to 0.387 LSB in sample 12 on both reads: the added latch devices shift the kit's
+   mismatch draws of every device after them in the netlist, so the samples are new draws of the same statistics.
+
+## 2026-12-21 linearity tt sample 9 read no code: the sequencer's ready started low
+Cause: on the new latch the operating point of that sample failed dynamic gmin stepping and fell back to true gmin
+stepping, which drops nodesets, so `.nodeset v(ready)=1.6` was lost and ready started low. The sequencer then held
+mid-code for the whole run and every level read the same (the bench's reader failed on the zero full scale, so the
+run gave no value). Four of 120 such runs fell back this way. Fix: `benches/enable.inc` also holds the ready
+flip-flop's master and slave nodes set while the operating point is found (`.ic`), which released that sample's
+codes and let its operating point converge by dynamic gmin stepping (a copy of the run).
