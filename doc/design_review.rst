@@ -94,7 +94,7 @@ house style or cost.
      - glitch at every corner.
      - Fixed, extracted: each src node within 0.1 % of its weight's share (b1 +2.4 %), wiring from each cell's
        extraction, and the switch delays set against the extraction (``signoff/fs_sw_*.toml``); glitch
-       1.20 / 1.29 / 0.85 pV*s tt / slow / fast (CI).
+       0.662 / 0.793 / 0.819 pV*s tt / slow / fast (CI).
    * - C1
      - A full-scale current of 0.6 mA, or outp and outn swapped, passes every row judged against the endpoint
        line or as a ratio.
@@ -142,7 +142,7 @@ house style or cost.
        recharged from q/qb at a clock edge.
      - Project row hold_feedthrough: the held output's largest move from its level over the launch period
        (``meas/settle.tcl``, ``tests/tcl/settle.test``); hold_next_lsb and hold_quiet_lsb beside it.
-     - Fixed, extracted: 0.043 / 0.069 / 0.067 LSB tt / slow / fast (CI). On the schematic cells it was 0.079 /
+     - Fixed, extracted: 0.050 / 0.076 / 0.068 LSB tt / slow / fast (CI). On the schematic cells it was 0.079 /
        0.143 / 0.126 after three attempts on the latch (``doc/failures.md``); with the drawn cells extracted it came
        under the limit, a change whose cause was not traced.
    * - FC4
@@ -370,7 +370,7 @@ house style or cost.
      - ff, 1.62 V, 125 C, passives high, code 255: the sinks lower each output and the switch cascode's margin.
      - medium
      - Booked: the sinks carry about 8 to 9 uA an output (load_excess_ua 16.3 / 14.1 / 18.3 uA at tt / slow /
-       fast, both outputs, in the final CI), about 3.5 mV at R_L. Not won back: the rows' worst case is the cold low
+       fast, both outputs, CI), about 3.5 mV at R_L. Not won back: the rows' worst case is the cold low
        supply, where the unit source, not the switch cascode, is the tightest.
      - headroom rows at every corner and supply; ``make crossings``.
      - headroom rows met (54.06 mV at fast, 1.62 V, -40 C against 54.07 before); the passives-high crossing stays
@@ -382,8 +382,8 @@ house style or cost.
      - Keep-alive sinks on every x node (R3-2), drawn beside the cascodes in all six cells (``layout/fs_sw.tcl``);
        each cell's configuration passes DRC, LVS and extraction, and its planted layout fault is still caught.
      - Rows settle and settle_low_supply_hot.
-     - Fixed: settle 3.71 / 4.43 / 3.97 ns at tt / slow / fast in the final CI, extracted; 4.07 ns at ff, 1.62 V,
-       125 C (signoff sim on 1b4800b); the CI's crossing figure is in the README.
+     - Fixed: settle 3.72 / 4.43 / 3.99 ns at tt / slow / fast and 4.16 ns at ff, 1.62 V, 125 C (CI),
+       extracted.
    * - CD2
      - With sinks, full_switching read from output drops reads the sinks' current, and fs_current reads I_FS plus
        the sinks.
@@ -393,8 +393,8 @@ house style or cost.
        (``meas/function.tcl``).
      - ``tests/tcl/function.test`` (a case with 2 % sinks on each output that must not show, unequal shares in both
        orders, missing columns); rows full_switching, full_switching_low_supply_hot, fs_current.
-     - Fixed: 0.0563 % at tt by currents against 0.0562 % by drops before the sinks; with them 0.0494 / 0.0395 /
-       0.0723 % at tt / slow / fast in the final CI and 0.0956 % at ff, 1.62 V, 125 C (signoff sim).
+     - Fixed: 0.0563 % at tt by currents against 0.0562 % by drops before the sinks; with them 0.0493 / 0.0396 /
+       0.0718 % at tt / slow / fast and 0.0939 % at ff, 1.62 V, 125 C (CI).
    * - CD3
      - CI: 76 minutes on 8 cores, about 7 core-hours.
      - high
@@ -428,7 +428,7 @@ house style or cost.
        the least time from a latch's closing (cke through half of vdda) to the first move of its s or sb by 10 %
        of vccd.
      - Project row hold_margin (at least 0.1 ns, every corner); ``tests/tcl/holdmargin.test``.
-     - Fixed: 0.267 / 0.623 / 0.168 ns at tt / slow / fast in the final CI.
+     - Fixed: 0.274 / 0.633 / 0.175 ns at tt / slow / fast (CI).
    * - CD8
      - House style: few bare-label comments, histories in netlists, meas/ headers and repeated helpers, one figure
        stated three ways.
@@ -444,8 +444,8 @@ house style or cost.
      - Not built yet.
      - Open.
    * - L1
-     - Mismatch samples, latches holding: a segment's latch loses its state (dnl_hold 36.5 LSB, tt).
+     - Mismatch samples, latches holding: a segment's latch loses its state (dnl_hold 36.5 LSB).
      - high
-     - Hold tail steered below the cross-coupled lvt pair, with keep-alives.
-     - Rows dnl_hold, inl_hold and their _hot rows; ``make latch-hold``.
-     - Fixed (CI).
+     - Hold tail steered below the cross-coupled lvt pair; keep-alives.
+     - Rows dnl_hold, inl_hold, their _hot rows; ``make latch-hold``.
+     - Fixed: dnl_hold at most 0.391 LSB (CI).

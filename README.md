@@ -30,7 +30,7 @@ linearity bench reads each code twice, with the latches transparent and while th
 judged in both halves of the clock period.
 The rows and parts still open, with their figures and causes, are listed in `signoff/pending`: the tailless latch,
 the bias lines' kick, three crossings that no row can express, and the CI's CPU budget. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
-off; the CI run of bffbc0d ended SIGNOFF PASS, while the project's own open items above stay in
+off; the CI run of 76f73fc ended SIGNOFF PASS, while the project's own open items above stay in
 `signoff/pending`.
 
 ## Block diagram
@@ -69,9 +69,9 @@ takes d on the rising edge. v(outp) − v(outn) = R_L · I_LSB · (2·code − 2
 
 ## Results
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit bffbc0d, with
-the keep-alive sinks: SIGNOFF PASS for finestep (spec 34 of 34, the three planted faults caught) and for each of the
-six fs_sw configurations (b1's planted layout fault caught); make test took 4897 s and 26,480 CPU core-seconds. Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 76f73fc, with
+the latch's hold repair: SIGNOFF PASS for finestep (spec 38 of 38, the three planted faults caught) and for each of
+the six fs_sw configurations (b1's planted layout fault caught); make test took 4295 s and 22,184 CPU core-seconds. Every transistor bench simulates the drawn switch cells' extraction and the other blocks'
 schematics ("extracted switch cells"). sfdr comes from the real-number model, whose bench takes its parameters from
 its own block runs of the macro at the corner; model_settle compares the model's full-scale settling with a
 transistor run in the same bench; the logic rows come from the sequencer's RTL, its synthesised kit cells and its
@@ -83,49 +83,54 @@ samples), ready (en to ready, the later of those two) and ready_after_wake (read
 rewake (the worst re-wake after sleeps of 10 ns to 1 us), fs_swing and fs_current, headroom (least V_ds − V_dsat of the output stack; the two supply rows at −40 C and
 125 C), replica_gain_margin, hold_feedthrough (a held output's largest move while the register launches a code that
 toggles every bit), hold_margin (each latch's closing to the first move of its own s or sb line, in the settle
-bench), and settle, hold_feedthrough and full_switching again at ff, 1.62 V, 125 C (the rows ending in
-_low_supply_hot, fast corner only). full_switching and fs_current come from currents: the twelve segment currents at fs_src's
+bench), dnl_hold and inl_hold (the linearity bench's levels read while the latches hold; the rows ending in _hot
+at the slow corner's process and passives at 1.62 V, 125 C), and settle, hold_feedthrough and full_switching again
+at ff, 1.62 V, 125 C (the rows ending in _low_supply_hot, fast corner only). full_switching and fs_current come from currents: the twelve segment currents at fs_src's
 cascode drains and the two load currents, so that the keep-alive sinks' current, which both loads carry, cancels.
 
 <!-- results: begin -->
 | row | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 0.5 LSB | 0.04822 | - | - | extracted switch cells | met |
-| function | ≤ 0.5 LSB | 0.04822 | 0.04157 | 0.06452 | extracted switch cells | met |
-| dnl (20 samples) | ≤ 0.5 LSB | 0.1975 | 0.2187 | 0.1796 | extracted switch cells | met |
-| inl (20 samples) | ≤ 1 LSB | 0.2327 | 0.2559 | 0.216 | extracted switch cells | met |
-| glitch | ≤ 3 pV*s | 0.649 | 0.774 | 0.8034 | extracted switch cells | met |
-| glitch_stretch | ≤ 1.5 pV*s | 0.649 | 0.774 | 0.8034 | extracted switch cells | met (stretch) |
-| settle | ≤ 6 ns | 3.712 | 4.427 | 3.97 | extracted switch cells | met |
-| wake | ≤ 200 ns | 129 | 152.3 | 120.5 | extracted switch cells | met |
-| power | ≤ 10 mW | 5.855 | - | - | extracted switch cells | met |
-| powerdown | ≤ 5 uA | - | - | 0.1439 | extracted switch cells | met |
+| function_tt | ≤ 0.5 LSB | 0.04883 | - | - | extracted switch cells | met |
+| function | ≤ 0.5 LSB | 0.04883 | 0.04245 | 0.06511 | extracted switch cells | met |
+| dnl (20 samples) | ≤ 0.5 LSB | 0.2341 | 0.387 | 0.2051 | extracted switch cells | met |
+| inl (20 samples) | ≤ 1 LSB | 0.1948 | 0.322 | 0.1823 | extracted switch cells | met |
+| glitch | ≤ 3 pV*s | 0.6624 | 0.7926 | 0.8191 | extracted switch cells | met |
+| glitch_stretch | ≤ 1.5 pV*s | 0.6624 | 0.7926 | 0.8191 | extracted switch cells | met (stretch) |
+| settle | ≤ 6 ns | 3.716 | 4.429 | 3.986 | extracted switch cells | met |
+| wake | ≤ 200 ns | 129 | 152.2 | 120.7 | extracted switch cells | met |
+| power | ≤ 10 mW | 6.012 | - | - | extracted switch cells | met |
+| powerdown | ≤ 5 uA | - | - | 0.1463 | extracted switch cells | met |
 | replica_loop | ≥ 45 deg | 85.74 | 78.58 | 101.6 | extracted switch cells | met |
-| sfdr | ≥ 52 dBc | 69.51 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
-| sfdr_stretch | ≥ 58 dBc | 69.51 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met (stretch) |
-| model_settle | ≤ 15 % | 0.2937 | 0.2531 | 4.688 | model against extracted switch cells | met |
+| sfdr | ≥ 52 dBc | 69.52 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
+| sfdr_stretch | ≥ 58 dBc | 69.52 | 69.62 | 69.45 | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met (stretch) |
+| model_settle | ≤ 15 % | 0.5528 | 0.5223 | 4.467 | model against extracted switch cells | met |
 | logic_bench | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
 | logic_reset | ≤ 0 | 0 | - | - | RTL and synthesised kit cells | met |
 | flow_setup | ≥ 0 ns | 1.68 | - | - | routed logic | met |
 | flow_hold | ≥ 0 ns | 0.1581 | - | - | routed logic | met |
 | flow_violations | ≤ 0 | 0 | - | - | routed logic | met |
-| full_switching | 0.02 to 0.1 % | 0.04939 | 0.03946 | 0.07231 | extracted switch cells | met |
+| full_switching | 0.02 to 0.1 % | 0.04928 | 0.03962 | 0.07177 | extracted switch cells | met |
 | post_wake | ≤ 0.5 LSB | 0.04472 | 0.04083 | 0.05615 | extracted switch cells | met |
-| wake_sync | ≤ 190 ns | 129 | 152.3 | 120.5 | extracted switch cells | met |
+| wake_sync | ≤ 190 ns | 129 | 152.2 | 120.7 | extracted switch cells | met |
 | ready | ≤ 200 ns | 190 | 190.4 | 189.9 | extracted switch cells | met |
-| ready_after_wake | ≥ 0 ns | 51.8 | 28.86 | 60.98 | extracted switch cells | met |
-| rewake | ≤ 200 ns | 129.2 | 152.2 | 122 | extracted switch cells | met |
+| ready_after_wake | ≥ 0 ns | 51.8 | 28.93 | 60.98 | extracted switch cells | met |
+| rewake | ≤ 200 ns | 129.3 | 152.1 | 122 | extracted switch cells | met |
 | fs_swing | 0.76 to 0.84 V | 0.7985 | - | - | extracted switch cells | met |
 | fs_current | 0.97 to 1.03 mA | 1 | 0.9894 | 1.013 | extracted switch cells | met |
 | headroom | ≥ 50 mV | 70.17 | 60.74 | 84.09 | extracted switch cells | met |
-| headroom_low_supply | ≥ 50 mV | 57.25 | 52.37 | 54.06 | extracted switch cells | met |
+| headroom_low_supply | ≥ 50 mV | 57.25 | 52.44 | 54.06 | extracted switch cells | met |
 | headroom_high_supply | ≥ 50 mV | 61.47 | 65.31 | 58.05 | extracted switch cells | met |
 | replica_gain_margin | ≥ 10 dB | 11.64 | 11.08 | 13.13 | extracted switch cells | met |
-| hold_feedthrough | ≤ 0.1 LSB | 0.03544 | 0.06688 | 0.06444 | extracted switch cells | met |
-| hold_margin | ≥ 0.1 ns | 0.2668 | 0.6231 | 0.1684 | extracted switch cells | met |
-| settle_low_supply_hot | ≤ 6 ns | - | - | 4.149 | extracted switch cells | met |
-| hold_feedthrough_low_supply_hot | ≤ 0.1 LSB | - | - | 0.04471 | extracted switch cells | met |
-| full_switching_low_supply_hot | 0.02 to 0.1 % | - | - | 0.09543 | extracted switch cells | met |
+| hold_feedthrough | ≤ 0.1 LSB | 0.05019 | 0.0756 | 0.06773 | extracted switch cells | met |
+| hold_margin | ≥ 0.1 ns | 0.274 | 0.6327 | 0.1749 | extracted switch cells | met |
+| dnl_hold (20 samples) | ≤ 0.5 LSB | 0.237 | 0.3908 | 0.2095 | extracted switch cells | met |
+| inl_hold (20 samples) | ≤ 1 LSB | 0.1936 | 0.321 | 0.1806 | extracted switch cells | met |
+| dnl_hold_hot (20 samples) | ≤ 0.5 LSB | - | 0.1813 | - | extracted switch cells | met |
+| inl_hold_hot (20 samples) | ≤ 1 LSB | - | 0.1521 | - | extracted switch cells | met |
+| settle_low_supply_hot | ≤ 6 ns | - | - | 4.156 | extracted switch cells | met |
+| hold_feedthrough_low_supply_hot | ≤ 0.1 LSB | - | - | 0.05116 | extracted switch cells | met |
+| full_switching_low_supply_hot | 0.02 to 0.1 % | - | - | 0.09391 | extracted switch cells | met |
 <!-- results: end -->
 
 The table between the markers is written by `scripts/results_table.tcl` from the run's `spec/values.csv`.

@@ -8,36 +8,35 @@ runs and the total, and `.ci/run` prints the CPU core-seconds that `make test` u
 and headroom decks do not include `benches/cpu.inc` yet, so until they do their runs are counted in wall seconds,
 marked `w`; since commit 80bd5f5 they do.
 
-## The CI run of bffbc0d (core-seconds)
+## The CI run of 76f73fc (core-seconds)
 
-`.ci/run` on a clean clone of commit bffbc0d (8 cores, CI=true, empty HOME), written by `tclsh scripts/ci_times.tcl`
-from its run folder: `make test` took 4897 s and, as `.ci/run` printed, 26,480 CPU core-seconds (7.4 core-hours)
-in all, against the 4 core-hours it may use: the budget is not met (pending key ci-budget). The table was written
-while the planted faults still ran, so their rows marked `w` are wall seconds so far. The 60 linearity samples take
-8,650 core-seconds at the default charge tolerance. Crossing runs at low priority shared the machine for most of it.
+`.ci/run` on a clean clone of commit 76f73fc (8 cores, CI=true, empty HOME; a `make latch-hold` run with three
+ngspice runs at a time shared the machine throughout), written by `tclsh scripts/ci_times.tcl` from its run folder:
+`make test` took 4295 s and, as `.ci/run` printed, 22,184 CPU core-seconds (6.2 core-hours) in all, against the 4
+core-hours it may use: the budget is not met (pending key ci-budget). The linearity bench now reads each code twice
+and runs 80 samples (the rows dnl_hold_hot and inl_hold_hot add 20 at the slow corner, 1.62 V, 125 C): 9,166
+core-seconds. The planted faults' rows marked `w` are wall seconds.
 
 | bench | tt | slow | fast | sum |
 |---|---|---|---|---|
-| flow | 161 | - | - | 161 |
-| function | 430 | 462 | 2 x 350 = 701 | 1592 |
-| glitch | 419 | 434 | 392 | 1244 |
-| headroom | 5 x 76 = 380 | 5 x 78 = 390 | 5 x 73 = 367 | 1137 |
-| linearity | 20 x 142 = 2846 | 20 x 156 = 3117 | 20 x 135 = 2691 | 8654 |
-| logic | 6 | - | - | 6 |
-| model | 443 | 430 | 417 | 1290 |
-| model_settle | 727 | 654 | 617 | 1998 |
-| power | 555 | - | - | 555 |
-| powerdown | - | - | 112 | 112 |
-| replica_loop | 3 | 7 | 3 | 13 |
-| rewake | 950 | 895 | 820 | 2665 |
-| settle | 463 | 480 | 2 x 384 = 768 | 1711 |
-| wake | 1042 | 1109 | 944 | 3094 |
-| fault b1_three_units: function | 23 w | 16 w | - | 39 |
-| fault b3_s_sb_swapped: model | 39 w | 25 w | - | 63 |
+| flow | 78 | - | - | 78 |
+| function | 320 | 332 | 2 x 283 = 566 | 1218 |
+| glitch | 290 | 282 | 260 | 832 |
+| headroom | 5 x 60 = 300 | 5 x 52 = 260 | 5 x 49 = 246 | 806 |
+| linearity | 20 x 119 = 2383 | 40 x 114 = 4570 | 20 x 111 = 2213 | 9166 |
+| logic | 3 | - | - | 3 |
+| model | 245 | 247 | 226 | 718 |
+| model_settle | 474 | 468 | 412 | 1354 |
+| power | 366 | - | - | 366 |
+| powerdown | - | - | 63 | 63 |
+| replica_loop | 1 | 2 | 1 | 4 |
+| rewake | 793 | 891 | 670 | 2354 |
+| settle | 310 | 309 | 2 x 278 = 556 | 1175 |
+| wake | 736 | 806 | 562 | 2104 |
+| fault b1_three_units: function | 318 | 311 | 263 | 893 |
+| fault b3_s_sb_swapped: model | 262 | 247 | 243 | 753 |
 | fault sequencer_ready_early: logic | 4 | - | - | 4 |
-| all runs |  |  |  | 24340 |
-
-w: wall seconds, as these runs print no CPU time: fault b1_three_units: function, fault b3_s_sb_swapped: model.
+| all runs |  |  |  | 21892 |
 
 ## The last CI run (wall seconds)
 

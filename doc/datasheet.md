@@ -19,7 +19,7 @@ vdda and vccd are within their range. The sequencer is reset only while en is lo
 settled only after en has risen with the supplies up. Do not tie en to vccd.
 
 To start a burst, raise en together with the 50 uA reference and keep clk running at 100 MHz. The bias lines
-precharge and settle, and the outputs reach mid-code within 153 ns at the slowest corner (CI of bffbc0d). Meanwhile the sequencer
+precharge and settle, and the outputs reach mid-code within 153 ns at the slowest corner (CI of 76f73fc). Meanwhile the sequencer
 feeds mid-code 128 to the register whatever d carries, so the outputs wake to a known level. It samples en on the
 update edges through two flip-flops and raises ready on the 17th update edge after that, 180 to 190 ns after en plus
 about 1 ns of cell delay. From then on d passes through unchanged.
@@ -62,7 +62,7 @@ and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 ## Electrical characteristics
 
-Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit bffbc0d, with the keep-alive sinks. Min and max are over the three
+Figures from `signoff run signoff/finestep.toml` in the run of `.ci/run` on a clean clone of commit 76f73fc, with the latch's hold repair. Min and max are over the three
 corners, typ is tt; where a row has mismatch samples, each corner's worst sample is taken. The last column but one
 says what each figure comes from: "extracted switch cells" are transistor runs of the whole macro with the six drawn
 switch-cell designs extracted and every other block schematic; "model" figures come from the real-number model,
@@ -72,44 +72,50 @@ sequencer's RTL, its synthesised kit cells and its routed layout.
 <!-- characteristics: begin -->
 | row | characteristic | min | typ | max | limit | from | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.04822 | 0.04822 | 0.04822 | ≤ 0.5 LSB | extracted switch cells | met |
-| function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.04157 | 0.04822 | 0.06452 | ≤ 0.5 LSB | extracted switch cells | met |
-| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.1796 | 0.1975 | 0.2187 | ≤ 0.5 LSB | extracted switch cells | met |
-| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.216 | 0.2327 | 0.2559 | ≤ 1 LSB | extracted switch cells | met |
-| glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.649 | 0.649 | 0.8034 | ≤ 3 pV*s | extracted switch cells | met |
-| settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.712 | 3.712 | 4.427 | ≤ 6 ns | extracted switch cells | met |
-| wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 120.5 | 129 | 152.3 | ≤ 200 ns | extracted switch cells | met |
-| power | active power from all supplies, logic included, at 100 MS/s | 5.855 | 5.855 | 5.855 | ≤ 10 mW | extracted switch cells | met |
-| powerdown | power-down current from all supplies, clock stopped | 0.1439 | - | 0.1439 | ≤ 5 uA | extracted switch cells | met |
+| function_tt | whole circuit at 100 MS/s: worst sampled code error against the endpoint line | 0.04883 | 0.04883 | 0.04883 | ≤ 0.5 LSB | extracted switch cells | met |
+| function | whole circuit at 100 MS/s, every corner: worst sampled code error against the endpoint line | 0.04245 | 0.04883 | 0.06511 | ≤ 0.5 LSB | extracted switch cells | met |
+| dnl (20 samples) | DNL, untrimmed, transistors with mismatch | 0.2051 | 0.2341 | 0.387 | ≤ 0.5 LSB | extracted switch cells | met |
+| inl (20 samples) | INL (endpoint), untrimmed, transistors with mismatch | 0.1823 | 0.1948 | 0.322 | ≤ 1 LSB | extracted switch cells | met |
+| glitch | mid-scale carry glitch, code 127 to 128, net area over one clock period less the scaled full-scale step; extracted | 0.6624 | 0.6624 | 0.8191 | ≤ 3 pV*s | extracted switch cells | met |
+| settle | full-scale step, both directions, within 0.5 LSB after the update clock edge; extracted | 3.716 | 3.716 | 4.429 | ≤ 6 ns | extracted switch cells | met |
+| wake | wake-up from enable at mid-code until each output stays within 1.56 mV of its final level | 120.7 | 129 | 152.2 | ≤ 200 ns | extracted switch cells | met |
+| power | active power from all supplies, logic included, at 100 MS/s | 6.012 | 6.012 | 6.012 | ≤ 10 mW | extracted switch cells | met |
+| powerdown | power-down current from all supplies, clock stopped | 0.1463 | - | 0.1463 | ≤ 5 uA | extracted switch cells | met |
 | replica_loop | worst phase margin of the swing replicas' servo loops, each loaded by its driver | 78.58 | 85.74 | 101.6 | ≥ 45 deg | extracted switch cells | met |
-| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 69.45 | 69.51 | 69.62 | ≥ 52 dBc | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
-| model_settle | model's full-scale settling time against the transistors' at the same corner | 0.2531 | 0.2937 | 4.688 | ≤ 15 % | model against extracted switch cells | met |
+| sfdr | SFDR of the model, coherent tone near 10 MHz at 100 MS/s, parameters from this corner's block runs | 69.45 | 69.52 | 69.62 | ≥ 52 dBc | model, 409 cycles in 4096 samples at 100 MS/s (9.985 MHz), from the output's period means (block runs: extracted switch cells) | met |
+| model_settle | model's full-scale settling time against the transistors' at the same corner | 0.5223 | 0.5528 | 4.467 | ≤ 15 % | model against extracted switch cells | met |
 | logic_bench | self-checking bench of the logic around the model: failed checks | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
 | logic_reset | reset test in Icarus: outputs unknown after reset | 0 | 0 | 0 | ≤ 0 | RTL and synthesised kit cells | met |
 | flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 1.68 | 1.68 | 1.68 | ≥ 0 ns | routed logic | met |
 | flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.1581 | 0.1581 | 0.1581 | ≥ 0 ns | routed logic | met |
 | flow_violations | routing and DRC violations of the routed logic | 0 | 0 | 0 | ≤ 0 | routed logic | met |
-| full_switching | off side's share at codes 0 and 255: fully switched, and by the least swing that does it (architecture.md, Budgets, Swing) | 0.03946 | 0.04939 | 0.07231 | 0.02 to 0.1 % | extracted switch cells | met |
+| full_switching | off side's share at codes 0 and 255: fully switched, and by the least swing that does it (architecture.md, Budgets, Swing) | 0.03962 | 0.04928 | 0.07177 | 0.02 to 0.1 % | extracted switch cells | met |
 | post_wake | code 255 sent at the first update edge after 200 ns from en: error at the end of that period, single-ended LSB | 0.04083 | 0.04472 | 0.05615 | ≤ 0.5 LSB | extracted switch cells | met |
-| wake_sync | wake at mid-code, the worse of en just before and just after an update edge (the sequencer's sampling edge): one clock period left for its synchroniser | 120.5 | 129 | 152.3 | ≤ 190 ns | extracted switch cells | met |
+| wake_sync | wake at mid-code, the worse of en just before and just after an update edge (the sequencer's sampling edge): one clock period left for its synchroniser | 120.7 | 129 | 152.2 | ≤ 190 ns | extracted switch cells | met |
 | ready | en to ready rising at the pin, the later of en just before and just after an update edge | 189.9 | 190 | 190.4 | ≤ 200 ns | extracted switch cells | met |
-| ready_after_wake | ready's time less the wake's, in the same run: ready never comes before the outputs have woken | 28.86 | 51.8 | 60.98 | ≥ 0 ns | extracted switch cells | met |
-| rewake | re-wake at mid-code after sleeps of 10 ns to 1 us, each from awake and settled: the worst time until each output stays within 1.56 mV of its final level | 122 | 129.2 | 152.2 | ≤ 200 ns | extracted switch cells | met |
+| ready_after_wake | ready's time less the wake's, in the same run: ready never comes before the outputs have woken | 28.93 | 51.8 | 60.98 | ≥ 0 ns | extracted switch cells | met |
+| rewake | re-wake at mid-code after sleeps of 10 ns to 1 us, each from awake and settled: the worst time until each output stays within 1.56 mV of its final level | 122 | 129.3 | 152.1 | ≤ 200 ns | extracted switch cells | met |
 | fs_swing | signed v(outp)-v(outn) at code 255 less at code 0: +0.8 V within 5%, the stated polarity | 0.7985 | 0.7985 | 0.7985 | 0.76 to 0.84 V | extracted switch cells | met |
 | fs_current | total load current at code 255: the full-scale current, 1 mA within 3% | 0.9894 | 1 | 1.013 | 0.97 to 1.03 mA | extracted switch cells | met |
 | headroom | least V_ds - V_dsat over the on devices of the output stack (unit source, unit cascode, switch, switch cascode) of every segment, codes 0 and 255 held | 60.74 | 70.17 | 84.09 | ≥ 50 mV | extracted switch cells | met |
-| headroom_low_supply | headroom at 1.62 V, cold and hot, at every corner's process and passives | 52.37 | 57.25 | 57.25 | ≥ 50 mV | extracted switch cells | met |
+| headroom_low_supply | headroom at 1.62 V, cold and hot, at every corner's process and passives | 52.44 | 57.25 | 57.25 | ≥ 50 mV | extracted switch cells | met |
 | headroom_high_supply | headroom at 1.98 V, cold and hot, at every corner's process and passives | 58.05 | 61.47 | 65.31 | ≥ 50 mV | extracted switch cells | met |
 | replica_gain_margin | worst gain margin of the swing replicas' servo loops, each loaded by its driver | 11.08 | 11.64 | 13.13 | ≥ 10 dB | extracted switch cells | met |
-| hold_feedthrough | a held code's output while the register launches a next code that toggles every bit: its largest move from the held level over that period, differential LSB | 0.03544 | 0.03544 | 0.06688 | ≤ 0.1 LSB | extracted switch cells | met |
-| hold_margin | register to latches: each latch's closing (its track clock through half of vdda) to the first move of its own s or sb line by 10 % of vccd, the least over every clock edge where a line moves | 0.1684 | 0.2668 | 0.6231 | ≥ 0.1 ns | extracted switch cells | met |
-| settle_low_supply_hot | settle at ff, 1.62 V, 125 C | 4.149 | - | 4.149 | ≤ 6 ns | extracted switch cells | met |
-| hold_feedthrough_low_supply_hot | hold_feedthrough at ff, 1.62 V, 125 C | 0.04471 | - | 0.04471 | ≤ 0.1 LSB | extracted switch cells | met |
-| full_switching_low_supply_hot | full_switching at ff, 1.62 V, 125 C | 0.09543 | - | 0.09543 | 0.02 to 0.1 % | extracted switch cells | met |
+| hold_feedthrough | a held code's output while the register launches a next code that toggles every bit: its largest move from the held level over that period, differential LSB | 0.05019 | 0.05019 | 0.0756 | ≤ 0.1 LSB | extracted switch cells | met |
+| hold_margin | register to latches: each latch's closing (its track clock through half of vdda) to the first move of its own s or sb line by 10 % of vccd, the least over every clock edge where a line moves | 0.1749 | 0.274 | 0.6327 | ≥ 0.1 ns | extracted switch cells | met |
+| dnl_hold (20 samples) | DNL with the levels read while the latches hold, untrimmed, transistors with mismatch | 0.2095 | 0.237 | 0.3908 | ≤ 0.5 LSB | extracted switch cells | met |
+| inl_hold (20 samples) | INL (endpoint) with the levels read while the latches hold, untrimmed, transistors with mismatch | 0.1806 | 0.1936 | 0.321 | ≤ 1 LSB | extracted switch cells | met |
+| dnl_hold_hot (20 samples) | dnl_hold at ss, 1.62 V, 125 C, resistors and capacitors high | 0.1813 | - | 0.1813 | ≤ 0.5 LSB | extracted switch cells | met |
+| inl_hold_hot (20 samples) | inl_hold at ss, 1.62 V, 125 C, resistors and capacitors high | 0.1521 | - | 0.1521 | ≤ 1 LSB | extracted switch cells | met |
+| settle_low_supply_hot | settle at ff, 1.62 V, 125 C | 4.156 | - | 4.156 | ≤ 6 ns | extracted switch cells | met |
+| hold_feedthrough_low_supply_hot | hold_feedthrough at ff, 1.62 V, 125 C | 0.05116 | - | 0.05116 | ≤ 0.1 LSB | extracted switch cells | met |
+| full_switching_low_supply_hot | full_switching at ff, 1.62 V, 125 C | 0.09391 | - | 0.09391 | 0.02 to 0.1 % | extracted switch cells | met |
 <!-- characteristics: end -->
 
 The rows are the specification's and the project's own (signoff/finestep.toml); limits are the specification's.
-The sfdr row takes every segment at its nominal current, and its record is 409 cycles in 4096 samples at 100 MS/s
+The linearity bench reads each code twice in the same run: with the clock stopped low, the latches transparent
+(dnl, inl), and with it stopped high, the latches holding the code while the register carries the next one
+(dnl_hold, inl_hold), so DNL and INL hold in both halves of the clock period. The sfdr row takes every segment at its nominal current, and its record is 409 cycles in 4096 samples at 100 MS/s
 (9.985 MHz), from the output's period means. For an 8-bit output the figure depends strongly on the record: the
 project's SFDR code (`meas/sfdr.tcl`) reads ideal 8-bit codes at about 57 dBc in 128 samples of 13 cycles. Over 100 fixed-seed mismatch draws of the segment currents
 the model's SFDR keeps a median of 68.0 to 69.5 dBc and a worst of 60.7 dBc (slow), 61.9 (tt) and 63.4 (fast)
@@ -157,7 +163,7 @@ before the keep-alive sinks; with them the tt figure from 1 kHz to 50 MHz is 48.
 
 ## Plots
 
-Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run of commit bffbc0d, except the
+Each plot is drawn by `scripts/plots.tcl` (gnuplot) from the files of the CI run of commit 76f73fc, except the
 layout, which `scripts/plot_cell.tcl` draws from the build's Magic files.
 
 ![INL and DNL](inl_dnl.png)
@@ -195,7 +201,7 @@ These rows are still open (`signoff/pending`), each with its best figure:
 | row | figure | limit | why |
 |---|---|---|---|
 | latch tail | two biased tails in each latch | no tail source | the reference's quasi-CML latch has none; three attempts without one missed settle |
-| bias kick at fast | vcn 0.46 mV, vsw_u1 0.12 mV from their levels before an update edge | 0.1 mV | the design review's bound for a bias line's kick (`make bias-kick CORNER=fast`) |
+| bias kick at fast | vcn 0.46 mV, vsw_u1 0.11 mV from their levels before an update edge | 0.1 mV | the design review's bound for a bias line's kick (`make bias-kick CORNER=fast`) |
 | headroom at ff, 125 C, passives high | 39.3 mV at 1.98 V, 31.3 mV at 1.62 V | 50 mV | the switch cascode (a crossing) |
 | settle at ff, 1.62 V, 125 C, passives high | 6.07 ns | 6 ns | a crossing; 6.03 ns before the latch's hold repair |
 | full_switching at ss, 1.62 V, 125 C, passives low | 0.115 % | 0.1 % | a crossing; not traced |
