@@ -1,4 +1,4 @@
-* fs_latch: reduced-swing latch, track current steered at its drains, hold current at its source; transparent while ckl is low
+* fs_latch: reduced-swing latch, transparent while ckl is low; track steered at the drains, hold at the source
 .subckt fs_latch vdda vss ckl s sb vbl q qb
 
 * clock: ckb = not ckl, ckd = not ckb, cke = NAND(ckl, ckd); l=0.35 for leakage
@@ -20,8 +20,7 @@ XMNB vtb vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XMCB vss vtb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * track pair on its own tail, 2 x (w=1 l=0.5) = 20 uA: s = 1 pulls qb down, so q = 1
-* The pair conducts all the time and only its drain current is steered, so the next code on s/sb, launched while
-* the latch holds, moves no node that q/qb see.
+* The pair conducts all the time and only its drain current is steered.
 XMIT et vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XM1 a1 s et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 a2 sb et vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
