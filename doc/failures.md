@@ -418,9 +418,10 @@ Attempts, each judged by the settle bench at ff, 1.62 V, 125 C with the latch sw
 4. Results on transistors with mismatch (signoff sim signoff/finestep.toml linearity --corner C --samples 20, the
    hot rows' runs included): dnl_hold at most 0.237 / 0.391 / 0.209 LSB at tt / slow / fast and 0.181 at ss,
    1.62 V, 125 C, against 36.5 LSB before (19 samples at tt: sample 9 read no code, next entry); dnl and dnl_hold
-   agree within 0.006 LSB in each of the 119 runs. The slow
-   corner's dnl rose from 0.219 to 0.387 LSB in sample 12 on both reads: the added latch devices shift the kit's
-   mismatch draws of every device after them in the netlist, so the samples are new draws of the same statistics.
+   agree within 0.006 LSB in each of the 119 runs. The slow corner's dnl rose from 0.219 to 0.387 LSB in sample 12
+   on both reads: the added latch devices shift the kit's mismatch draws of every device after them in the netlist,
+   so the samples are new draws. The CI of 76f73fc gives the same figures, tt sample 9 included, and `make
+   latch-hold` flipped none of its 2,688 latches (`doc/sweeps.md`).
 
 ## 2026-12-21 linearity tt sample 9 read no code: the sequencer's ready started low
 Cause: on the new latch the operating point of that sample failed dynamic gmin stepping and fell back to true gmin
@@ -428,4 +429,5 @@ stepping, which drops nodesets, so `.nodeset v(ready)=1.6` was lost and ready st
 mid-code for the whole run and every level read the same (the bench's reader failed on the zero full scale, so the
 run gave no value). Four of 120 such runs fell back this way. Fix: `benches/enable.inc` also holds the ready
 flip-flop's master and slave nodes set while the operating point is found (`.ic`), which released that sample's
-codes and let its operating point converge by dynamic gmin stepping (a copy of the run).
+codes and let its operating point converge by dynamic gmin stepping (a copy of the run); in the CI of 76f73fc all 80
+linearity runs read their codes.
